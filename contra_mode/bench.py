@@ -1,0 +1,26 @@
+from pathlib import Path
+
+from . import kit, runner
+
+ROOT = kit.ROOT
+DEFAULTS = {"cload": "1p"}
+
+
+def compose(deck_text, corner, cell_text, params=None, seed=None):
+    """A bench deck with models, corner and cell put in after its title line."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip():
+        raise runner.SimulationError("a bench deck starts with its title line")
+    merged = dict(DEFAULTS)
+    merged.update(params or {})
+    return "\n".join([lines[0], runner.header(corner, merged, seed), cell_text, *lines[1:]]) + "\n"
+
+
+def run(name, corner, folder, cell=None, params=None, seed=None, deck_text=None):
+    """Run benches/NAME.sp at a corner on a cell netlist and return its figures."""
+    deck_text = deck_text if deck_text is not None else Path(ROOT, "benches", f"{name}.sp").read_text()
+    cell = Path(cell or ROOT / "cells/bbamp.spice")
+    if not cell.is_file():
+        raise runner.SimulationError(f"cell netlist missing: {cell}")
+    log = runner.run(compose(deck_text, corner, cell.read_text(), params, seed), folder)
+    return runner.figures(log)

@@ -1,0 +1,84 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    kit = Path(root, KIT)
+    if not kit.is_dir():
+        raise KitError(f"no {KIT} under PDK_ROOT ({root})")
+    return kit
+
+
+def model_folder():
+    return pdk_root() / "libs.tech/ngspice/models"
+
+
+def osdi_files():
+    folder = pdk_root() / "libs.tech/ngspice/osdi"
+    found = [folder / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    missing = [str(path) for path in found if not path.is_file()]
+    if missing:
+        raise KitError("OSDI file missing: " + ", ".join(missing))
+    return found
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    params: tuple = ()
+
+    def param(self, name):
+        return dict(self.params)[name]
+
+
+def corners(limits=None):
+    """The corners of the specification table, in its order."""
+    limits = Path(limits or ROOT / "signoff/bbamp.limits.toml")
+    if not limits.is_file():
+        raise KitError(f"specification table missing: {limits}")
+    table = tomllib.loads(limits.read_text())
+    found = []
+    for entry in table.get("corner", []):
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"), tuple(entry.get("params", {}).items())))
+    if not found:
+        raise KitError(f"{limits} has no [[corner]]")
+    return found
+
+
+def corner(name, limits=None):
+    for each in corners(limits):
+        if each.name == name:
+            return each
+    raise KitError(f"no corner named {name!r}")
+
+
+def model_lines(corner, mismatch=False):
+    """The .lib lines for the corner's transistors and passives."""
+    folder = model_folder()
+    end = "_mismatch" if mismatch else ""
+    sections = {"MOSlv": f"mos_{corner.process}{end}", "RES": f"res_{corner.res}{end}", "CAP": f"cap_{corner.cap}{end}"}
+    lines = []
+    for file, section in sections.items():
+        path = folder / f"corner{file}.lib"
+        if not path.is_file():
+            raise KitError(f"model library missing: {path}")
+        lines.append(f".lib {path} {section}")
+    return lines

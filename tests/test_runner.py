@@ -1,0 +1,49 @@
+import pytest
+
+from contra_mode import bench, kit, runner
+from conftest import CASES
+
+
+def test_child_gets_the_kit_name(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    assert runner.environment(tmp_path)["PDK"] == "ihp-sg13g2"
+
+
+def test_missing_osdi_refuses(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="psp103.osdi"):
+        runner.spiceinit()
+
+
+def test_missing_model_library_refuses(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/models").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="cornerMOSlv.lib"):
+        kit.model_lines(kit.corner("tt"))
+
+
+def test_missing_kit_refuses(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="no ihp-sg13g2"):
+        kit.model_folder()
+
+
+def test_failed_simulation_raises(needs_ngspice, tmp_path):
+    broken = "bbamp broken\nxdut VDD VSS INP INN OUT IBIAS nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(runner.SimulationError):
+        bench.run("dc", kit.corner("tt"), tmp_path / "broken", cell=CASES / "linear_1e4.spice", deck_text=broken)
+
+
+def test_corners_follow_the_table():
+    names = [corner.name for corner in kit.corners()]
+    assert names == ["tt", "slow", "fast"]
+    slow = kit.corner("slow")
+    assert (slow.process, slow.vdd, slow.temp, slow.res, slow.cap) == ("ss", 1.08, 85.0, "wcs", "wcs")
+    with pytest.raises(kit.KitError):
+        kit.corner("nokit")
+
+
+def test_figures_parse_only_numbers():
+    log = "idd = 12.5\nbad = nan\n  vos_mv = -1.5e-1\nnot a figure\n"
+    assert runner.figures(log) == {"idd": 12.5, "vos_mv": -0.15}
