@@ -40,6 +40,13 @@ def bench(arguments):
     return 0
 
 
+def operating_point(arguments):
+    from . import operating
+    for name in arguments.corner or [corner.name for corner in kit.corners()]:
+        print(operating.report(kit.corner(name), Path(arguments.runs, name, "op"), arguments.netlist))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="contra-mode")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -57,6 +64,12 @@ def main(argv=None):
     command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"))
     command.add_argument("--runs", default=str(ROOT / "build/runs"))
     command.set_defaults(run=bench)
+
+    command = commands.add_parser("op", help="operating point of every transistor in the follower")
+    command.add_argument("--corner", action="append")
+    command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"))
+    command.add_argument("--runs", default=str(ROOT / "build/runs"))
+    command.set_defaults(run=operating_point)
 
     arguments = parser.parse_args(argv)
     try:
