@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import bench, kit, netlist, runner
 
-QUANTITIES = ("ids", "gm", "gds", "vgs", "vds", "vth")
+QUANTITIES = ("ids", "gm", "gds", "vgs", "vds", "vth", "cgg")
 
 
 def device_name(instance, role):
@@ -40,12 +40,12 @@ def table(corner, folder, cell=None):
 def report(corner, folder, cell=None):
     figures, rows = table(corner, folder, cell)
     out = [f"operating point at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C)",
-           "| instance | role | Id (uA) | gm (uS) | gds (uS) | gm/Id (1/V) | gm/gds | Vgs (V) | Vds (V) | Vth (V) |",
-           "|---|---|---|---|---|---|---|---|---|---|"]
+           "| instance | role | Id (uA) | gm (uS) | gds (uS) | gm/Id (1/V) | gm/gds | Vgs (V) | Vds (V) | Vth (V) | Cgg (fF) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for instance, role, value in rows:
         current = abs(value["ids"])
         out.append(f"| {instance} | {role} | {current * 1e6:.3f} | {value['gm'] * 1e6:.2f} | {value['gds'] * 1e6:.4f} | "
                    f"{value['gm'] / current:.1f} | {value['gm'] / value['gds']:.0f} | {abs(value['vgs']):.3f} | "
-                   f"{abs(value['vds']):.3f} | {abs(value['vth']):.3f} |")
+                   f"{abs(value['vds']):.3f} | {abs(value['vth']):.3f} | {value['cgg'] * 1e15:.1f} |")
     out.append(f"idd = {figures['idd']:.3f} uA, balance = {figures['balance_mv']:.2f} mV, vos = {figures['vos_mv']:.3f} mV")
     return "\n".join(out)

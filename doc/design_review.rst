@@ -1,0 +1,54 @@
+Design review table
+===================
+
+This table follows the findings of the plan's design review, one row each. A row names the failing case, its severity, what was done about it, and the test or run that covers it now. Where nothing covers a finding yet, the row says so and ``signoff/pending`` holds a row for the missing part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - The closed forms do not describe the servo-held amplifier. Acm/Adm moves by about 0.04 per volt of first-stage imbalance, and eq. 24 misses the tail, sink and bias diode.
+     - high
+     - The first stage is balanced by matched current densities, and the ``dc`` bench prints the imbalance as balance_mv. A goal holds it within 5 mV at every corner. Taking d from the nominal ``cm`` run and sigma_x from a sensitivity run is not built yet.
+     - The goal on ``dc.balance_mv`` in ``signoff/bbamp.toml``, judged by ``signoff run`` at the three corners. ``doc/hand_sizing.rst`` compares the closed form (-4.21e-4) with the bench (+3.01e-4 at 2.78 mV of imbalance). Not covered: the sensitivity estimate (pending ``contra_mode:process_cmrr``) and the closed forms in code (pending ``contra_mode:equation_core``).
+   * - 2
+     - The paper's d has the opposite sign to the amplifier's Acm/Adm with vd = INP - INN, so a sign check fails on correct code.
+     - high
+     - The ``cm`` bench prints the signed real part of Acm/Adm with vd = INP - INN and vc = (INP + INN)/2. The core's single mapping to -d is not built yet.
+     - ``tests/test_benches.py``: a linear amplifier with Acm = -2 reads -2e-4, and with Acm = +1 reads +1e-4. The mapping in the core: pending ``contra_mode:equation_core``.
+   * - 3
+     - The servo leaks into the measured ratio: a plain ratio of the two runs reads y + b.
+     - high
+     - The ``cm`` bench records v(INP), v(INN) and v(OUT) in both runs and solves vout = Adm vd + Acm vc, with the servo corner at 1 mHz. We also found that the servo inductor loads the output: with 1e6 H the amplifier's 230 kOhm output resistance put -3e-5 into the imaginary part at tt. The inductor is now 1e9 H, with the capacitor sized for the same corner, and the imaginary part is printed.
+     - ``tests/test_benches.py``: Adm of 1e4 and 1e6 with Acm of 1 read 1e-4 and 1e-6 within 1 %, servo corners of 10 mHz and 1 mHz agree within 1e-6, and a 200 kOhm output resistance leaves the ratio and an imaginary part under 1e-6. The goal on ``cm.cmrr_inv_imag`` (within 1e-5) in ``signoff run``.
+   * - 4
+     - A 3 dB window on the process CMRR cannot catch a factor of 2 in d.
+     - high
+     - Not built yet. The two-part comparison with the Monte Carlo and the patches that double, halve and negate d and sigma_x come with the tool's process CMRR.
+     - Not covered. Pending ``contra_mode:mc_comparison``.
+   * - 5
+     - Sizing to the limits on the schematic at the three locked corners fails at the crossings and after wiring is added.
+     - high
+     - The optimiser's margins and crossings are not built yet. The hand sizing was made with margin instead: 71.9 degrees at the worst locked corner on the schematic.
+     - The ``loop`` bench at the three corners in ``signoff run``, on the extracted layout. The crossing run in CI terms is not built: pending ``contra_mode:crossings`` and ``contra_mode:optimiser``.
+   * - 6
+     - A 40-sample 3-sigma figure on the limit passes sign-off about half the time.
+     - medium
+     - The hand sizing holds 67.4 dB on the schematic, well above 62.5 dB. The 400-sample run that must precede a new sizing is not built yet.
+     - The process CMRR row in ``signoff run``. Not covered: pending ``contra_mode:mc400``.
+   * - 7
+     - This machine exports PDK=sky130A, and the kit's start-up file then loads nothing.
+     - medium
+     - The runner writes its own start-up file with the kit's OSDI files, sets PDK=ihp-sg13g2 for every ngspice child, and refuses to start when an OSDI file or model library is missing.
+     - ``tests/test_runner.py``.
+   * - 8
+     - A project row under the block's name stops ``signoff run`` with an error.
+     - medium
+     - Rows for parts of the mission that are not built use the name ``contra_mode``.
+     - ``signoff run signoff/bbamp.toml`` in CI reads ``signoff/pending`` whole.

@@ -1,0 +1,39 @@
+# contra-mode
+
+contra-mode sizes the baseband amplifier of an always-on wake-up receiver on IHP SG13G2 at 1.2 V for least area. Its common-mode rejection is judged as a process figure, the CMRR that holds for a process rather than for one sample ("Analysis of Random Common-Mode Rejection Ratio in Op-Amps", Sec. IV).
+
+The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `design/bbamp.toml` drives the netlist `cells/bbamp.spice` and the layout. The sizing is hand-made for now; the optimiser will write the same file later.
+
+## Set-up on a fresh machine
+
+The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` (numpy, scipy, klayout, psutil and pytest, from PyPI).
+
+```
+make        # netlist and GDS from design/bbamp.toml, with the device table and the layout size
+make test   # the tests
+```
+
+`make signoff` runs `signoff run signoff/bbamp.toml`, the whole sign-off of the built layout. Only a last line of `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, with its figure.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
+| `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the specification table |
+| `contra-mode op --corner slow` | prints every transistor's operating point in the follower |
+| `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
+
+Outside sign-off the runner loads the kit's models for the corner itself and sets `PDK=ihp-sg13g2` for every ngspice run, since this machine exports another kit's name.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `contra_mode/` | the Python package: sizing, netlist, runner, benches, layout |
+| `design/` | sizing files |
+| `cells/` | generated netlists, the LVS reference |
+| `benches/` | ngspice decks `dc`, `loop`, `cm` |
+| `signoff/` | sign-off configuration, the copied specification table, the pending list |
+| `tests/` | pytest; `tests/cases` holds own inputs |
+| `doc/` | hand sizing, design review table |
