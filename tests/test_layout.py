@@ -1,0 +1,64 @@
+import klayout.db as db
+import pytest
+
+from contra_mode.layout import bbamp, tech
+from contra_mode.netlist import PORTS
+from conftest import ROOT
+
+GOOD = (ROOT / "design/bbamp.toml").read_text()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("layout") / "bbamp.gds"
+    width, height = bbamp.build(ROOT / "design/bbamp.toml", gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, width, height
+
+
+def texts(layout, metal, datatype):
+    number, _ = tech.LAYERS[metal]
+    top = layout.top_cell()
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return set()
+    return {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+
+
+def test_one_top_cell_named_bbamp(built):
+    layout, *_ = built
+    assert [cell.name for cell in layout.top_cells()] == ["bbamp"]
+
+
+def test_every_port_labelled_on_metal_in_top_cell(built):
+    layout, *_ = built
+    pins = set().union(*(texts(layout, metal, tech.PIN) for metal in tech.METALS))
+    assert pins == set(PORTS)
+
+
+def test_probed_nets_labelled_in_top_cell(built):
+    layout, *_ = built
+    names = set().union(*(texts(layout, metal, tech.TEXT) for metal in tech.METALS))
+    assert {"stage1", "mirror"} <= names
+
+
+def test_size_is_reported_and_within_the_area_row(built):
+    layout, width, height = built
+    box = layout.top_cell().dbbox()
+    assert (width, height) == pytest.approx((box.width(), box.height()))
+    assert width * height <= 6000
+
+
+def test_capacitor_too_small_for_its_tap_is_refused(tmp_path):
+    sizing = tmp_path / "small.toml"
+    sizing.write_text(GOOD.replace("[cc]\nw = 26.0\nl = 26.0", "[cc]\nw = 2.0\nl = 2.0"))
+    assert sizing.read_text() != GOOD
+    with pytest.raises(bbamp.LayoutError, match="capacitor"):
+        bbamp.build(sizing, tmp_path / "small.gds")
+
+
+def test_missing_sizing_file_builds_nothing(tmp_path):
+    with pytest.raises(Exception, match="missing"):
+        bbamp.build(tmp_path / "none.toml", tmp_path / "none.gds")
+    assert not (tmp_path / "none.gds").exists()
