@@ -17,7 +17,7 @@ CONNECTIONS = [  # instance, role, drain, gate, source, bulk
 
 
 def um(value):
-    return f"{value:.4g}u"
+    return f"{value:.6g}u"
 
 
 def subcircuit(sizing, name="bbamp"):

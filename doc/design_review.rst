@@ -25,7 +25,7 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 3
      - The servo leaks into the measured ratio: a plain ratio of the two runs reads y + b.
      - high
-     - The ``cm`` bench records v(INP), v(INN) and v(OUT) in both runs and solves vout = Adm vd + Acm vc, with the servo corner at 1 mHz. We also found that the servo inductor loads the output: with 1e6 H the amplifier's 230 kOhm output resistance put -3e-5 into the imaginary part at tt. The inductor is now 1e9 H, with the capacitor sized for the same corner, and the imaginary part is printed.
+     - The ``cm`` bench records v(INP), v(INN) and v(OUT) in both runs and solves vout = Adm vd + Acm vc, with the servo corner at 1 mHz. We also found that the servo inductor loads the output: with 1e6 H the amplifier's 230 kOhm output resistance put -3.4e-5 into the imaginary part at tt (a cm bench run on an early trial sizing, made while writing the bench and not kept). The inductor is now 1e9 H, with the capacitor sized for the same corner, and the imaginary part is printed.
      - ``tests/test_benches.py``: Adm of 1e4 and 1e6 with Acm of 1 read 1e-4 and 1e-6 within 1 %, servo corners of 10 mHz and 1 mHz agree within 1e-6, and a 200 kOhm output resistance leaves the ratio and an imaginary part under 1e-6. The goal on ``cm.cmrr_inv_imag`` (within 1e-5) in ``signoff run``.
    * - 4
      - A 3 dB window on the process CMRR cannot catch a factor of 2 in d.
@@ -35,12 +35,12 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 5
      - Sizing to the limits on the schematic at the three locked corners fails at the crossings and after wiring is added.
      - high
-     - The optimiser's margins and crossings are not built yet. The hand sizing was made with margin instead: 71.9 degrees at the worst locked corner on the schematic.
+     - The optimiser's margins and crossings are not built yet. The hand sizing was made with margin instead: 71.9 degrees at the worst locked corner on the schematic (``contra-mode bench loop``) and 71.4 degrees on the extracted layout (``signoff run``).
      - The ``loop`` bench at the three corners in ``signoff run``, on the extracted layout. The crossing run in CI terms is not built: pending ``contra_mode:crossings`` and ``contra_mode:optimiser``.
    * - 6
      - A 40-sample 3-sigma figure on the limit passes sign-off about half the time.
      - medium
-     - The hand sizing holds 67.4 dB on the schematic, well above 62.5 dB. The 400-sample run that must precede a new sizing is not built yet.
+     - The hand sizing holds 67.4 dB on the schematic (``signoff sim signoff/bbamp.toml cm --schematic``) and 67.0 dB on the extracted layout (``signoff run``), above 62.5 dB. The 400-sample run that must precede a new sizing is not built yet.
      - The process CMRR row in ``signoff run``. Not covered: pending ``contra_mode:mc400``.
    * - 7
      - This machine exports PDK=sky130A, and the kit's start-up file then loads nothing.

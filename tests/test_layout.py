@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from contra_mode import sizing
 from contra_mode.layout import bbamp, tech
 from contra_mode.netlist import PORTS
 from conftest import ROOT
@@ -62,3 +63,14 @@ def test_missing_sizing_file_builds_nothing(tmp_path):
     with pytest.raises(Exception, match="missing"):
         bbamp.build(tmp_path / "none.toml", tmp_path / "none.gds")
     assert not (tmp_path / "none.gds").exists()
+
+
+@pytest.mark.parametrize("width,ok", [("0.29", True), ("0.295", False), ("0.3", True), ("0.305", True)])
+def test_narrow_finger_off_grid_is_refused(width, ok):
+    design = sizing.parse(GOOD.replace("[bias]\nw = 4.0\nl = 8.0\nng = 1", f"[bias]\nw = {width}\nl = 8.0\nng = 1"))
+    assert design.transistors["bias"].w == float(width)
+    if ok:
+        bbamp.refuse_broken_fingers(design)
+    else:
+        with pytest.raises(bbamp.LayoutError, match=r"\[bias\].*295 nm"):
+            bbamp.refuse_broken_fingers(design)

@@ -358,9 +358,18 @@ def draw(design, rows, nested, turned):
     return layout, top
 
 
+def refuse_broken_fingers(design):
+    """The PCell draws a finger under 0.3 um that is off the 10 nm grid without contacts, and says nothing."""
+    for role, transistor in design.transistors.items():
+        finger = nm(transistor.w / transistor.ng)
+        if finger < 300 and finger % 10:
+            raise LayoutError(f"[{role}]: a finger of {finger} nm is under 300 nm and off the 10 nm grid")
+
+
 def build(sizing_path, gds_path):
     """Writes the smallest layout over the foldings and placements; returns its width and height in um."""
     design = sizing.load(sizing_path)
+    refuse_broken_fingers(design)
     tech.load_library()
     best, problems = None, []
     sides = (False, True) if design.cc.w != design.cc.l else (False,)
