@@ -32,17 +32,7 @@ class Transistor:
 
 
 @dataclass(frozen=True)
-class Capacitor:
-    w: float
-    l: float
-
-    @property
-    def area(self):
-        return self.w * self.l
-
-
-@dataclass(frozen=True)
-class Resistor:
+class Passive:
     w: float
     l: float
 
@@ -55,8 +45,8 @@ class Resistor:
 class Sizing:
     source: str
     transistors: dict
-    cc: Capacitor
-    rz: Resistor
+    cc: Passive
+    rz: Passive
 
     @property
     def active_area(self):
@@ -113,8 +103,8 @@ def parse(text, where="sizing"):
         extra = sorted(set(entry) - {"w", "l"})
         if extra:
             raise SizingError(f"{where} [{name}]: unknown key '{extra[0]}'")
-    capacitor = Capacitor(_number(cc, "w", f"{where} [cc]", 1.14, 200.0), _number(cc, "l", f"{where} [cc]", 1.14, 200.0))
-    resistor = Resistor(_number(rz, "w", f"{where} [rz]", 0.5, 20.0), _number(rz, "l", f"{where} [rz]", 0.5, 500.0))
+    capacitor = Passive(_number(cc, "w", f"{where} [cc]", 1.14, 200.0), _number(cc, "l", f"{where} [cc]", 1.14, 200.0))
+    resistor = Passive(_number(rz, "w", f"{where} [rz]", 0.5, 20.0), _number(rz, "l", f"{where} [rz]", 0.5, 500.0))
     return Sizing(where, transistors, capacitor, resistor)
 
 
