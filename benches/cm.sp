@@ -29,7 +29,8 @@ alter @vdn[acphase]=0
 alter @vcm[acmag]=1
 ac lin 1 1 1
 
-* vout = Adm vd + Acm vc, with vd = INP - INN and vc = (INP + INN)/2, solved over both runs
+* vout = Adm vd + Acm vc, with vd = INP - INN and vc = (INP + INN)/2, solved over both runs.
+* cmrr_inv keeps its sign. INN drives the mirror's diode side, so it is -d in the paper's convention.
 let vd1 = ac1.v(inp)-ac1.v(inn)
 let vc1 = (ac1.v(inp)+ac1.v(inn))/2
 let vo1 = ac1.v(out)

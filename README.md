@@ -6,7 +6,7 @@ The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `desig
 
 ## Set-up on a fresh machine
 
-The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` (numpy, scipy, klayout, psutil and pytest, from PyPI).
+The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` (klayout, psutil and pytest, from PyPI; the kit's PCell library asks for psutil).
 
 ```
 make        # netlist and GDS from design/bbamp.toml, with the device table and the layout size
