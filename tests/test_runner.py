@@ -47,3 +47,13 @@ def test_corners_follow_the_table():
 def test_figures_parse_only_numbers():
     log = "idd = 12.5\nbad = nan\n  vos_mv = -1.5e-1\nnot a figure\n"
     assert runner.figures(log) == {"idd": 12.5, "vos_mv": -0.15}
+
+
+def test_missing_cell_netlist_raises(tmp_path):
+    with pytest.raises(runner.SimulationError, match="cell netlist missing"):
+        bench.run("dc", kit.corner("tt"), tmp_path / "none", cell=tmp_path / "none.spice")
+
+
+def test_deck_without_title_raises():
+    with pytest.raises(runner.SimulationError, match="title"):
+        bench.compose("\nVdd VDD 0 1.2\n", kit.corner("tt"), "")
