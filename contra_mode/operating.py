@@ -1,13 +1,12 @@
 from pathlib import Path
 
-from . import bench, kit, netlist, runner
+from . import bench, kit, netlist, runner, sizing
 
 QUANTITIES = ("ids", "gm", "gds", "vgs", "vds", "vth", "cgg")
 
 
 def device_name(instance, role):
-    kind = "nmos" if role in ("pair", "tail", "sink", "bias") else "pmos"
-    return f"@n.xdut.{instance.lower()}.nsg13_lv_{kind}"
+    return f"@n.xdut.{instance.lower()}.n{sizing.TRANSISTORS[role][0]}"
 
 
 def deck():
@@ -19,7 +18,8 @@ def deck():
             lines.append(f"let {instance.lower()}_{quantity} = {device_name(instance, role)}[{quantity}]")
     names = [f"{instance.lower()}_{quantity}" for instance, *_ in netlist.CONNECTIONS for quantity in QUANTITIES]
     lines.append("print " + " ".join(names))
-    lines.append("print v(xdut.stage1) v(xdut.mirror) v(xdut.tail) v(out)")
+    lines += ["let node_stage1 = v(xdut.stage1)", "let node_mirror = v(xdut.mirror)", "let node_tail = v(xdut.tail)",
+              "let node_out = v(out)", "print node_stage1 node_mirror node_tail node_out"]
     marker = "print idd vos_mv balance_mv\n"
     if marker not in text:
         raise runner.SimulationError("benches/dc.sp no longer prints its figures on one line")

@@ -163,6 +163,8 @@ class Amplifier:
                         continue
                     track = self._track(tier, net, upper, lower)
                     if track is None:
+                        if net not in netlist.PORTS:
+                            raise LayoutError(f"{name}: net {net} stays in its tier and would be left unwired")
                         canvas.label("Metal3", net, x, (min(ys) + max(ys)) // 2, port=True)
                         continue
                     self._column(x, ys, track.y)
