@@ -48,23 +48,47 @@ class Corner:
         return dict(self.params)[name]
 
 
-def corners(limits=None):
-    """The corners of the specification table, in its order."""
-    limits = Path(limits or ROOT / "signoff/bbamp.limits.toml")
-    if not limits.is_file():
-        raise KitError(f"specification table missing: {limits}")
-    table = tomllib.loads(limits.read_text())
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"sign-off file missing: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: not valid TOML ({error})") from None
+
+
+def _corners(table, where):
     found = []
     for entry in table.get("corner", []):
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res", "typ"), entry.get("cap", "typ"), tuple(entry.get("params", {}).items())))
-    if not found:
-        raise KitError(f"{limits} has no [[corner]]")
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ"), tuple(entry.get("params", {}).items())))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"{where}: a [[corner]] is incomplete or garbled ({error!r})") from None
     return found
 
 
-def corner(name, limits=None):
-    for each in corners(limits):
+def corners(config=None):
+    """The corners of the sign-off configuration: the specification table's, then the project's crossings."""
+    config = Path(config or ROOT / "signoff/bbamp.toml")
+    table = _read(config)
+    include = table.get("include", [])
+    found = []
+    for path in [include] if isinstance(include, str) else include:
+        found += _corners(_read(ROOT / path), path)
+    found += _corners(table, config)
+    if not found:
+        raise KitError(f"{config} and its includes have no [[corner]]")
+    names = [each.name for each in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise KitError(f"{config}: corner {twice[0]!r} is given twice")
+    return found
+
+
+def corner(name, config=None):
+    for each in corners(config):
         if each.name == name:
             return each
     raise KitError(f"no corner named {name!r}")

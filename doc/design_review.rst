@@ -36,7 +36,7 @@ This table follows the findings of the plan's design review, one row each. A row
      - Sizing to the limits on the schematic at the three locked corners fails at the crossings and after wiring is added.
      - high
      - The optimiser's margins and crossings are not built yet. The hand sizing was made with margin instead: 71.9 degrees at the worst locked corner on the schematic (``contra-mode bench loop``) and 71.4 degrees on the extracted layout (``signoff run``).
-     - The ``loop`` bench at the three corners in ``signoff run``, on the extracted layout. The crossing run in CI terms is not built: pending ``contra_mode:crossings`` and ``contra_mode:optimiser``.
+     - The ``loop`` bench at the three locked corners and the four crossings in ``signoff run``, on the layout extracted with wire resistance (finding 9). The optimiser's margins: pending ``contra_mode:optimiser``.
    * - 6
      - A 40-sample 3-sigma figure on the limit passes sign-off about half the time.
      - medium
@@ -52,3 +52,8 @@ This table follows the findings of the plan's design review, one row each. A row
      - medium
      - Rows for parts of the mission that are not built use the name ``contra_mode``.
      - ``signoff run signoff/bbamp.toml`` in CI reads ``signoff/pending`` whole.
+   * - 9
+     - The crossings ran only the shortest bench, the ``dc`` operating point, so a layout whose wiring drops the phase margin below 60 degrees at a crossing while the locked corners pass would be signed off. Gain, bandwidth and CMRR were not seen there either. The same case came from the second review of the plan.
+     - high
+     - The four crossings (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V) are ``[[corner]]`` entries of ``signoff/bbamp.toml``. Every binding row without corners of its own now runs ``dc``, ``loop`` and ``cm`` on the extracted netlist at seven corners in every ``signoff run``. The extraction now includes wire resistance. The Monte Carlo rows keep the specification's corners.
+     - ``signoff run signoff/bbamp.toml`` in CI. On the current layout the least phase margin is 67.87 degrees at ss_bcs. A copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on that copy). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.

@@ -104,4 +104,55 @@ The closed form d = -go (gdi + gdl) / (2 gmi gml) of the balanced first stage gi
 
 The lengths were chosen for this figure. The NMOS devices of this kit keep a gm/gds of only 40 to 60 even at 8 um, so the tail's go and the pair's gdi cannot be made small. The PMOS mirror was widened to 10 um / 1 um instead, which puts it in weak inversion (gm/Id of 19.7) and gives 2.3 times the gml of a 2 um / 2 um mirror (17.6 uS). Earlier trials on the same benches, with the pair at 4 um / 4 um, the tail at 4 um / 10 um and the mirror at 2 um / 2 um, gave cmrr_inv of 1.14e-3 at slow (a cm bench run made while sizing; that trial file was not kept).
 
-With 40 mismatch samples at each corner (``signoff sim signoff/bbamp.toml cm --schematic``) the largest |mean| + 3 sigma was 4.28e-4, at slow, a process CMRR of 67.4 dB on the schematic. On the extracted layout of 66.09 um x 49.32 um, ``signoff run signoff/bbamp.toml`` gives 3.50e-4 at tt, 4.46e-4 at slow and 3.08e-4 at fast, so 67.0 dB at the worst corner. Mismatch draws follow the extracted device order, so the schematic and layout figures come from different draws.
+With 40 mismatch samples at each corner (``signoff sim signoff/bbamp.toml cm --schematic``) the largest |mean| + 3 sigma was 4.28e-4, at slow, a process CMRR of 67.4 dB on the schematic. The extracted figures are in the next section. Mismatch draws follow the extracted device order, so the schematic and layout figures come from different draws.
+
+Sign-off
+--------
+
+The figures below come from ``signoff run signoff/bbamp.toml`` on the layout of 66.09 um x 49.32 um, extracted with wire resistance and capacitance (``parasitics = "rc"``, 198.4 fF and 179 resistors of wiring). Every binding row without corners of its own ran at seven corners: the three locked ones and four crossings (``ss_bcs``, ``ff_wcs``, ``ss_cold``, ``ff_hot_low``, defined in ``signoff/bbamp.toml``). The Monte Carlo rows ran at the corners that the specification names. The verdict was SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - least figure
+     - at
+   * - supply current
+     - at most 40 uA
+     - 21.81 uA
+     - ff_hot_low
+   * - DC gain
+     - at least 60 dB
+     - 65.40 dB
+     - ff_hot_low
+   * - unity-gain bandwidth
+     - at least 2 MHz
+     - 3.69 MHz
+     - slow
+   * - phase margin
+     - at least 60 deg
+     - 67.87 deg
+     - ss_bcs
+   * - process CMRR, |mean| + 3 sigma of Acm/Adm, 40 samples
+     - within +/-1e-3
+     - 4.35e-4 (67.2 dB)
+     - slow
+   * - area
+     - at most 6000 um2
+     - 3259.6 um2
+     - bounding box
+   * - 3-sigma offset (stretch)
+     - within +/-5 mV
+     - -4.35 mV
+     - tt
+   * - first-stage balance (goal)
+     - within +/-5 mV
+     - -4.57 mV
+     - ss_cold
+
+The mean -/+ 3 sigma of Acm/Adm spans 2.36e-4 to 3.40e-4 at tt, 2.45e-4 to 4.35e-4 at slow and 2.02e-4 to 2.97e-4 at fast. With capacitance alone (the run of the first layout) the least phase margin at the three locked corners was 71.4 degrees at fast, and the process CMRR 4.46e-4 at slow.
+
+The balance has the least margin of all. It reads -4.31 mV at ss_cold on the schematic (``contra-mode bench dc --corner ss_cold``) and -4.57 mV after extraction. The wire resistance that this extraction adds moves it by 0.27 mV to 0.39 mV at the locked corners (at tt, -2.78 mV with capacitance alone in the run of the first layout, -3.11 mV now). Which wires carry that drop was not traced.
+
+The compensation is steep at ff_wcs. A copy of this design with the nulling resistor lengthened from 30 um to 34 um keeps 70.9 degrees or more at the three locked corners but falls to 59.8 degrees at ff_wcs, and 38 um gives 28.4 degrees there (``signoff run signoff/bbamp.toml --only spec`` on each copy). A longer or wcs resistor puts the left-half-plane zero lower, and the unity-gain crossing at ff_wcs moves from 11.5 MHz to 17.8 MHz between 30 um and 34 um. The optimiser must therefore keep the crossings among its constraints.

@@ -37,11 +37,37 @@ def test_failed_simulation_raises(needs_ngspice, tmp_path):
 
 def test_corners_follow_the_table():
     names = [corner.name for corner in kit.corners()]
-    assert names == ["tt", "slow", "fast"]
+    assert names == ["tt", "slow", "fast", "ss_bcs", "ff_wcs", "ss_cold", "ff_hot_low"]
     slow = kit.corner("slow")
     assert (slow.process, slow.vdd, slow.temp, slow.res, slow.cap) == ("ss", 1.08, 85.0, "wcs", "wcs")
     with pytest.raises(kit.KitError):
         kit.corner("nokit")
+
+
+@pytest.mark.parametrize("name,expected", [
+    ("ss_bcs", ("ss", 1.08, 85.0, "bcs", "bcs", 0.8e-6)),
+    ("ff_wcs", ("ff", 1.32, -40.0, "wcs", "wcs", 1.2e-6)),
+    ("ss_cold", ("ss", 1.08, -40.0, "typ", "typ", 0.8e-6)),
+    ("ff_hot_low", ("ff", 1.08, 85.0, "typ", "typ", 1.2e-6)),
+])
+def test_crossings_cross_the_locked_corners(name, expected):
+    each = kit.corner(name)
+    assert (each.process, each.vdd, each.temp, each.res, each.cap, each.param("ibias")) == expected
+    assert each.param("vcm") == 0.6
+
+
+@pytest.mark.parametrize("case,words", [("config_garbled.toml", "not valid TOML"),
+                                        ("config_include_missing.toml", "sign-off file missing"),
+                                        ("config_corner_twice.toml", "'slow' is given twice"),
+                                        ("config_corner_incomplete.toml", "incomplete or garbled")])
+def test_bad_configuration_refuses(case, words):
+    with pytest.raises(kit.KitError, match=words):
+        kit.corners(CASES / case)
+
+
+def test_missing_configuration_refuses(tmp_path):
+    with pytest.raises(kit.KitError, match="sign-off file missing"):
+        kit.corners(tmp_path / "none.toml")
 
 
 def test_figures_parse_only_numbers():

@@ -1,0 +1,4 @@
+[[corner]]
+name = "ss_cold"
+process = "ss"
+temp = -40

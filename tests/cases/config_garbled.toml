@@ -1,0 +1,3 @@
+include = "signoff/bbamp.limits.toml"
+[[corner]
+name = "tt"

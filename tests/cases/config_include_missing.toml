@@ -1,0 +1,1 @@
+include = "signoff/nosuch.limits.toml"

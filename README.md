@@ -15,12 +15,14 @@ make test   # the tests
 
 `make signoff` runs `signoff run signoff/bbamp.toml`, the whole sign-off of the built layout. Only a last line of `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, with its figure.
 
+The layout is extracted with wire resistance and capacitance. Every binding row without corners of its own is held at seven corners: the three of the specification table and four crossings defined in `signoff/bbamp.toml` (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V). The Monte Carlo rows run at the corners that the specification names.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
-| `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the specification table |
+| `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
 | `contra-mode op --corner slow` | prints every transistor's operating point in the follower |
 | `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
 
