@@ -64,7 +64,7 @@ def _corners(table, where):
         try:
             found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                                 entry.get("res", "typ"), entry.get("cap", "typ"), tuple(entry.get("params", {}).items())))
-        except (KeyError, TypeError, ValueError) as error:
+        except (AttributeError, KeyError, TypeError, ValueError) as error:
             raise KitError(f"{where}: a [[corner]] is incomplete or garbled ({error!r})") from None
     return found
 
