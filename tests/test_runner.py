@@ -59,7 +59,8 @@ def test_crossings_cross_the_locked_corners(name, expected):
 @pytest.mark.parametrize("case,words", [("config_garbled.toml", "not valid TOML"),
                                         ("config_include_missing.toml", "sign-off file missing"),
                                         ("config_corner_twice.toml", "'slow' is given twice"),
-                                        ("config_corner_incomplete.toml", "incomplete or garbled")])
+                                        ("config_corner_incomplete.toml", "incomplete or garbled"),
+                                        ("config_corner_params.toml", "incomplete or garbled")])
 def test_bad_configuration_refuses(case, words):
     with pytest.raises(kit.KitError, match=words):
         kit.corners(CASES / case)
