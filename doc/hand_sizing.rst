@@ -109,7 +109,7 @@ With 40 mismatch samples at each corner (``signoff sim signoff/bbamp.toml cm --s
 Sign-off
 --------
 
-The figures below come from ``signoff run signoff/bbamp.toml`` at commit e1f55bc, on the layout of 66.09 um x 49.32 um, extracted with wire resistance and capacitance (``parasitics = "rc"``, 198.4 fF and 179 resistors of wiring). Every binding row without corners of its own ran at seven corners: the three locked ones and four crossings (``ss_bcs``, ``ff_wcs``, ``ss_cold``, ``ff_hot_low``, defined in ``signoff/bbamp.toml``). The Monte Carlo rows ran at the corners that the specification names. The verdict was SIGNOFF PASS, and ``bash .ci/run`` on a fresh clone of the two later commits, which touch only the corner reader and its tests, printed the same figures.
+The figures below come from ``signoff run signoff/bbamp.toml`` at commit e1f55bc, on the layout of 66.09 um x 49.32 um, extracted with wire resistance and capacitance (``parasitics = "rc"``, 198.4 fF and 179 resistors of wiring). Every binding row without corners of its own ran at seven corners: the three locked ones and four crossings (``ss_bcs``, ``ff_wcs``, ``ss_cold``, ``ff_hot_low``, defined in ``signoff/bbamp.toml``). The Monte Carlo rows ran at the corners that the specification names. The verdict was SIGNOFF PASS. ``signoff run signoff/bbamp.toml -v`` at commit 1eb0580, after changes to the corner reader, its tests and this note, gave the same binding figures.
 
 .. list-table::
    :header-rows: 1
