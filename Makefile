@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all build netlist test signoff clean
+.PHONY: all build netlist test test-core paper signoff clean
 
 all: build
 
@@ -21,6 +21,12 @@ netlist: $(STAMP)
 
 test: $(STAMP)
 	$(PY) -m pytest -q
+
+test-core: $(STAMP)
+	$(PY) -m pytest -q tests/test_cmrr.py tests/test_derivation.py
+
+paper: $(STAMP)
+	$(PY) -m contra_mode paper --derivation
 
 signoff: build
 	signoff run signoff/bbamp.toml

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, sizing
+from . import cmrr, kit, netlist, sizing
 
 ROOT = kit.ROOT
 
@@ -47,6 +47,16 @@ def operating_point(arguments):
     return 0
 
 
+def paper(arguments):
+    from . import paper as reproduction
+    print(reproduction.report(arguments.seed, arguments.samples, arguments.large))
+    if arguments.derivation:
+        from . import derivation
+        print()
+        print(derivation.summary())
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="contra-mode")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -71,10 +81,17 @@ def main(argv=None):
     command.add_argument("--runs", default=str(ROOT / "build/runs"))
     command.set_defaults(run=operating_point)
 
+    command = commands.add_parser("paper", help="the paper's Tables 2 and 3 from the equation core")
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--samples", type=int, default=200)
+    command.add_argument("--large", type=int, default=1_000_000)
+    command.add_argument("--derivation", action="store_true", help="also solve the first stage with sympy")
+    command.set_defaults(run=paper)
+
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (sizing.SizingError, kit.KitError) as error:
+    except (sizing.SizingError, kit.KitError, cmrr.CmrrError) as error:
         print(f"contra-mode: {error}", file=sys.stderr)
         return 2
 

@@ -16,12 +16,12 @@ This table follows the findings of the plan's design review, one row each. A row
      - The closed forms do not describe the servo-held amplifier. Acm/Adm moves by about 0.04 per volt of first-stage imbalance, and eq. 24 misses the tail, sink and bias diode.
      - high
      - The first stage is balanced by matched current densities, and the ``dc`` bench prints the imbalance as balance_mv. A goal holds it within 5 mV at every corner. Taking d from the nominal ``cm`` run and sigma_x from a sensitivity run is not built yet.
-     - The goal on ``dc.balance_mv`` in ``signoff/bbamp.toml``, judged by ``signoff run`` at the three corners. ``doc/hand_sizing.rst`` compares the closed form (-4.21e-4) with the bench (+3.01e-4 at 2.78 mV of imbalance). Not covered: the sensitivity estimate (pending ``contra_mode:process_cmrr``) and the closed forms in code (pending ``contra_mode:equation_core``).
+     - The goal on ``dc.balance_mv`` in ``signoff/bbamp.toml``, judged by ``signoff run`` at seven corners. ``doc/hand_sizing.rst`` compares the closed form (-4.21e-4) with the bench (+3.01e-4 at 2.78 mV of imbalance). The closed forms are in the equation core, checked against a numerical solve of the first stage in ``tests/test_derivation.py``, and ``doc/equation_core.rst`` says where they stop describing bbamp. Not covered: the sensitivity estimate (pending ``contra_mode:process_cmrr``).
    * - 2
      - The paper's d has the opposite sign to the amplifier's Acm/Adm with vd = INP - INN, so a sign check fails on correct code.
      - high
-     - The ``cm`` bench prints the signed real part of Acm/Adm with vd = INP - INN and vc = (INP + INN)/2. The core's single mapping to -d is not built yet.
-     - ``tests/test_benches.py``: a linear amplifier with Acm = -2 reads -2e-4, and with Acm = +1 reads +1e-4. The mapping in the core: pending ``contra_mode:equation_core``.
+     - The ``cm`` bench prints the signed real part of Acm/Adm with vd = INP - INN and vc = (INP + INN)/2. The equation core maps the paper's d to bbamp's -d in ``cmrr.amplifier_ratio`` and ``cmrr.paper_d`` only.
+     - ``tests/test_benches.py``: a linear amplifier with Acm = -2 reads -2e-4, and with Acm = +1 reads +1e-4. ``tests/test_cmrr.py`` holds the mapping and checks that the diode-side gate in ``contra_mode/netlist.py`` is INN.
    * - 3
      - The servo leaks into the measured ratio: a plain ratio of the two runs reads y + b.
      - high

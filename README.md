@@ -6,7 +6,7 @@ The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `desig
 
 ## Set-up on a fresh machine
 
-The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` (klayout, psutil and pytest, from PyPI; the kit's PCell library asks for psutil).
+The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, sympy, psutil (the kit's PCell library asks for it) and pytest.
 
 ```
 make        # netlist and GDS from design/bbamp.toml, with the device table and the layout size
@@ -14,6 +14,8 @@ make test   # the tests
 ```
 
 `make signoff` runs `signoff run signoff/bbamp.toml`, the whole sign-off of the built layout. Only a last line of `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, with its figure.
+
+The sign-off also plants each fault listed in `signoff/bbamp.toml` in a copy of the project and expects the named test to catch it. The first is the sign of |d| flipped in the process CMRR, which `make test-core` (the equation core's tests) must report.
 
 The layout is extracted with wire resistance and capacitance. Every binding row without corners of its own is held at seven corners: the three of the specification table and four crossings defined in `signoff/bbamp.toml` (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V). The Monte Carlo rows run at the corners that the specification names.
 
@@ -24,6 +26,7 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
 | `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
 | `contra-mode op --corner slow` | prints every transistor's operating point in the follower |
+| `contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
 | `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
 
 Outside sign-off the runner loads the kit's models for the corner itself and sets `PDK=ihp-sg13g2` for every ngspice run, since this machine exports another kit's name.
@@ -32,10 +35,10 @@ Outside sign-off the runner loads the kit's models for the corner itself and set
 
 | folder | contents |
 |---|---|
-| `contra_mode/` | the Python package: sizing, netlist, runner, benches, layout |
+| `contra_mode/` | the Python package: equation core and derivation, sizing, netlist, runner, benches, layout |
 | `design/` | sizing files |
 | `cells/` | generated netlists, the LVS reference |
 | `benches/` | ngspice decks `dc`, `loop`, `cm` |
 | `signoff/` | sign-off configuration, the copied specification table, the pending list |
-| `tests/` | pytest; `tests/cases` holds own inputs |
-| `doc/` | hand sizing, design review table |
+| `tests/` | pytest; `tests/cases` holds own inputs, `tests/faults` the planted faults |
+| `doc/` | hand sizing, equation core study, design review table |
