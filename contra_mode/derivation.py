@@ -1,3 +1,5 @@
+import functools
+
 import sympy as sp
 
 from .cmrr import DIODE_GATE
@@ -44,6 +46,7 @@ def nodal_equations():
     ]
 
 
+@functools.cache
 def _numerators():
     """vout = (N1 vin1 + N2 vin2) / D by Cramer's rule, each a polynomial, so nothing needs cancelling."""
     unknowns = [v_tail, v_diode, v_out]
@@ -55,7 +58,7 @@ def _numerators():
         replaced = conductance.copy()
         replaced[:, 2] = drive[:, column]
         numerators.append(sp.expand(replaced.det(method="berkowitz")))
-    return numerators, sp.expand(conductance.det(method="berkowitz"))
+    return tuple(numerators), sp.expand(conductance.det(method="berkowitz"))
 
 
 def _nominal(expression):
@@ -95,8 +98,9 @@ def ratio_parts():
                                 - nominal_second * _nominal(sp.diff(first, symbol))))
         if change == 0:
             continue
+        # a term of order zero would break the paper's picture, so it is kept and shows in the comparison
         term = leading(change, square)
-        if sp.Poly(term, epsilon).degree() == 1:
+        if sp.Poly(term, epsilon).degree() <= 1:
             x += term * symbol
     return d, sp.expand(x)
 
