@@ -1,11 +1,12 @@
 PYTHON ?= python3
+SAMPLES ?= 40
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all build netlist test test-core paper signoff clean
+.PHONY: all build netlist cmrr mc test test-core test-process paper signoff clean
 
-all: build
+all: build cmrr
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,11 +20,20 @@ build: $(STAMP)
 netlist: $(STAMP)
 	$(PY) -m contra_mode build --no-layout
 
+cmrr: $(STAMP)
+	$(PY) -m contra_mode cmrr --terms 3
+
+mc: $(STAMP)
+	$(PY) -m contra_mode mc --samples $(SAMPLES)
+
 test: $(STAMP)
 	$(PY) -m pytest -q
 
 test-core: $(STAMP)
 	$(PY) -m pytest -q tests/test_cmrr.py tests/test_derivation.py
+
+test-process: $(STAMP)
+	$(PY) -m pytest -q tests/test_process.py
 
 paper: $(STAMP)
 	$(PY) -m contra_mode paper --derivation

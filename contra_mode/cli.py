@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cmrr, kit, netlist, sizing
+from . import cmrr, kit, netlist, runner, sizing
 
 ROOT = kit.ROOT
 
@@ -47,6 +47,65 @@ def operating_point(arguments):
     return 0
 
 
+def _corners(arguments):
+    return [kit.corner(name) for name in arguments.corner] if arguments.corner else kit.corners()
+
+
+def process_cmrr(arguments):
+    from . import process
+    print(f"process CMRR of {arguments.netlist}: d from the nominal cm bench, sigma_x from one run for each "
+          "mismatch parameter of each transistor at +1 sigma")
+    print("| corner | Acm/Adm | sigma_x | process CMRR | eq. 16 with gdl | eq. 16 / tool | eq. 24 | eq. 24 / tool | balance (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    reports = []
+    for corner in _corners(arguments):
+        report = process.sensitivity(corner, Path(arguments.runs, corner.name, "sensitivity"), arguments.netlist)
+        closed = process.closed_forms(corner, Path(arguments.runs, corner.name, "op"), arguments.netlist)
+        reports.append(report)
+        print(f"| {corner.name} | {report.ratio:+.4e} | {report.sigma_x:.4e} | {report.process_db:.2f} dB | "
+              f"{closed.ratio_eq16:+.4e} | {closed.ratio_eq16 / report.ratio:.2f}x | {closed.sigma_eq24:.4e} | "
+              f"{closed.sigma_eq24 / report.sigma_x:.2f}x | {closed.balance_mv:+.2f} |")
+    worst = process.least(reports)
+    print(f"least process CMRR: {worst.process_db:.2f} dB at {worst.corner} "
+          f"(|d| = {abs(worst.d):.4e}, 3 sigma_x = {3 * worst.sigma_x:.4e})")
+    if arguments.terms:
+        for report in reports:
+            print(f"largest terms at {report.corner} (change of Acm/Adm at +1 sigma, share of sigma_x^2): " + ", ".join(
+                f"{term.instance} {term.parameter} {term.change:+.2e} {term.change**2 / report.sigma_x**2:.0%}"
+                for term in report.largest(arguments.terms)))
+    return 0
+
+
+def monte_carlo(arguments):
+    from . import cmrr as core, process
+    print(f"Monte Carlo of {arguments.netlist}: {arguments.samples} samples a corner, seeds {arguments.seed} to "
+          f"{arguments.seed + arguments.samples - 1}, the kit's mismatch models")
+    rows = []
+    for corner in _corners(arguments):
+        folder = Path(arguments.runs, corner.name)
+        samples = process.monte_carlo(corner, folder / "mc", arguments.samples, arguments.netlist, arguments.seed)
+        report = process.sensitivity(corner, folder / "sensitivity", arguments.netlist)
+        rows.append((corner, samples, report))
+        print(f"\n{corner.name}: mean Acm/Adm {samples.mean:+.4e}, sigma {samples.sigma:.4e}, "
+              f"process CMRR {samples.process_db:.2f} dB, 3-sigma offset {samples.offset_3sigma_mv:.2f} mV")
+        print(f"  tool: Acm/Adm {report.ratio:+.4e}, sigma_x {report.sigma_x:.4e}, {report.process_db:.2f} dB; "
+              f"sigma / sigma_x = {samples.sigma / report.sigma_x:.3f}")
+        print("  c = 1/|Acm/Adm| in bins of equal probability under eq. 32 (tool's d and sigma_x)")
+        for low, high, seen, expected in process.histogram(samples, report.d, report.sigma_x):
+            print(f"  {low:9.1f} to {high:9.1f} | {seen:4d} {'#' * seen:<12.12s} expected {expected:6.1f}")
+    print()
+    print("| corner | samples | mean Acm/Adm | sigma | process CMRR | tool | sigma / sigma_x | 3-sigma offset (mV) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner, samples, report in rows:
+        print(f"| {corner.name} | {len(samples.ratio)} | {samples.mean:+.4e} | {samples.sigma:.4e} | "
+              f"{samples.process_db:.2f} dB | {report.process_db:.2f} dB | {samples.sigma / report.sigma_x:.3f} | "
+              f"{samples.offset_3sigma_mv:.2f} |")
+    least = process.least(samples for _, samples, _ in rows)
+    print(f"least process CMRR from the samples: {least.process_db:.2f} dB at {least.corner} "
+          f"({core.db(1e3):.0f} dB is the specification's limit)")
+    return 0
+
+
 def paper(arguments):
     from . import paper as reproduction
     print(reproduction.report(arguments.seed, arguments.samples, arguments.large))
@@ -81,6 +140,21 @@ def main(argv=None):
     command.add_argument("--runs", default=str(ROOT / "build/runs"))
     command.set_defaults(run=operating_point)
 
+    command = commands.add_parser("cmrr", help="the tool's process CMRR with the closed forms beside it")
+    command.add_argument("--corner", action="append")
+    command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"))
+    command.add_argument("--runs", default=str(ROOT / "build/runs"))
+    command.add_argument("--terms", type=int, default=0, help="print the N largest mismatch terms of each corner")
+    command.set_defaults(run=process_cmrr)
+
+    command = commands.add_parser("mc", help="Monte Carlo of the netlist with the kit's mismatch models")
+    command.add_argument("--samples", type=int, default=40)
+    command.add_argument("--seed", type=int, default=1, help="seed of the first sample")
+    command.add_argument("--corner", action="append")
+    command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"))
+    command.add_argument("--runs", default=str(ROOT / "build/runs"))
+    command.set_defaults(run=monte_carlo)
+
     command = commands.add_parser("paper", help="the paper's Tables 2 and 3 from the equation core")
     command.add_argument("--seed", type=int, default=1)
     command.add_argument("--samples", type=int, default=200)
@@ -91,7 +165,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (sizing.SizingError, kit.KitError, cmrr.CmrrError) as error:
+    except (sizing.SizingError, kit.KitError, cmrr.CmrrError, runner.SimulationError) as error:
         print(f"contra-mode: {error}", file=sys.stderr)
         return 2
 

@@ -1,4 +1,5 @@
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -106,3 +107,36 @@ def model_lines(corner, mismatch=False):
             raise KitError(f"model library missing: {path}")
         lines.append(f".lib {path} {section}")
     return lines
+
+
+# MISMATCH
+MISMATCH_LIBRARY = "sg13g2_moslv_mismatch.lib"
+MISMATCH_KEYS = ("delvto", "factuo", "dw", "dl")
+PARAM = re.compile(r"^\.param\s+(sg13g2_lv_[np]mos)_(\w+)_mm\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.I)
+
+
+def mismatch(path=None):
+    """The one-sigma mismatch parameters of the low-voltage devices, from the kit's library.
+
+    delvto (V um) and factuo (um) are divided by sqrt(W L) for one device; dw and dl are in metres.
+    """
+    path = Path(path or model_folder() / MISMATCH_LIBRARY)
+    if not path.is_file():
+        raise KitError(f"mismatch library missing: {path}")
+    found = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        match = PARAM.match(text)
+        if not match:
+            raise KitError(f"{path}:{number}: a line that can't be read: {text!r}")
+        model, key, value = match[1].lower(), match[2].lower(), float(match[3])
+        if value <= 0:
+            raise KitError(f"{path}:{number}: {key} must be positive, got {value}")
+        found.setdefault(model.replace("sg13g2_", "sg13_"), {})[key] = value
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        missing = [key for key in MISMATCH_KEYS if key not in found.get(model, {})]
+        if missing:
+            raise KitError(f"{path}: no {', '.join(missing)} for {model}")
+    return found

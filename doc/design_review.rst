@@ -15,8 +15,8 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 1
      - The closed forms do not describe the servo-held amplifier. Acm/Adm moves by about 0.04 per volt of first-stage imbalance, and eq. 24 misses the tail, sink and bias diode.
      - high
-     - The first stage is balanced by matched current densities, and the ``dc`` bench prints the imbalance as balance_mv. A goal holds it within 5 mV at every corner. Taking d from the nominal ``cm`` run and sigma_x from a sensitivity run is not built yet.
-     - The goal on ``dc.balance_mv`` in ``signoff/bbamp.toml``, judged by ``signoff run`` at seven corners. ``doc/hand_sizing.rst`` compares the closed form (-4.21e-4) with the bench (+3.01e-4 at 2.78 mV of imbalance). The closed forms are in the equation core, checked against a numerical solve of the first stage in ``tests/test_derivation.py``, and ``doc/equation_core.rst`` says where they stop describing bbamp. Not covered: the sensitivity estimate (pending ``contra_mode:process_cmrr``).
+     - The first stage is balanced by matched current densities, and the ``dc`` bench prints the imbalance as balance_mv. A goal holds it within 5 mV at every corner. The tool takes d from the nominal ``cm`` run and sigma_x from a sensitivity run over the four mismatch parameters of all eight transistors (``contra_mode/process.py``, ``contra-mode cmrr``), and prints the closed forms beside them with their ratio.
+     - The goal on ``dc.balance_mv`` in ``signoff/bbamp.toml``, judged by ``signoff run`` at seven corners. ``doc/hand_sizing.rst`` compares the closed form (-4.21e-4) with the bench (+3.01e-4 at 2.78 mV of imbalance). The closed forms are in the equation core, checked against a numerical solve of the first stage in ``tests/test_derivation.py``, and ``doc/equation_core.rst`` says where they stop describing bbamp. ``doc/process_cmrr.rst`` compares closed forms, sensitivity, 40 and 400 samples at three corners. ``tests/test_process.py`` holds eq. 16 with gdl against the simulated d on the committed netlist and on one balanced within 0.5 mV, and sigma_x against 40 samples at three corners.
    * - 2
      - The paper's d has the opposite sign to the amplifier's Acm/Adm with vd = INP - INN, so a sign check fails on correct code.
      - high
@@ -30,8 +30,8 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 4
      - A 3 dB window on the process CMRR cannot catch a factor of 2 in d.
      - high
-     - Not built yet. The two-part comparison with the Monte Carlo and the patches that double, halve and negate d and sigma_x come with the tool's process CMRR.
-     - Not covered. Pending ``contra_mode:mc_comparison``.
+     - d is compared with two transfer functions of the follower (same sign, ratio 0.7 to 1.4), sigma_x with the 40-sample sigma inside 0.716 to 1.296 at tt, slow and fast, and the sum with the samples within 3 dB.
+     - ``tests/test_process.py``. Five ``[[fault]]`` patches of ``signoff/bbamp.toml`` double, halve and negate d and double and halve sigma_x. ``signoff run`` catches each in CI.
    * - 5
      - Sizing to the limits on the schematic at the three locked corners fails at the crossings and after wiring is added.
      - high
@@ -40,13 +40,13 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 6
      - A 40-sample 3-sigma figure on the limit passes sign-off about half the time.
      - medium
-     - The hand sizing holds 67.4 dB on the schematic (``signoff sim signoff/bbamp.toml cm --schematic``) and 67.0 dB on the extracted layout (``signoff run``), above 62.5 dB. The 400-sample run that must precede a new sizing is not built yet.
-     - The process CMRR row in ``signoff run``. Not covered: pending ``contra_mode:mc400``.
+     - The hand sizing holds 67.4 dB on the schematic (``signoff sim signoff/bbamp.toml cm --schematic``) and 67.0 dB on the extracted layout (``signoff run``), above 62.5 dB. ``make mc SAMPLES=400`` gives 68.69 dB, 66.87 dB and 69.70 dB at tt, slow and fast for the hand sizing (``doc/process_cmrr.rst``, run C).
+     - The process CMRR row in ``signoff run``. The 400-sample run of an optimiser's sizing: pending ``contra_mode:mc400``.
    * - 7
      - This machine exports PDK=sky130A, and the kit's start-up file then loads nothing.
      - medium
-     - The runner writes its own start-up file with the kit's OSDI files, sets PDK=ihp-sg13g2 for every ngspice child, and refuses to start when an OSDI file or model library is missing.
-     - ``tests/test_runner.py``.
+     - The runner copies the kit's start-up file into each run folder with one thread set after it, starts every ngspice child through spicelib with PDK=ihp-sg13g2, and refuses to start when an OSDI file, the start-up file or a model library is missing.
+     - ``tests/test_runner.py``, and in ``tests/test_process.py`` an sg13_lv_nmos of 4 um by 2 um at 0.45 V and 0.6 V draws 18.8 uA with PDK=sky130A in the parent, while an empty PDK_ROOT fails with its reason.
    * - 8
      - A project row under the block's name stops ``signoff run`` with an error.
      - medium

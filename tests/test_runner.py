@@ -4,9 +4,33 @@ from contra_mode import bench, kit, runner
 from conftest import CASES
 
 
-def test_child_gets_the_kit_name(tmp_path, monkeypatch):
+def test_child_gets_the_kit_name(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
-    assert runner.environment(tmp_path)["PDK"] == "ihp-sg13g2"
+    assert runner.environment()["PDK"] == "ihp-sg13g2"
+    assert runner.simulator().spice_exe[:3] == ["env", "PDK=ihp-sg13g2", "OMP_NUM_THREADS=1"]
+
+
+def test_spiceinit_is_the_kits_with_one_thread():
+    text = runner.spiceinit()
+    kits = (kit.pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    assert text.startswith(kits.rstrip("\n"))
+    assert "set num_threads=1" in text.splitlines()
+
+
+def test_missing_kit_spiceinit_refuses(tmp_path, monkeypatch):
+    osdi = tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi.mkdir(parents=True)
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        (osdi / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=r"kit's .spiceinit is missing"):
+        runner.spiceinit()
+
+
+def test_relative_run_folder(needs_ngspice, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    figures = bench.run("dc", kit.corner("tt"), "runs/dc", cell=CASES / "operating_point.spice")
+    assert figures["idd"] == pytest.approx(11.0, rel=1e-3)
 
 
 def test_missing_osdi_refuses(tmp_path, monkeypatch):

@@ -1,0 +1,275 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, cmrr, kit, operating, runner
+
+PARAMETERS = ("vt", "mobility", "w", "l")
+INSTANCE = re.compile(r"^(XM\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
+VALUE_UM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)u$")
+DUT = "xdut"  # the cell's instance name in every bench
+
+
+@dataclass(frozen=True)
+class Device:
+    instance: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float  # um, over all fingers
+    l: float  # um
+    ng: int
+    line: str
+
+    @property
+    def polarity(self):
+        return +1 if self.model.endswith("nmos") else -1
+
+    def sigmas(self, table):
+        """One sigma of each mismatch parameter, as the kit's mismatch library scales it (m = 1)."""
+        entry = table[self.model]
+        area = self.w * self.l
+        return {"vt": entry["delvto"] / math.sqrt(area), "mobility": entry["factuo"] / math.sqrt(area),
+                "w": entry["dw"] * 1e6, "l": entry["dl"] * 1e6}
+
+
+def devices(cell_text):
+    """The transistors of a cell netlist, in their order."""
+    found = []
+    for line in cell_text.splitlines():
+        match = INSTANCE.match(line.strip())
+        if not match:
+            if line.strip().upper().startswith("XM"):
+                raise runner.SimulationError(f"a transistor line that can't be read: {line.strip()!r}")
+            continue
+        instance, drain, gate, source, bulk, model, rest = match.groups()
+        values = dict(item.split("=", 1) for item in rest.split() if "=" in item)
+        if "m" in values:
+            raise runner.SimulationError(f"{instance} has m=, which the sensitivity run does not scale")
+        try:
+            w, l = (float(VALUE_UM.match(values[key])[1]) for key in ("w", "l"))
+            ng = int(values.get("ng", "1"))
+        except (KeyError, TypeError, ValueError):
+            raise runner.SimulationError(f"{instance}: w and l in um and a whole ng are needed, got {rest!r}") from None
+        found.append(Device(instance, drain, gate, source, bulk, model, w, l, ng, line.strip()))
+    if not found:
+        raise runner.SimulationError("the cell netlist has no sg13_lv transistor")
+    return found
+
+
+def perturb(cell_text, device, parameter, sigma):
+    """The cell netlist and the control lines for one device with one parameter moved by +sigma.
+
+    The threshold moves by a source in series with the gate, positive sigma making |VT| larger, so
+    the NMOS gate sees sigma less and the PMOS gate sigma more. Mobility is the PSP instance's factuo.
+    """
+    if device.line not in cell_text:
+        raise runner.SimulationError(f"{device.instance} is not in the cell netlist")
+    control = []
+    if parameter == "vt":
+        node = f"vt_{device.instance.lower()}"
+        fields = device.line.split()
+        fields[2] = node
+        line = " ".join(fields) + f"\nV{node} {node} {device.gate} dc {-device.polarity * sigma:.9g}"
+    elif parameter == "mobility":
+        line = device.line
+        control.append(f"alter @n.{DUT}.{device.instance.lower()}.n{device.model}[factuo]={1 + sigma:.12g}")
+    elif parameter in ("w", "l"):
+        value = getattr(device, parameter) + sigma
+        line = re.sub(rf"\b{parameter}=\S+", f"{parameter}={value:.9g}u", device.line)
+    else:
+        raise runner.SimulationError(f"unknown mismatch parameter {parameter!r}")
+    return cell_text.replace(device.line, line), control
+
+
+def with_control(deck_text, control):
+    if not control:
+        return deck_text
+    if deck_text.count(".control\n") != 1:
+        raise runner.SimulationError("the bench needs exactly one .control section")
+    return deck_text.replace(".control\n", ".control\n" + "\n".join(control) + "\n")
+
+
+# SENSITIVITY
+
+@dataclass
+class Term:
+    instance: str
+    parameter: str
+    sigma: float
+    change: float  # of Acm/Adm
+
+
+@dataclass
+class Report:
+    corner: str
+    ratio: float  # nominal Acm/Adm of the amplifier, vd = INP - INN
+    terms: list = field(default_factory=list)
+
+    @property
+    def d(self):
+        return cmrr.paper_d(self.ratio)
+
+    @property
+    def sigma_x(self):
+        return math.sqrt(sum(term.change**2 for term in self.terms))
+
+    @property
+    def process(self):
+        return cmrr.process_cmrr(self.d, self.sigma_x)
+
+    @property
+    def process_db(self):
+        return cmrr.db(self.process)
+
+    def largest(self, count=5):
+        return sorted(self.terms, key=lambda term: abs(term.change), reverse=True)[:count]
+
+
+def sensitivity(corner, folder, cell=None, workers=None):
+    """Acm/Adm at the corner, and its change for each mismatch parameter of each transistor at +1 sigma."""
+    cell_text = _cell(cell)
+    table = kit.mismatch()
+    deck_text = _bench_text("cm")
+    jobs, keys = [(bench.compose(deck_text, corner, cell_text), Path(folder, "nominal"))], [None]
+    for device in devices(cell_text):
+        for parameter, sigma in device.sigmas(table).items():
+            moved, control = perturb(cell_text, device, parameter, sigma)
+            jobs.append((bench.compose(with_control(deck_text, control), corner, moved),
+                         Path(folder, f"{device.instance.lower()}_{parameter}")))
+            keys.append((device.instance, parameter, sigma))
+    ratios = [_figure(output, "cmrr_inv") for output in runner.run_many(jobs, workers)]
+    report = Report(corner.name, ratios[0])
+    for key, ratio in zip(keys[1:], ratios[1:]):
+        report.terms.append(Term(*key, ratio - ratios[0]))
+    return report
+
+
+# MONTE CARLO
+
+@dataclass
+class Samples:
+    corner: str
+    seeds: list
+    ratio: np.ndarray  # Acm/Adm of each sample
+    offset_mv: np.ndarray
+
+    @property
+    def mean(self):
+        return float(self.ratio.mean())
+
+    @property
+    def sigma(self):
+        return float(self.ratio.std(ddof=1))
+
+    @property
+    def process(self):
+        return 1 / (abs(self.mean) + 3 * self.sigma)
+
+    @property
+    def process_db(self):
+        return cmrr.db(self.process)
+
+    @property
+    def offset_3sigma_mv(self):
+        return abs(float(self.offset_mv.mean())) + 3 * float(self.offset_mv.std(ddof=1))
+
+
+def monte_carlo(corner, folder, samples=40, cell=None, first_seed=1, workers=None):
+    """The cm and dc benches with the kit's mismatch models, sample k drawn with seed first_seed + k."""
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise runner.SimulationError(f"samples must be a whole number of 2 or more, got {samples!r}")
+    cell_text = _cell(cell)
+    seeds = [first_seed + index for index in range(samples)]
+    jobs = []
+    for seed in seeds:
+        for name in ("cm", "dc"):
+            jobs.append((bench.compose(_bench_text(name), corner, cell_text, seed=seed), Path(folder, f"{name}_{seed}")))
+    outputs = runner.run_many(jobs, workers)
+    ratio = [_figure(output, "cmrr_inv") for output in outputs[0::2]]
+    offset = [_figure(output, "vos_mv") for output in outputs[1::2]]
+    return Samples(corner.name, seeds, np.array(ratio), np.array(offset))
+
+
+def histogram(samples, d, sigma_x, bins=8):
+    """Counts of c = 1/|y| in bins of equal probability under eq. 32, against the counts it expects."""
+    count = len(samples.ratio)
+    edges = [cmrr.cmrr_quantile(index / bins, d, sigma_x) for index in range(1, bins)]
+    edges = [0.0] + edges + [math.inf]
+    c = 1 / np.abs(samples.ratio)
+    rows = []
+    for low, high in zip(edges[:-1], edges[1:]):
+        seen = int(((c > low) & (c <= high)).sum())
+        expected = count * (cmrr.cmrr_tail(low, d, sigma_x) if low > 0 else 1.0)
+        expected -= count * (cmrr.cmrr_tail(high, d, sigma_x) if math.isfinite(high) else 0.0)
+        rows.append((low, high, seen, expected))
+    return rows
+
+
+# CLOSED FORMS
+
+@dataclass
+class ClosedForms:
+    ratio_eq16: float  # eq. 16 with the load's gdl, mapped to the amplifier
+    ratio_printed: float  # eq. 16 as printed (gdl = 0)
+    sigma_eq24: float  # derived again
+    sigma_printed: float
+    balance_mv: float
+
+
+def closed_forms(corner, folder, cell=None):
+    figures, rows = operating.table(corner, folder, cell)
+    values = {instance: value for instance, _, value in rows}
+    pair, load, tail = values["XM2"], values["XM4"], values["XM5"]
+    table = kit.mismatch()
+    shapes = {device.instance: device for device in devices(_cell(cell))}
+    gmi, gdi, gml, gdl, go = pair["gm"], pair["gds"], load["gm"], load["gds"], tail["gds"]
+    ratio = cmrr.amplifier_ratio(cmrr.deterministic_cmrr_inv(gmi, gml, gdi, go, gdl))
+    printed = cmrr.amplifier_ratio(cmrr.deterministic_cmrr_inv(gmi, gml, gdi, go))
+    pair_shape, load_shape = shapes["XM2"], shapes["XM4"]
+    arguments = dict(gmi=gmi, gdi=gdi, go=go, w_in=pair_shape.w, l_in=pair_shape.l, w_load=load_shape.w,
+                     l_load=load_shape.l, vov_in=_overdrive(pair), vov_load=_overdrive(load), sigma_w=table["sg13_lv_nmos"]["dw"] * 1e6,
+                     sigma_l=table["sg13_lv_nmos"]["dl"] * 1e6,
+                     sigma_vt_in=pair_shape.sigmas(table)["vt"], sigma_vt_load=load_shape.sigmas(table)["vt"])
+    return ClosedForms(ratio, printed, cmrr.random_sigma(**arguments), cmrr.random_sigma_printed(**arguments),
+                       figures["balance_mv"])
+
+
+def least(reports):
+    """The report or sample set of lowest process CMRR."""
+    reports = list(reports)
+    if not reports:
+        raise runner.SimulationError("no corner was run")
+    return min(reports, key=lambda report: report.process_db)
+
+
+# HELPERS
+
+def _overdrive(values):
+    """2 Id/gm, the square-law overdrive that gives the device's own gm; the pair runs near weak inversion."""
+    return 2 * abs(values["ids"]) / values["gm"]
+
+
+def _cell(cell):
+    path = Path(cell or kit.ROOT / "cells/bbamp.spice")
+    if not path.is_file():
+        raise runner.SimulationError(f"cell netlist missing: {path}")
+    return path.read_text()
+
+
+def _bench_text(name):
+    path = kit.ROOT / "benches" / f"{name}.sp"
+    if not path.is_file():
+        raise runner.SimulationError(f"bench missing: {path}")
+    return path.read_text()
+
+
+def _figure(output, name):
+    if isinstance(output, Exception):
+        raise output
+    return runner.figures(output, (name,))[name]

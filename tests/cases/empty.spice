@@ -1,0 +1,1 @@
+* no cell: the deck draws its own transistor

@@ -1,0 +1,234 @@
+import math
+
+import numpy as np
+import pytest
+
+from contra_mode import bench, cmrr, kit, process, runner
+from conftest import CASES, ROOT
+
+CELL = ROOT / "cells/bbamp.spice"
+LOCKED = ("tt", "slow", "fast")
+BAND = (0.716, 1.296)  # 99 % chi-square band of s/sigma for 39 degrees of freedom
+
+
+@pytest.fixture(scope="module")
+def reports(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sensitivity")
+    return {name: process.sensitivity(kit.corner(name), folder / name) for name in LOCKED}
+
+
+@pytest.fixture(scope="module")
+def samples(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mc")
+    return {name: process.monte_carlo(kit.corner(name), folder / name, 40) for name in LOCKED}
+
+
+def run_deck(deck_text, folder, corner="tt", cell=CELL, wanted=()):
+    return runner.figures(runner.run(bench.compose(deck_text, kit.corner(corner), cell.read_text()), folder), wanted)
+
+
+# KIT MISMATCH LIBRARY
+def test_mismatch_library_read():
+    table = kit.mismatch(CASES / "mismatch_kit_like.lib")
+    assert table["sg13_lv_nmos"] == {"delvto": 0.004, "factuo": 0.006, "dw": 5e-9, "dl": 3e-9}
+    assert table["sg13_lv_pmos"]["delvto"] == 0.002
+
+
+def test_kit_mismatch_library_is_complete():
+    table = kit.mismatch()
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        assert set(table[model]) == set(kit.MISMATCH_KEYS)
+
+
+@pytest.mark.parametrize("case,words", [("mismatch_garbled.lib", "can't be read"),
+                                        ("mismatch_no_pmos_dl.lib", "no dl for sg13_lv_pmos"),
+                                        ("mismatch_negative.lib", "must be positive"),
+                                        ("none.lib", "mismatch library missing")])
+def test_bad_mismatch_library_fails(case, words):
+    with pytest.raises(kit.KitError, match=words):
+        kit.mismatch(CASES / case)
+
+
+def test_sigmas_scale_with_area():
+    table = kit.mismatch(CASES / "mismatch_kit_like.lib")
+    device = process.devices("XM1 d g s b sg13_lv_nmos w=4u l=2u ng=1\n")[0]
+    sigmas = device.sigmas(table)
+    assert sigmas["vt"] == pytest.approx(0.004 / math.sqrt(8))
+    assert sigmas["mobility"] == pytest.approx(0.006 / math.sqrt(8))
+    assert sigmas["w"] == pytest.approx(0.005) and sigmas["l"] == pytest.approx(0.003)
+
+
+# NETLIST EDITS
+def test_devices_of_the_committed_netlist():
+    found = process.devices(CELL.read_text())
+    assert [device.instance for device in found] == [f"XM{index}" for index in range(1, 9)]
+    assert [device.polarity for device in found] == [1, 1, -1, -1, 1, -1, 1, 1]
+    assert (found[4].w, found[4].l, found[4].ng) == (16.0, 8.0, 4)
+
+
+@pytest.mark.parametrize("text,words", [("XM1 d g s b sg13_lv_nmos w=4 l=2u\n", "w and l in um"),
+                                        ("XM1 d g s b sg13_lv_nmos w=4u l=2u m=2\n", "m="),
+                                        ("XM1 d g s sg13_lv_nmos w=4u l=2u\n", "can't be read"),
+                                        ("R1 a b 1k\n", "no sg13_lv transistor")])
+def test_bad_netlist_fails(text, words):
+    with pytest.raises(runner.SimulationError, match=words):
+        process.devices(text)
+
+
+def test_threshold_source_sense():
+    text = "XM1 d g s b sg13_lv_nmos w=4u l=2u ng=1\nXM2 d2 g2 s2 b2 sg13_lv_pmos w=4u l=2u ng=1\n"
+    nmos, pmos = process.devices(text)
+    moved, _ = process.perturb(text, nmos, "vt", 0.001)
+    assert "XM1 d vt_xm1 s b" in moved and "Vvt_xm1 vt_xm1 g dc -0.001" in moved
+    moved, _ = process.perturb(text, pmos, "vt", 0.001)
+    assert "Vvt_xm2 vt_xm2 g2 dc 0.001" in moved
+
+
+def test_unknown_parameter_fails():
+    device = process.devices(CELL.read_text())[0]
+    with pytest.raises(runner.SimulationError, match="unknown mismatch parameter"):
+        process.perturb(CELL.read_text(), device, "tox", 0.01)
+
+
+@pytest.mark.parametrize("instance", ["XM5", "XM3"])
+def test_threshold_source_moves_as_the_kit_delvto(needs_ngspice, tmp_path, instance):
+    cell_text = CELL.read_text()
+    device = {each.instance: each for each in process.devices(cell_text)}[instance]
+    deck = (ROOT / "benches/cm.sp").read_text()
+    nominal = run_deck(deck, tmp_path / "nominal", wanted=("cmrr_inv",))["cmrr_inv"]
+    moved, _ = process.perturb(cell_text, device, "vt", 1e-3)
+    (tmp_path / "moved.spice").write_text(moved)
+    by_source = run_deck(deck, tmp_path / "source", cell=tmp_path / "moved.spice")["cmrr_inv"] - nominal
+    alter = f"alter @n.xdut.{instance.lower()}.n{device.model}[delvto]=1e-3"
+    by_kit = run_deck(process.with_control(deck, [alter]), tmp_path / "kit")["cmrr_inv"] - nominal
+    assert abs(by_kit) > 1e-6
+    assert by_source == pytest.approx(by_kit, rel=0.02)
+
+
+def test_mobility_alter_moves_the_current(needs_ngspice, tmp_path):
+    deck = (CASES / "nmos_current.sp").read_text()
+    nominal = run_deck(deck, tmp_path / "nominal", cell=CASES / "empty.spice")["id_ua"]
+    altered = process.with_control(deck, ["alter @n.xm1.nsg13_lv_nmos[factuo]=1.01"])
+    moved = run_deck(altered, tmp_path / "moved", cell=CASES / "empty.spice")["id_ua"]
+    assert 0.005 < moved / nominal - 1 < 0.0101
+
+
+def test_alter_of_a_missing_device_fails(needs_ngspice, tmp_path):
+    deck = process.with_control((ROOT / "benches/cm.sp").read_text(), ["alter @n.xdut.xm9.nsg13_lv_nmos[factuo]=1.01"])
+    with pytest.raises(runner.SimulationError, match="no such device"):
+        run_deck(deck, tmp_path / "missing")
+
+
+# THE TOOL'S d AGAINST A SECOND METHOD
+def test_d_against_transfer_function(needs_ngspice, reports, tmp_path):
+    figures = run_deck((CASES / "transfer_follower.sp").read_text(), tmp_path / "tf", wanted=("ratio_tf",))
+    tool = cmrr.amplifier_ratio(reports["tt"].d)
+    assert math.copysign(1, tool) == math.copysign(1, figures["ratio_tf"])
+    assert 0.7 <= tool / figures["ratio_tf"] <= 1.4
+
+
+@pytest.mark.parametrize("cell", [CELL, CASES / "bbamp_balanced.spice"], ids=["committed", "balanced"])
+def test_eq16_with_gdl_on_a_balanced_netlist(needs_ngspice, tmp_path, cell):
+    closed = process.closed_forms(kit.corner("tt"), tmp_path / "op", cell)
+    assert abs(closed.balance_mv) <= 5
+    simulated = process.sensitivity(kit.corner("tt"), tmp_path / "sensitivity", cell).ratio
+    assert math.copysign(1, closed.ratio_eq16) == math.copysign(1, simulated)
+    assert 0.7 <= simulated / closed.ratio_eq16 <= 1.4
+
+
+# SENSITIVITY AGAINST SAMPLES
+@pytest.mark.parametrize("corner", LOCKED)
+def test_sigma_x_against_samples(needs_ngspice, reports, samples, corner):
+    ratio = samples[corner].sigma / reports[corner].sigma_x
+    assert BAND[0] <= ratio <= BAND[1]
+
+
+@pytest.mark.parametrize("corner", LOCKED)
+def test_process_cmrr_against_samples(needs_ngspice, reports, samples, corner):
+    assert abs(reports[corner].process_db - samples[corner].process_db) <= 3
+
+
+def test_samples_differ_and_repeat(needs_ngspice, samples, tmp_path):
+    tt = samples["tt"]
+    assert len(set(tt.ratio.tolist())) == 40
+    again = process.monte_carlo(kit.corner("tt"), tmp_path / "again", 3)
+    assert again.ratio.tolist() == tt.ratio[:3].tolist()
+    assert again.offset_mv.tolist() == tt.offset_mv[:3].tolist()
+
+
+def test_sigma_x_is_the_root_sum_of_squares():
+    report = process.Report("tt", -2e-4, [process.Term("XM1", "vt", 1e-3, 3e-5), process.Term("XM2", "l", 1e-3, -4e-5)])
+    assert report.sigma_x == pytest.approx(5e-5)
+    assert report.d == pytest.approx(2e-4)
+    assert report.process == pytest.approx(1 / (3 * 5e-5 + 2e-4))
+    assert [term.instance for term in report.largest(2)] == ["XM2", "XM1"]
+    report.terms.reverse()
+    assert [term.instance for term in report.largest(2)] == ["XM2", "XM1"]
+
+
+def test_least_in_both_orders():
+    low = process.Report("slow", 1e-3, [process.Term("XM1", "vt", 1e-3, 1e-4)])
+    high = process.Report("fast", 1e-4, [process.Term("XM1", "vt", 1e-3, 1e-5)])
+    assert process.least([low, high]).corner == "slow"
+    assert process.least([high, low]).corner == "slow"
+    with pytest.raises(runner.SimulationError, match="no corner"):
+        process.least([])
+
+
+def test_sample_figures_by_hand():
+    sample = process.Samples("tt", [1, 2, 3], np.array([1e-4, 2e-4, 3e-4]), np.array([-1.0, 0.0, 1.0]))
+    assert sample.sigma == pytest.approx(1e-4)
+    assert sample.process == pytest.approx(1 / 5e-4)
+    assert sample.offset_3sigma_mv == pytest.approx(3.0)
+
+
+def test_histogram_counts_every_sample():
+    ratio = np.random.default_rng(1).normal(3e-4, 2e-5, 40)
+    rows = process.histogram(process.Samples("tt", list(range(40)), ratio, np.zeros(40)), -3e-4, 2e-5)
+    assert sum(seen for *_, seen, _ in rows) == 40
+    assert sum(expected for *_, expected in rows) == pytest.approx(40)
+    assert all(expected == pytest.approx(5) for *_, expected in rows)
+
+
+def test_too_few_samples_fail(tmp_path):
+    with pytest.raises(runner.SimulationError, match="2 or more"):
+        process.monte_carlo(kit.corner("tt"), tmp_path, 1)
+
+
+# RUNNER
+def test_runner_in_a_parent_with_another_kit(needs_ngspice, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "sky130A")
+    figures = run_deck((CASES / "nmos_current.sp").read_text(), tmp_path / "id", cell=CASES / "empty.spice")
+    assert figures["id_ua"] == pytest.approx(18.8, rel=0.01)
+
+
+def test_runner_with_an_empty_kit_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="no ihp-sg13g2 under PDK_ROOT"):
+        runner.run("title\n.end\n", tmp_path / "run")
+
+
+def test_failed_run_among_many_is_an_error(needs_ngspice, tmp_path):
+    good = bench.compose((ROOT / "benches/dc.sp").read_text(), kit.corner("tt"), CELL.read_text())
+    bad = good.replace("xdut VDD VSS INP OUT OUT IBIAS bbamp", "xdut VDD VSS INP OUT OUT IBIAS nosuchcell")
+    outputs = runner.run_many([(good, tmp_path / "good"), (bad, tmp_path / "bad")])
+    assert runner.figures(outputs[0], ("idd",))["idd"] > 0
+    assert isinstance(outputs[1], runner.SimulationError)
+    with pytest.raises(runner.SimulationError):
+        process._figure(outputs[1], "cmrr_inv")
+
+
+def test_runs_may_not_share_a_folder(tmp_path):
+    with pytest.raises(runner.SimulationError, match="share"):
+        runner.run_many([("a\n.end\n", tmp_path / "one"), ("b\n.end\n", tmp_path / "one")])
+
+
+def test_failed_measure_is_an_error(needs_ngspice, tmp_path):
+    deck = (ROOT / "benches/loop.sp").read_text().replace("when tdb=0 cross=1", "when tdb=-500 cross=1")
+    with pytest.raises(runner.SimulationError, match="failed|out of interval"):
+        run_deck(deck, tmp_path / "loop")
+
+
+def test_missing_figure_is_an_error():
+    with pytest.raises(runner.SimulationError, match="printed no cmrr_inv"):
+        runner.figures("cmrr_db = 70\n", ("cmrr_inv",))

@@ -6,16 +6,16 @@ The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `desig
 
 ## Set-up on a fresh machine
 
-The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, sympy, psutil (the kit's PCell library asks for it) and pytest.
+The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it) and pytest.
 
 ```
-make        # netlist and GDS from design/bbamp.toml, with the device table and the layout size
+make        # netlist and GDS from design/bbamp.toml, the device table, the layout size and the process CMRR at seven corners
 make test   # the tests
 ```
 
 `make signoff` runs `signoff run signoff/bbamp.toml`, the whole sign-off of the built layout. Only a last line of `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, with its figure.
 
-The sign-off also plants each fault listed in `signoff/bbamp.toml` in a copy of the project and expects the named test to catch it. The first is the sign of |d| flipped in the process CMRR, which `make test-core` (the equation core's tests) must report.
+The sign-off also plants each fault listed in `signoff/bbamp.toml` in a copy of the project and expects the named test to catch it. The first is the sign of |d| flipped in the process CMRR, which `make test-core` (the equation core's tests) must report. Five more double, halve and negate the tool's d and double and halve its sigma_x, and `make test-process` must report each against a second simulation or the Monte Carlo.
 
 The layout is extracted with wire resistance and capacitance. Every binding row without corners of its own is held at seven corners: the three of the specification table and four crossings defined in `signoff/bbamp.toml` (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V). The Monte Carlo rows run at the corners that the specification names.
 
@@ -26,10 +26,12 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
 | `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
 | `contra-mode op --corner slow` | prints every transistor's operating point in the follower |
+| `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`) |
+| `contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
 | `contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
 | `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
 
-Outside sign-off the runner loads the kit's models for the corner itself and sets `PDK=ihp-sg13g2` for every ngspice run, since this machine exports another kit's name.
+Outside sign-off the runner loads the kit's models for the corner itself, copies the kit's `.spiceinit` into each run folder with one thread set after it, and starts every ngspice run through spicelib with `PDK=ihp-sg13g2`, since this machine exports another kit's name. Runs are spread over every core, one run folder each.
 
 ## Layout of the repository
 
@@ -38,7 +40,7 @@ Outside sign-off the runner loads the kit's models for the corner itself and set
 | `contra_mode/` | the Python package: equation core and derivation, sizing, netlist, runner, benches, layout |
 | `design/` | sizing files |
 | `cells/` | generated netlists, the LVS reference |
-| `benches/` | ngspice decks `dc`, `loop`, `cm` |
+| `benches/` | ngspice decks `dc`, `loop`, `cm`, `psrr`, `noise` |
 | `signoff/` | sign-off configuration, the copied specification table, the pending list |
 | `tests/` | pytest; `tests/cases` holds own inputs, `tests/faults` the planted faults |
-| `doc/` | hand sizing, equation core study, design review table |
+| `doc/` | hand sizing, equation core study, process CMRR against Monte Carlo, design review table |
