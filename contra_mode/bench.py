@@ -25,7 +25,11 @@ def compose(deck_text, corner, cell_text, params=None, seed=None):
 
 def deck(name, corner, cell=None, params=None, seed=None, deck_text=None):
     """benches/NAME.sp, or deck_text, made ready to run at a corner on a cell netlist."""
-    deck_text = deck_text if deck_text is not None else Path(ROOT, "benches", f"{name}.sp").read_text()
+    if deck_text is None:
+        path = Path(ROOT, "benches", f"{name}.sp")
+        if not path.is_file():
+            raise runner.SimulationError(f"bench missing: {path}")
+        deck_text = path.read_text()
     cell = Path(cell or ROOT / "cells/bbamp.spice")
     if not cell.is_file():
         raise runner.SimulationError(f"cell netlist missing: {cell}")

@@ -78,7 +78,7 @@ The committed netlist ``cells/bbamp.spice`` (hand sizing) on the schematic. The 
 
 The crossings in run A repeat the locked corners' figures where only the passives differ (ss_bcs as slow, ff_wcs as fast), since Acm/Adm at 1 Hz does not see them. ss_cold gives 69.93 dB and ff_hot_low 66.96 dB. The least process CMRR over the seven corners is 66.96 dB, 6.96 dB above the specification's 60 dB and 4.46 dB above the optimiser's 62.5 dB. The sign-off run on the extracted layout reports 4.348e-4 (67.2 dB) at slow for its own 40 samples, in line with these.
 
-The sensitivity estimate and the samples agree. The nominal d lies within 0.5 % of every sample mean. sigma_x lies inside the 99 % chi-square band of the 40-sample sigma at all three corners, though low at tt and slow, and the 400-sample sigma is 5 % to 6 % above sigma_x at every corner, which is 1.5 to 1.7 standard errors of a 400-sample sigma. The same seeds serve all three corners, so the three ratios are not independent. A 5 % excess in sigma_x moves the process CMRR by 0.1 dB here, because d is three to four times 3 sigma_x.
+The sensitivity estimate and the samples agree. The nominal d lies within 0.6 % of every sample mean. sigma_x lies inside the 99 % chi-square band of the 40-sample sigma at all three corners, though low at tt and slow, and the 400-sample sigma is 5 % to 6 % above sigma_x at every corner, which is 1.5 to 1.7 standard errors of a 400-sample sigma. The same seeds serve all three corners, so the three ratios are not independent. A 5 % excess in sigma_x moves the process CMRR by 0.1 dB here, because |d| is 3.7 to 4.7 times 3 sigma_x.
 
 The histogram printed by ``contra-mode mc`` puts c = 1/|Acm/Adm| into eight bins of equal probability under eq. 32 with the tool's d and sigma_x. In run B the counts per bin (5 expected) were 3 to 7 at tt, 2 to 8 at slow and 2 to 8 at fast.
 
@@ -87,7 +87,7 @@ Which mismatch terms dominate
 
 The shares of sigma_x^2 below are the per-term shares that ``contra-mode cmrr --corner tt --corner slow --corner fast --terms 32`` prints, summed by device where a device is named.
 
-- The mirror pair (XM3, XM4) carries most of it, 73 % of sigma_x^2 at tt, 81 % at slow and 81 % at fast. The diode side's threshold (XM3) alone is 35 % at tt and 69 % at slow, while at fast its change falls to 1e-7 and XM4's threshold takes 30 %.
+- The mirror pair (XM3, XM4) carries most of it, 73 % of sigma_x^2 at tt, 80 % at slow and 81 % at fast. The diode side's threshold (XM3) alone is 35 % at tt and 69 % at slow, while at fast its change falls to 1e-7 and XM4's threshold takes 30 %.
 - The second-stage device (XM6) and the tail (XM5) come next, at 5 % to 11 % each. Their thresholds set the current ratio that fixes the first-stage balance.
 - The input pair's thresholds change Acm/Adm by 2e-7 or less at every corner. Held by the servo, their mismatch becomes offset, not common-mode gain. The pair enters through W and mobility, 1 % to 3 % a device.
 - W and L at the kit's absolute sigmas matter only where L is short. The mirror's 1 um length gives its L terms 8 % (slow) to 38 % (fast) together, while the L terms of the 8 um devices stay below 6e-7.
@@ -129,7 +129,7 @@ Second methods and planted faults
 ---------------------------------
 
 - d against two transfer functions of the follower with a 0 V source between OUT and INN, y = 2 (g1 + g2)/(g1 - g2): 3.00630e-4 against the ``cm`` bench's 3.00632e-4 at tt.
-- PSRR from VDD (``psrr`` bench, three AC runs solved from the pin voltages) against -20 log|vout/vdd| of the follower by ``.tf``: within 0.003 dB at tt. ``contra-mode bench psrr noise --corner tt --corner slow --corner fast`` gives 75.91 dB, 72.50 dB and 79.14 dB, and 356.7 nV/rtHz to 422.3 nV/rtHz of input noise at 1 kHz. The noise is checked against the output noise of a gain of 10 with a noiseless feedback divider, within 0.5 %.
+- PSRR from VDD (``psrr`` bench, three AC runs solved from the pin voltages) against -20 log|vout/vdd| of the follower by ``.tf``: within 0.003 dB at tt. ``contra-mode bench psrr noise --corner tt --corner slow --corner fast`` gives 75.91 dB, 72.50 dB and 79.14 dB, and 356.7 nV/rtHz to 422.3 nV/rtHz of input noise at 1 kHz. At tt the noise agreed to 0.4 % with the output noise of a gain of 10 with a noiseless feedback divider, divided by 10 (``tests/test_psrr_noise.py``, whose bound is 10 %).
 - The offset of the ``dc`` bench moves by -2.000 mV for a 2 mV source in series with XM2's gate and by +1.999 mV with the source at XM1's gate.
 - Five patches on a copy of ``contra_mode/process.py`` double, halve and negate d and double and halve sigma_x. Each is a ``[[fault]]`` of ``signoff/bbamp.toml`` whose command runs ``tests/test_process.py``. In the ``signoff run`` of this change all five were caught, the d faults by the transfer-function test and the sigma_x faults by the chi-square band at tt.
 

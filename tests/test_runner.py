@@ -105,6 +105,11 @@ def test_missing_cell_netlist_raises(tmp_path):
         bench.run("dc", kit.corner("tt"), tmp_path / "none", cell=tmp_path / "none.spice")
 
 
+def test_missing_bench_raises(tmp_path):
+    with pytest.raises(runner.SimulationError, match="bench missing"):
+        bench.run("nosuchbench", kit.corner("tt"), tmp_path / "none")
+
+
 def test_deck_without_title_raises():
     with pytest.raises(runner.SimulationError, match="title"):
         bench.compose("\nVdd VDD 0 1.2\n", kit.corner("tt"), "")
