@@ -23,17 +23,24 @@ def compose(deck_text, corner, cell_text, params=None, seed=None):
     return "\n".join([lines[0], runner.header(corner, merged, seed), cell_text, *lines[1:]]) + "\n"
 
 
+def text(name):
+    path = Path(ROOT, "benches", f"{name}.sp")
+    if not path.is_file():
+        raise runner.SimulationError(f"bench missing: {path}")
+    return path.read_text()
+
+
+def cell_text(cell=None):
+    path = Path(cell or ROOT / "cells/bbamp.spice")
+    if not path.is_file():
+        raise runner.SimulationError(f"cell netlist missing: {path}")
+    return path.read_text()
+
+
 def deck(name, corner, cell=None, params=None, seed=None, deck_text=None):
     """benches/NAME.sp, or deck_text, made ready to run at a corner on a cell netlist."""
-    if deck_text is None:
-        path = Path(ROOT, "benches", f"{name}.sp")
-        if not path.is_file():
-            raise runner.SimulationError(f"bench missing: {path}")
-        deck_text = path.read_text()
-    cell = Path(cell or ROOT / "cells/bbamp.spice")
-    if not cell.is_file():
-        raise runner.SimulationError(f"cell netlist missing: {cell}")
-    return compose(deck_text, corner, cell.read_text(), params, seed)
+    deck_text = deck_text if deck_text is not None else text(name)
+    return compose(deck_text, corner, cell_text(cell), params, seed)
 
 
 def run(name, corner, folder, cell=None, params=None, seed=None, deck_text=None):

@@ -77,7 +77,7 @@ def process_cmrr(arguments):
 
 
 def monte_carlo(arguments):
-    from . import cmrr as core, process
+    from . import process
     print(f"Monte Carlo of {arguments.netlist}: {arguments.samples} samples a corner, seeds {arguments.seed} to "
           f"{arguments.seed + arguments.samples - 1}, the kit's mismatch models")
     rows = []
@@ -102,7 +102,7 @@ def monte_carlo(arguments):
               f"{samples.offset_3sigma_mv:.2f} |")
     least = process.least(samples for _, samples, _ in rows)
     print(f"least process CMRR from the samples: {least.process_db:.2f} dB at {least.corner} "
-          f"({core.db(1e3):.0f} dB is the specification's limit)")
+          f"({cmrr.db(1e3):.0f} dB is the specification's limit)")
     return 0
 
 

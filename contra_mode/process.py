@@ -7,7 +7,6 @@ import numpy as np
 
 from . import bench, cmrr, kit, operating, runner
 
-PARAMETERS = ("vt", "mobility", "w", "l")
 INSTANCE = re.compile(r"^(XM\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
 VALUE_UM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)u$")
 DUT = "xdut"  # the cell's instance name in every bench
@@ -133,9 +132,9 @@ class Report:
 
 def sensitivity(corner, folder, cell=None, workers=None):
     """Acm/Adm at the corner, and its change for each mismatch parameter of each transistor at +1 sigma."""
-    cell_text = _cell(cell)
+    cell_text = bench.cell_text(cell)
     table = kit.mismatch()
-    deck_text = _bench_text("cm")
+    deck_text = bench.text("cm")
     jobs, keys = [(bench.compose(deck_text, corner, cell_text), Path(folder, "nominal"))], [None]
     for device in devices(cell_text):
         for parameter, sigma in device.sigmas(table).items():
@@ -169,7 +168,7 @@ class Samples:
 
     @property
     def process(self):
-        return 1 / (abs(self.mean) + 3 * self.sigma)
+        return cmrr.process_cmrr(self.mean, self.sigma)
 
     @property
     def process_db(self):
@@ -184,12 +183,12 @@ def monte_carlo(corner, folder, samples=40, cell=None, first_seed=1, workers=Non
     """The cm and dc benches with the kit's mismatch models, sample k drawn with seed first_seed + k."""
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise runner.SimulationError(f"samples must be a whole number of 2 or more, got {samples!r}")
-    cell_text = _cell(cell)
+    cell_text = bench.cell_text(cell)
     seeds = [first_seed + index for index in range(samples)]
     jobs = []
     for seed in seeds:
         for name in ("cm", "dc"):
-            jobs.append((bench.compose(_bench_text(name), corner, cell_text, seed=seed), Path(folder, f"{name}_{seed}")))
+            jobs.append((bench.compose(bench.text(name), corner, cell_text, seed=seed), Path(folder, f"{name}_{seed}")))
     outputs = runner.run_many(jobs, workers)
     ratio = [_figure(output, "cmrr_inv") for output in outputs[0::2]]
     offset = [_figure(output, "vos_mv") for output in outputs[1::2]]
@@ -216,9 +215,7 @@ def histogram(samples, d, sigma_x, bins=8):
 @dataclass
 class ClosedForms:
     ratio_eq16: float  # eq. 16 with the load's gdl, mapped to the amplifier
-    ratio_printed: float  # eq. 16 as printed (gdl = 0)
     sigma_eq24: float  # derived again
-    sigma_printed: float
     balance_mv: float
 
 
@@ -227,17 +224,15 @@ def closed_forms(corner, folder, cell=None):
     values = {instance: value for instance, _, value in rows}
     pair, load, tail = values["XM2"], values["XM4"], values["XM5"]
     table = kit.mismatch()
-    shapes = {device.instance: device for device in devices(_cell(cell))}
+    shapes = {device.instance: device for device in devices(bench.cell_text(cell))}
     gmi, gdi, gml, gdl, go = pair["gm"], pair["gds"], load["gm"], load["gds"], tail["gds"]
     ratio = cmrr.amplifier_ratio(cmrr.deterministic_cmrr_inv(gmi, gml, gdi, go, gdl))
-    printed = cmrr.amplifier_ratio(cmrr.deterministic_cmrr_inv(gmi, gml, gdi, go))
     pair_shape, load_shape = shapes["XM2"], shapes["XM4"]
     arguments = dict(gmi=gmi, gdi=gdi, go=go, w_in=pair_shape.w, l_in=pair_shape.l, w_load=load_shape.w,
                      l_load=load_shape.l, vov_in=_overdrive(pair), vov_load=_overdrive(load), sigma_w=table["sg13_lv_nmos"]["dw"] * 1e6,
                      sigma_l=table["sg13_lv_nmos"]["dl"] * 1e6,
                      sigma_vt_in=pair_shape.sigmas(table)["vt"], sigma_vt_load=load_shape.sigmas(table)["vt"])
-    return ClosedForms(ratio, printed, cmrr.random_sigma(**arguments), cmrr.random_sigma_printed(**arguments),
-                       figures["balance_mv"])
+    return ClosedForms(ratio, cmrr.random_sigma(**arguments), figures["balance_mv"])
 
 
 def least(reports):
@@ -253,20 +248,6 @@ def least(reports):
 def _overdrive(values):
     """2 Id/gm, the square-law overdrive that gives the device's own gm; the pair runs near weak inversion."""
     return 2 * abs(values["ids"]) / values["gm"]
-
-
-def _cell(cell):
-    path = Path(cell or kit.ROOT / "cells/bbamp.spice")
-    if not path.is_file():
-        raise runner.SimulationError(f"cell netlist missing: {path}")
-    return path.read_text()
-
-
-def _bench_text(name):
-    path = kit.ROOT / "benches" / f"{name}.sp"
-    if not path.is_file():
-        raise runner.SimulationError(f"bench missing: {path}")
-    return path.read_text()
 
 
 def _figure(output, name):
