@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SAMPLES ?= 40
+NETLIST ?=
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
@@ -24,7 +25,7 @@ cmrr: $(STAMP)
 	$(PY) -m contra_mode cmrr --terms 3
 
 mc: $(STAMP)
-	$(PY) -m contra_mode mc --samples $(SAMPLES)
+	$(PY) -m contra_mode mc --samples $(SAMPLES)$(if $(NETLIST), --netlist $(NETLIST))
 
 test: $(STAMP)
 	$(PY) -m pytest -q

@@ -52,7 +52,9 @@ def _corners(arguments):
 
 
 def process_cmrr(arguments):
+    from . import bench as benches
     from . import process
+    process.devices(benches.cell_text(arguments.netlist), arguments.netlist)
     print(f"process CMRR of {arguments.netlist}: d from the nominal cm bench, sigma_x from one run for each "
           "mismatch parameter of each transistor at +1 sigma")
     print("| corner | Acm/Adm | sigma_x | process CMRR | eq. 16 with gdl | eq. 16 / tool | eq. 24 | eq. 24 / tool | balance (mV) |")
@@ -77,14 +79,20 @@ def process_cmrr(arguments):
 
 
 def monte_carlo(arguments):
+    from . import bench as benches
     from . import process
+    schematic = arguments.schematic
+    if schematic is None:
+        extracted = process.extracted_transistors(benches.cell_text(arguments.netlist))
+        schematic = str(ROOT / "cells/bbamp.spice") if extracted else arguments.netlist
     print(f"Monte Carlo of {arguments.netlist}: {arguments.samples} samples a corner, seeds {arguments.seed} to "
           f"{arguments.seed + arguments.samples - 1}, the kit's mismatch models")
+    print(f"tool's d and sigma_x from the schematic {schematic}")
     rows = []
     for corner in _corners(arguments):
         folder = Path(arguments.runs, corner.name)
         samples = process.monte_carlo(corner, folder / "mc", arguments.samples, arguments.netlist, arguments.seed)
-        report = process.sensitivity(corner, folder / "sensitivity", arguments.netlist)
+        report = process.sensitivity(corner, folder / "sensitivity", schematic)
         rows.append((corner, samples, report))
         print(f"\n{corner.name}: mean Acm/Adm {samples.mean:+.4e}, sigma {samples.sigma:.4e}, "
               f"process CMRR {samples.process_db:.2f} dB, 3-sigma offset {samples.offset_3sigma_mv:.2f} mV")
@@ -151,7 +159,9 @@ def main(argv=None):
     command.add_argument("--samples", type=int, default=40)
     command.add_argument("--seed", type=int, default=1, help="seed of the first sample")
     command.add_argument("--corner", action="append")
-    command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"))
+    command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"), help="any netlist of the cell, extracted too")
+    command.add_argument("--schematic", help="the schematic for the tool's figures (default: the netlist itself, "
+                         "or cells/bbamp.spice where the netlist is extracted)")
     command.add_argument("--runs", default=str(ROOT / "build/runs"))
     command.set_defaults(run=monte_carlo)
 

@@ -8,6 +8,7 @@ import numpy as np
 from . import bench, cmrr, kit, operating, runner
 
 INSTANCE = re.compile(r"^(XM\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
+MODEL = re.compile(r"\bsg13_lv_[np]mos\b", re.I)
 VALUE_UM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)u$")
 DUT = "xdut"  # the cell's instance name in every bench
 
@@ -37,8 +38,22 @@ class Device:
                 "w": entry["dw"] * 1e6, "l": entry["dl"] * 1e6}
 
 
-def devices(cell_text):
-    """The transistors of a cell netlist, in their order."""
+def extracted_transistors(cell_text):
+    """Transistor instances not written as one XM line a device, as an extracted netlist places fingers."""
+    statements = re.sub(r"\n\s*\+", " ", cell_text).splitlines()
+    return [fields[0] for fields in (statement.split() for statement in statements)
+            if fields and fields[0][:1].upper() == "X" and fields[0][:2].upper() != "XM" and MODEL.search(" ".join(fields[1:]))]
+
+
+def devices(cell_text, where="the cell netlist"):
+    """The transistors of a schematic cell netlist, in their order."""
+    others = extracted_transistors(cell_text)
+    if others:
+        shown = ", ".join(others[:3]) + (", ..." if len(others) > 3 else "")
+        raise runner.SimulationError(
+            f"{where} places {len(others)} transistors under names other than XM ({shown}), as an extracted netlist "
+            "does; the sensitivity run moves each device of the schematic and needs the schematic netlist "
+            "(one XM line a transistor, as cells/bbamp.spice)")
     found = []
     for line in cell_text.splitlines():
         match = INSTANCE.match(line.strip())
@@ -57,7 +72,7 @@ def devices(cell_text):
             raise runner.SimulationError(f"{instance}: w and l in um and a whole ng are needed, got {rest!r}") from None
         found.append(Device(instance, drain, gate, source, bulk, model, w, l, ng, line.strip()))
     if not found:
-        raise runner.SimulationError("the cell netlist has no sg13_lv transistor")
+        raise runner.SimulationError(f"{where} has no sg13_lv transistor")
     return found
 
 
@@ -133,10 +148,11 @@ class Report:
 def sensitivity(corner, folder, cell=None, workers=None):
     """Acm/Adm at the corner, and its change for each mismatch parameter of each transistor at +1 sigma."""
     cell_text = bench.cell_text(cell)
+    shapes = devices(cell_text, str(cell or "cells/bbamp.spice"))
     table = kit.mismatch()
     deck_text = bench.text("cm")
     jobs, keys = [(bench.compose(deck_text, corner, cell_text), Path(folder, "nominal"))], [None]
-    for device in devices(cell_text):
+    for device in shapes:
         for parameter, sigma in device.sigmas(table).items():
             moved, control = perturb(cell_text, device, parameter, sigma)
             jobs.append((bench.compose(with_control(deck_text, control), corner, moved),
@@ -180,7 +196,10 @@ class Samples:
 
 
 def monte_carlo(corner, folder, samples=40, cell=None, first_seed=1, workers=None):
-    """The cm and dc benches with the kit's mismatch models, sample k drawn with seed first_seed + k."""
+    """The cm and dc benches with the kit's mismatch models, sample k drawn with seed first_seed + k.
+
+    Any netlist of the cell serves, the extracted one too, since the kit's models draw every instance.
+    """
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise runner.SimulationError(f"samples must be a whole number of 2 or more, got {samples!r}")
     cell_text = bench.cell_text(cell)
@@ -224,7 +243,7 @@ def closed_forms(corner, folder, cell=None):
     values = {instance: value for instance, _, value in rows}
     pair, load, tail = values["XM2"], values["XM4"], values["XM5"]
     table = kit.mismatch()
-    shapes = {device.instance: device for device in devices(bench.cell_text(cell))}
+    shapes = {device.instance: device for device in devices(bench.cell_text(cell), str(cell or "cells/bbamp.spice"))}
     gmi, gdi, gml, gdl, go = pair["gm"], pair["gds"], load["gm"], load["gds"], tail["gds"]
     ratio = cmrr.amplifier_ratio(cmrr.deterministic_cmrr_inv(gmi, gml, gdi, go, gdl))
     pair_shape, load_shape = shapes["XM2"], shapes["XM4"]

@@ -40,7 +40,7 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 6
      - A 40-sample 3-sigma figure on the limit passes sign-off about half the time.
      - medium
-     - The hand sizing holds 67.4 dB on the schematic (``signoff sim signoff/bbamp.toml cm --schematic``) and 67.0 dB on the extracted layout (``signoff run``), above 62.5 dB. ``make mc SAMPLES=400`` is built. Its run at tt, slow and fast (``contra-mode mc --samples 400``) gives 68.69 dB, 66.87 dB and 69.70 dB for the hand sizing (``doc/process_cmrr.rst``, run C).
+     - The hand sizing holds 67.4 dB on the schematic (``signoff sim signoff/bbamp.toml cm --schematic``) and 67.0 dB on the extracted layout (``signoff run``), above 62.5 dB. ``make mc SAMPLES=400`` is built. Its run at tt, slow and fast (``contra-mode mc --samples 400``) gives 68.69 dB, 66.87 dB and 69.70 dB for the hand sizing (``doc/process_cmrr.rst``, run C). ``make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice`` runs the same on the extracted netlist, where 400 samples give 69.13 dB, 67.26 dB and 70.19 dB (run E).
      - The process CMRR row in ``signoff run``. The 400-sample run of an optimiser's sizing: pending ``contra_mode:mc400``.
    * - 7
      - This machine exports PDK=sky130A, and the kit's start-up file then loads nothing.

@@ -5,7 +5,7 @@ The tool reports the process CMRR of a bbamp netlist as (3 sigma_x + |d|)^-1, th
 
 - d is the Acm/Adm of the nominal ``cm`` bench at the corner (vd = INP - INN; the paper's d is its negative).
 - sigma_x comes from a sensitivity run. Each of the eight transistors gets one ``cm`` run for each of its four mismatch parameters at +1 sigma: the threshold by a source in series with the gate, the mobility by ``alter`` of the PSP instance's factuo, and W and L on the instance line. sigma_x^2 is the sum of the squared changes of Acm/Adm. The sigmas are read from the kit's mismatch library at run time and scaled as the kit's mismatch models scale them (threshold and mobility by 1/sqrt(W L), W and L absolute).
-- The Monte Carlo (``contra-mode mc``, ``make mc``) runs the ``cm`` and ``dc`` benches with the kit's mismatch models, sample k with ngspice seed k. It gives Acm/Adm and the offset of each sample.
+- The Monte Carlo (``contra-mode mc``, ``make mc``) runs the ``cm`` and ``dc`` benches with the kit's mismatch models, sample k with ngspice seed k. It gives Acm/Adm and the offset of each sample. It runs on any netlist of the cell, the extracted one too (``make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice``), because the kit's models draw every instance. The sensitivity run moves the schematic's eight devices and refuses an extracted netlist, so ``mc`` takes the tool's d and sigma_x from ``cells/bbamp.spice`` when it is handed one.
 
 All runs go through the runner on spicelib and batch ngspice, one thread and one run folder a run, spread over the machine's cores. A sensitivity run at one corner is 33 ngspice runs and takes about 1 s; 400 samples at three corners take 50 s on this machine's 8 cores.
 
@@ -19,6 +19,7 @@ The committed netlist ``cells/bbamp.spice`` (hand sizing) on the schematic. The 
 - A: ``contra-mode cmrr --terms 3`` (``make cmrr``, part of ``make``), all seven corners.
 - B: ``contra-mode mc --corner tt --corner slow --corner fast``, 40 samples, seeds 1 to 40.
 - C: ``contra-mode mc --samples 400 --corner tt --corner slow --corner fast``, seeds 1 to 400.
+- D: three runs of ``contra-mode mc --samples 2000``, one a corner with seeds no test uses: ``--seed 300001 --corner tt``, ``--seed 310001 --corner slow`` and ``--seed 320001 --corner fast``.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +72,18 @@ The committed netlist ``cells/bbamp.spice`` (hand sizing) on the schematic. The 
      - 68.69 dB
      - 66.87 dB
      - 69.70 dB
+   * - 2000 samples: mean, sigma (D)
+     - +3.009e-4, 2.159e-5
+     - +3.531e-4, 3.252e-5
+     - +2.619e-4, 2.106e-5
+   * - 2000 samples: sigma / sigma_x (D)
+     - 1.005
+     - 1.022
+     - 1.002
+   * - 2000 samples: process CMRR (D)
+     - 68.74 dB
+     - 66.92 dB
+     - 69.76 dB
    * - first-stage balance (A)
      - -2.78 mV
      - -3.39 mV
@@ -78,9 +91,66 @@ The committed netlist ``cells/bbamp.spice`` (hand sizing) on the schematic. The 
 
 The crossings in run A repeat the locked corners' figures where only the passives differ (ss_bcs as slow, ff_wcs as fast), since Acm/Adm at 1 Hz does not see them. ss_cold gives 69.93 dB and ff_hot_low 66.96 dB. The least process CMRR over the seven corners is 66.96 dB, 6.96 dB above the specification's 60 dB and 4.46 dB above the optimiser's 62.5 dB. The sign-off run on the extracted layout reports 4.348e-4 (67.2 dB) at slow for its own 40 samples, in line with these.
 
-The sensitivity estimate and the samples agree. The nominal d lies within 0.6 % of every sample mean. sigma_x lies inside the 99 % chi-square band of the 40-sample sigma at all three corners, though low at tt and slow, and the 400-sample sigma is 5 % to 6 % above sigma_x at every corner, which is 1.5 to 1.7 standard errors of a 400-sample sigma. The same seeds serve all three corners, so the three ratios are not independent. A 5 % excess in sigma_x moves the process CMRR by 0.1 dB here, because |d| is 3.7 to 4.7 times 3 sigma_x.
+The sensitivity estimate and the samples agree. The nominal d lies within 0.6 % of every sample mean. sigma_x lies inside the 99 % chi-square band of the 40-sample sigma at all three corners, though low at tt and slow.
+
+The 400-sample sigma of run C is 5 % to 6 % above sigma_x at every corner, 1.5 to 1.7 standard errors of a 400-sample sigma. Run D settles this. Over 2000 samples a corner, with a seed block of its own at each corner, sigma / sigma_x is 1.005, 1.022 and 1.002, within 1.4 standard errors (1.6 % for 2000 samples) of 1, and the process CMRR from the samples is within 0.04 dB of the tool's. The excess of run C is sampling scatter that the three corners share, since they draw from the same seeds. Sample by sample, the deviations of Acm/Adm from their mean correlate with r = 0.88 between tt and slow, 0.75 between tt and fast and 0.34 between slow and fast (seeds 1 to 400, ``process.monte_carlo`` at each corner and ``numpy.corrcoef``), so the three excesses of run C are not three independent findings. Run D leaves room for an error of sigma_x, from the +1 sigma steps or elsewhere, of about 3 % at most. A 5 % excess in sigma_x would move the process CMRR by 0.1 dB here, because |d| is 3.7 to 4.7 times 3 sigma_x.
 
 The histogram printed by ``contra-mode mc`` puts c = 1/|Acm/Adm| into eight bins of equal probability under eq. 32 with the tool's d and sigma_x. In run B the counts per bin (5 expected) were 3 to 7 at tt, 2 to 8 at slow and 2 to 8 at fast.
+
+After extraction
+----------------
+
+The netlist that ``signoff run`` extracts from the layout (wire resistance and capacitance, each finger a separate instance, 37 transistors in place of 8) was put through the same Monte Carlo. The layout is the hand sizing's of commit 4b87908. The runs are:
+
+- E: ``contra-mode mc --samples 400 --corner tt --corner slow --corner fast --netlist build/signoff/bbamp/netlists/bbamp.spice``, seeds 1 to 400, about 100 s on 8 cores. The tool's figures beside them are the schematic's (run A).
+- F: ``contra-mode bench cm dc --corner tt --corner slow --corner fast --netlist build/signoff/bbamp/netlists/bbamp.spice``, the nominal extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - extracted, nominal Acm/Adm (F)
+     - +2.898e-4
+     - +3.424e-4
+     - +2.515e-4
+   * - extracted, first-stage balance (F)
+     - -3.11 mV
+     - -3.66 mV
+     - -2.42 mV
+   * - extracted, 400 samples: mean, sigma (E)
+     - +2.891e-4, 2.015e-5
+     - +3.406e-4, 3.100e-5
+     - +2.518e-4, 1.922e-5
+   * - extracted, 400 samples: sigma / schematic sigma_x (E)
+     - 0.938
+     - 0.974
+     - 0.915
+   * - extracted, 400 samples: process CMRR (E)
+     - 69.13 dB
+     - 67.26 dB
+     - 70.19 dB
+   * - schematic, 400 samples: process CMRR (C)
+     - 68.69 dB
+     - 66.87 dB
+     - 69.70 dB
+   * - extracted, 400 samples: 3-sigma offset (E)
+     - 3.47 mV
+     - 3.62 mV
+     - 3.29 mV
+
+The extracted netlist rejects common mode 0.4 dB to 0.5 dB better than the schematic at all three corners, for two reasons that can be told apart.
+
+- The nominal d is 3 % to 4 % lower. Wire resistance moves the first-stage balance by -0.27 mV to -0.39 mV, and d falls with it. At the 2.3e-5 per mV of the XM6 sweep below (run at tt) the balance accounts for 55 % to 85 % of the drop, and the rest was not traced.
+- The spread is 3 % to 9 % lower, because the kit's models draw dW and dL once an instance. On the schematic a device of ng fingers takes one draw, and in the layout each finger takes its own. The threshold and mobility terms scale with the finger's area and do not change, but the W terms' variance grows by ng and the L terms' falls by ng. The mirror's 1 um length gives its L terms 8 % (slow) to 38 % (fast) of sigma_x^2, and these halve with its two fingers. Applying these factors to the 32 terms of run A gives 2.041e-5, 3.136e-5 and 1.952e-5, which is 0.950, 0.986 and 0.929 of the schematic's sigma_x. The 400-sample sigmas of run E are within 1.5 % of these.
+
+With the nominal d of run F and these per-finger figures, (3 sigma_x + |d|)^-1 gives 69.09 dB, 67.20 dB and 70.17 dB, within 0.06 dB of run E. The tool's figure on the schematic is thus 0.2 dB to 0.4 dB below what the layout gives. The sign-off's own 40 samples on the same extracted netlist gave 67.2 dB at slow (``signoff run`` of this change).
+
+The 3-sigma offset of run E is 3.29 mV to 3.62 mV. The sign-off's 40-sample stretch figure on the same netlist is -4.35 mV at tt. A 40-sample sigma scatters by about 11 % a standard error, so the two are 2 standard errors apart, and the difference was not traced further.
+
+The histogram of run E sits to the high-c side of eq. 32, because it is drawn with the schematic's d and sigma_x, and both are larger than the layout's.
 
 Which mismatch terms dominate
 -----------------------------

@@ -1,12 +1,14 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from contra_mode import bench, cmrr, kit, process, runner
+from contra_mode import bench, cli, cmrr, kit, process, runner
 from conftest import CASES, ROOT
 
 CELL = ROOT / "cells/bbamp.spice"
+EXTRACTED = CASES / "bbamp_extracted_style.spice"
 LOCKED = ("tt", "slow", "fast")
 BAND = (0.716, 1.296)  # 99 % chi-square band of s/sigma for 39 degrees of freedom
 
@@ -188,6 +190,56 @@ def test_histogram_counts_every_sample():
     assert sum(seen for *_, seen, _ in rows) == 40
     assert sum(expected for *_, expected in rows) == pytest.approx(40)
     assert all(expected == pytest.approx(5) for *_, expected in rows)
+
+
+# EXTRACTED NETLIST
+def test_monte_carlo_on_an_extracted_style_netlist(needs_ngspice, tmp_path):
+    extracted = process.monte_carlo(kit.corner("tt"), tmp_path / "extracted", 4, EXTRACTED)
+    schematic = process.monte_carlo(kit.corner("tt"), tmp_path / "schematic", 4, CELL)
+    assert len(extracted.ratio) == len(extracted.offset_mv) == len(schematic.ratio) == 4
+    assert len(set(extracted.ratio.tolist())) == 4 and len(set(extracted.offset_mv.tolist())) == 4
+    assert extracted.mean == pytest.approx(schematic.mean, rel=0.15)
+
+
+def test_sensitivity_refuses_an_extracted_netlist(tmp_path):
+    with pytest.raises(runner.SimulationError, match=r"bbamp_extracted_style.spice places 37 transistors .*extracted netlist"):
+        process.sensitivity(kit.corner("tt"), tmp_path, EXTRACTED)
+
+
+@pytest.mark.parametrize("text", ["XM1 d g s b sg13_lv_nmos w=4u l=2u ng=1\nX0 d g s b sg13_lv_nmos w=4u l=2u\n",
+                                  "X0 d g s b sg13_lv_nmos w=4u l=2u\nXM1 d g s b sg13_lv_nmos w=4u l=2u ng=1\n",
+                                  "XM1 d g s b sg13_lv_nmos w=4u l=2u ng=1\nX0 d g s b\n+ sg13_lv_pmos w=4u l=2u\n"])
+def test_transistors_beside_the_schematic_names_fail(text):
+    with pytest.raises(runner.SimulationError, match="places 1 transistors under names other than XM"):
+        process.devices(text)
+
+
+def test_passives_and_wires_are_not_transistors():
+    text = EXTRACTED.read_text()
+    assert process.extracted_transistors(text) == [f"X{index}" for index in range(37)]
+    assert process.extracted_transistors(CELL.read_text()) == []
+
+
+def test_mc_command_on_an_extracted_style_netlist(needs_ngspice, tmp_path, capsys):
+    code = cli.main(["mc", "--samples", "2", "--corner", "tt", "--netlist", str(EXTRACTED), "--runs", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert f"from the schematic {CELL}" in out
+    assert "| tt | 2 |" in out
+
+
+def test_cmrr_command_refuses_an_extracted_netlist(tmp_path, capsys):
+    code = cli.main(["cmrr", "--corner", "tt", "--netlist", str(EXTRACTED), "--runs", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert "needs the schematic netlist" in captured.err
+    assert "| corner |" not in captured.out
+
+
+def test_make_mc_passes_the_netlist():
+    command = ["make", "-n", "mc", "SAMPLES=3", f"NETLIST={EXTRACTED}"]
+    lines = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=True).stdout.splitlines()
+    assert any(line.endswith(f"mc --samples 3 --netlist {EXTRACTED}") for line in lines)
 
 
 def test_too_few_samples_fail(tmp_path):

@@ -6,7 +6,9 @@ The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `desig
 
 ## Set-up on a fresh machine
 
-The project needs Python 3.11, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it) and pytest.
+The project needs Python 3.11 or newer, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it) and pytest.
+
+Any `python3` from 3.11 on serves. `make` builds `.venv` with the first `python3` on PATH, or with `make PYTHON=...`. The whole of `.ci/run` has passed with the distribution's Python 3.13 (PATH cut to the system folders) and with Python 3.11. Where the distribution's `python3` can't make a venv, `.ci/run` installs python3-venv first.
 
 ```
 make        # netlist and GDS from design/bbamp.toml, the device table, the layout size and the process CMRR at seven corners
@@ -26,8 +28,9 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
 | `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
 | `contra-mode op --corner slow` | prints every transistor's operating point in the follower |
-| `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`) |
+| `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It moves each transistor of the schematic, so it refuses an extracted netlist |
 | `contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
+| `make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice` | the same Monte Carlo on the netlist that `signoff run` extracted, with the tool's figures taken from the schematic `cells/bbamp.spice` (`--schematic` names another) |
 | `contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
 | `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
 
