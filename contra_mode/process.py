@@ -51,8 +51,8 @@ def devices(cell_text, where="the cell netlist"):
     if others:
         shown = ", ".join(others[:3]) + (", ..." if len(others) > 3 else "")
         raise runner.SimulationError(
-            f"{where} places {len(others)} transistors under names other than XM ({shown}), as an extracted netlist "
-            "does; the sensitivity run moves each device of the schematic and needs the schematic netlist "
+            f"{where} has transistors not named XM ({len(others)}: {shown}), as an extracted netlist has; "
+            "the sensitivity run moves each device of the schematic and needs the schematic netlist "
             "(one XM line a transistor, as cells/bbamp.spice)")
     found = []
     for line in cell_text.splitlines():

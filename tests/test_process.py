@@ -202,7 +202,7 @@ def test_monte_carlo_on_an_extracted_style_netlist(needs_ngspice, tmp_path):
 
 
 def test_sensitivity_refuses_an_extracted_netlist(tmp_path):
-    with pytest.raises(runner.SimulationError, match=r"bbamp_extracted_style.spice places 37 transistors .*extracted netlist"):
+    with pytest.raises(runner.SimulationError, match=r"bbamp_extracted_style.spice has transistors not named XM \(37: X0, X1, X2, ...\), as an extracted netlist"):
         process.sensitivity(kit.corner("tt"), tmp_path, EXTRACTED)
 
 
@@ -210,7 +210,7 @@ def test_sensitivity_refuses_an_extracted_netlist(tmp_path):
                                   "X0 d g s b sg13_lv_nmos w=4u l=2u\nXM1 d g s b sg13_lv_nmos w=4u l=2u ng=1\n",
                                   "XM1 d g s b sg13_lv_nmos w=4u l=2u ng=1\nX0 d g s b\n+ sg13_lv_pmos w=4u l=2u\n"])
 def test_transistors_beside_the_schematic_names_fail(text):
-    with pytest.raises(runner.SimulationError, match="places 1 transistors under names other than XM"):
+    with pytest.raises(runner.SimulationError, match=r"has transistors not named XM \(1: X0\)"):
         process.devices(text)
 
 
@@ -234,6 +234,19 @@ def test_cmrr_command_refuses_an_extracted_netlist(tmp_path, capsys):
     assert code == 2
     assert "needs the schematic netlist" in captured.err
     assert "| corner |" not in captured.out
+
+
+def test_mc_command_on_a_missing_netlist(tmp_path, capsys):
+    code = cli.main(["mc", "--samples", "2", "--corner", "tt", "--netlist", str(tmp_path / "none.spice"), "--runs", str(tmp_path)])
+    assert code == 2
+    assert "cell netlist missing" in capsys.readouterr().err
+
+
+def test_monte_carlo_on_a_cut_netlist_fails(needs_ngspice, tmp_path):
+    lines = EXTRACTED.read_text().splitlines()
+    (tmp_path / "cut.spice").write_text("\n".join(lines[:20]) + "\n")
+    with pytest.raises(runner.SimulationError, match="ngspice failed"):
+        process.monte_carlo(kit.corner("tt"), tmp_path / "runs", 2, tmp_path / "cut.spice")
 
 
 def test_make_mc_passes_the_netlist():
