@@ -144,11 +144,11 @@ The netlist that ``signoff run`` extracts from the layout (wire resistance and c
 The extracted netlist rejects common mode 0.4 dB to 0.5 dB better than the schematic at all three corners, for two reasons that can be told apart.
 
 - The nominal d is 3 % to 4 % lower. Wire resistance moves the first-stage balance by -0.27 mV to -0.39 mV, and d falls with it. At the 2.3e-5 per mV of the XM6 sweep below (run at tt) the balance accounts for 55 % to 85 % of the drop, and the rest was not traced.
-- The spread is 3 % to 9 % lower, because the kit's models draw dW and dL once an instance. On the schematic a device of ng fingers takes one draw, and in the layout each finger takes its own. The threshold and mobility terms scale with the finger's area and do not change, but the W terms' variance grows by ng and the L terms' falls by ng. The mirror's 1 um length gives its L terms 8 % (slow) to 38 % (fast) of sigma_x^2, and these halve with its two fingers. Applying these factors to the 32 terms of run A gives 2.041e-5, 3.136e-5 and 1.952e-5, which is 0.950, 0.986 and 0.929 of the schematic's sigma_x. The 400-sample sigmas of run E are within 1.5 % of these.
+- The spread is 3 % to 9 % lower, because the kit's models draw dW and dL once an instance. On the schematic a device of ng fingers takes one draw, and in the layout each finger takes its own. The threshold and mobility terms scale with the finger's area and do not change, but the W terms' variance grows by ng and the L terms' falls by ng. The mirror's 1 um length gives its L terms 8 % (slow) to 38 % (fast) of sigma_x^2, and these halve with its two fingers. Applying these factors to the 32 terms of the sensitivity run at each corner (``process.sensitivity`` in a Python session on the schematic, the terms that ``contra-mode cmrr --terms 32`` prints) gives 2.041e-5, 3.136e-5 and 1.952e-5, which is 0.950, 0.986 and 0.929 of the schematic's sigma_x. The 400-sample sigmas of run E are within 1.5 % of these.
 
-With the nominal d of run F and these per-finger figures, (3 sigma_x + |d|)^-1 gives 69.09 dB, 67.20 dB and 70.17 dB, within 0.06 dB of run E. The tool's figure on the schematic is thus 0.2 dB to 0.4 dB below what the layout gives. The sign-off's own 40 samples on the same extracted netlist gave 67.2 dB at slow (``signoff run`` of this change).
+With the nominal d of run F and these per-finger figures, (3 sigma_x + |d|)^-1 gives 69.09 dB, 67.20 dB and 70.17 dB, within 0.06 dB of run E. The tool's figure on the schematic is thus 0.2 dB to 0.4 dB below what the layout gives. The sign-off's own 40 samples on the same extracted netlist gave 4.348e-4 (67.2 dB) at slow (``signoff run`` in ``.ci/run`` on a fresh clone of commit 4a49130).
 
-The 3-sigma offset of run E is 3.29 mV to 3.62 mV. The sign-off's 40-sample stretch figure on the same netlist is -4.35 mV at tt. A 40-sample sigma scatters by about 11 % a standard error, so the two are 2 standard errors apart, and the difference was not traced further.
+The 3-sigma offset of run E is 3.29 mV to 3.62 mV. The sign-off's 40-sample stretch figure on the same netlist is -4.35 mV at tt, in that same run. A 40-sample sigma scatters by about 11 % a standard error, so the two are 2 standard errors apart, and the difference was not traced further.
 
 The histogram of run E sits to the high-c side of eq. 32, because it is drawn with the schematic's d and sigma_x, and both are larger than the layout's.
 
