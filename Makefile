@@ -1,11 +1,13 @@
 PYTHON ?= python3
 SAMPLES ?= 40
 NETLIST ?=
+EVALS ?= 2000
+SEED ?= 1
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all build netlist cmrr mc test test-core test-process paper signoff clean
+.PHONY: all build netlist cmrr mc optimise pareto wiring test test-core test-process paper signoff clean
 
 all: build cmrr
 
@@ -26,6 +28,15 @@ cmrr: $(STAMP)
 
 mc: $(STAMP)
 	$(PY) -m contra_mode mc --samples $(SAMPLES)$(if $(NETLIST), --netlist $(NETLIST))
+
+optimise: $(STAMP)
+	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED)
+
+pareto: $(STAMP)
+	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --pareto
+
+wiring: $(STAMP)
+	$(PY) -m contra_mode wiring
 
 test: $(STAMP)
 	$(PY) -m pytest -q

@@ -11,7 +11,7 @@ TRANSISTORS = {  # role: (kit device, instances)
     "sink": ("sg13_lv_nmos", 1),
     "bias": ("sg13_lv_nmos", 1),
 }
-LIMITS = {"l": (0.13, 10.0), "w_finger": (0.15, 10.0)}  # um, the kit's model range
+LIMITS = {"l": (0.13, 10.0), "w_finger": (0.15, 10.0), "cc_side": (5.0, 200.0)}  # um: the kit's model range, the layout's least capacitor
 
 
 class SizingError(ValueError):
@@ -103,7 +103,7 @@ def parse(text, where="sizing"):
         extra = sorted(set(entry) - {"w", "l"})
         if extra:
             raise SizingError(f"{where} [{name}]: unknown key '{extra[0]}'")
-    capacitor = Passive(_number(cc, "w", f"{where} [cc]", 1.14, 200.0), _number(cc, "l", f"{where} [cc]", 1.14, 200.0))
+    capacitor = Passive(_number(cc, "w", f"{where} [cc]", *LIMITS["cc_side"]), _number(cc, "l", f"{where} [cc]", *LIMITS["cc_side"]))
     resistor = Passive(_number(rz, "w", f"{where} [rz]", 0.5, 20.0), _number(rz, "l", f"{where} [rz]", 0.5, 500.0))
     return Sizing(where, transistors, capacitor, resistor)
 

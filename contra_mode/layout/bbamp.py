@@ -25,6 +25,8 @@ RESISTOR_GAP = 820  # rppd to rppd: SalBlock reaches 0.2 um beyond the body and 
 RESISTOR_HEAD = 280  # body end to head centre
 BLOCK_GAP = 600
 LATCH_UP_REACH = 19500  # active to tap; LU.a and LU.b allow 20 um
+LEAST_FINGER = 0.15  # um, the PCell's
+LEAST_CAPACITOR = 5.0  # um a side; under about 3.5 um the comp tap and the output feed no longer fit beside each other
 
 
 @dataclass
@@ -360,10 +362,15 @@ def draw(design, rows, nested, turned):
     return layout, top
 
 
-def refuse_broken_fingers(design):
-    """The PCell draws a finger under 0.3 um that is off the 10 nm grid without contacts, and says nothing."""
+def refuse_undrawable(design):
+    """A capacitor or finger under the least that is drawn. The PCell draws a finger under 0.3 um that is off the
+    10 nm grid without contacts, and says nothing."""
+    if min(design.cc.w, design.cc.l) < LEAST_CAPACITOR:
+        raise LayoutError(f"the capacitor's sides ({design.cc.w} x {design.cc.l} um) are under {LEAST_CAPACITOR} um")
     for role, transistor in design.transistors.items():
         finger = nm(transistor.w / transistor.ng)
+        if finger < nm(LEAST_FINGER):
+            raise LayoutError(f"[{role}]: a finger of {finger} nm is under {LEAST_FINGER} um")
         if finger < 300 and finger % 10:
             raise LayoutError(f"[{role}]: a finger of {finger} nm is under 300 nm and off the 10 nm grid")
 
@@ -371,7 +378,7 @@ def refuse_broken_fingers(design):
 def build(sizing_path, gds_path):
     """Writes the smallest layout over the foldings and placements; returns its width and height in um."""
     design = sizing.load(sizing_path)
-    refuse_broken_fingers(design)
+    refuse_undrawable(design)
     tech.load_library()
     best, problems = None, []
     sides = (False, True) if design.cc.w != design.cc.l else (False,)

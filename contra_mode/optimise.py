@@ -1,0 +1,505 @@
+import csv
+import math
+import re
+import time
+import tomllib
+from dataclasses import dataclass, field
+from multiprocessing.pool import ThreadPool
+from pathlib import Path
+
+import numpy as np
+from pymoo.algorithms.moo.nsga2 import NSGA2
+from pymoo.algorithms.soo.nonconvex.ga import GA
+from pymoo.core.problem import Problem
+from pymoo.core.repair import Repair
+from pymoo.parallelization.starmap import StarmapParallelization
+from pymoo.core.termination import NoTermination
+
+from . import batch, kit, netlist, runner, sizing
+
+ROOT = kit.ROOT
+FAILED = 1e3  # every constraint of a candidate whose run failed, in units of the row's scale
+WIRING_FLOOR = 20.0  # fF on stage1, mirror and OUT until an extraction gives more
+WIRED_NETS = ("stage1", "mirror", "OUT")
+POPULATION = 40
+
+
+class OptimiseError(ValueError):
+    pass
+
+
+# VARIABLES
+# Finger width, length and finger count of each role, the capacitor's sides and the resistor's length.
+# Widths and lengths snap to STEP, a multiple of the layout's grid; the passives to PASSIVE_STEP.
+STEP = 0.01  # um
+PASSIVE_STEP = 0.1  # um
+FINGERS = (1, 16)
+CAPACITOR = (sizing.LIMITS["cc_side"][0], 50.0)  # um a side
+RESISTOR = (2.0, 80.0)  # um long, at the sizing's width
+
+
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    low: float
+    high: float
+    step: float  # 1 for a count
+
+
+def variables():
+    found = []
+    for role in sizing.TRANSISTORS:
+        found += [Variable(f"{role}.finger", *sizing.LIMITS["w_finger"], STEP), Variable(f"{role}.l", *sizing.LIMITS["l"], STEP),
+                  Variable(f"{role}.ng", *FINGERS, 1)]
+    found += [Variable("cc.w", *CAPACITOR, PASSIVE_STEP), Variable("cc.l", *CAPACITOR, PASSIVE_STEP),
+              Variable("rz.l", *RESISTOR, PASSIVE_STEP)]
+    return found
+
+
+VARIABLES = variables()
+NAMES = [variable.name for variable in VARIABLES]
+
+
+def snap(x):
+    """The nearest vector that the layout generator draws, inside the bounds."""
+    x = np.asarray(x, dtype=float).copy()
+    for index, variable in enumerate(VARIABLES):
+        steps = math.ceil(round(variable.low / variable.step, 6)), math.floor(round(variable.high / variable.step, 6))
+        count = min(max(round(x[index] / variable.step), steps[0]), steps[1])
+        x[index] = round(count * variable.step, 6)
+    return x
+
+
+def check_vector(x):
+    values = np.asarray(x, dtype=float) if _numeric(x) else None
+    if values is None or values.shape != (len(VARIABLES),):
+        raise OptimiseError(f"a candidate is a vector of {len(VARIABLES)} numbers ({', '.join(NAMES)}), got {x!r}")
+    for value, variable in zip(values, VARIABLES):
+        if not math.isfinite(value):
+            raise OptimiseError(f"{variable.name} = {value} is not a finite number")
+        if not variable.low - 1e-9 <= value <= variable.high + 1e-9:
+            raise OptimiseError(f"{variable.name} = {value:g} lies outside {variable.low:g} to {variable.high:g}")
+    return values
+
+
+def _numeric(x):
+    try:
+        np.asarray(x, dtype=float)
+    except (TypeError, ValueError):
+        return False
+    return True
+
+
+def sizing_text(x, rz_width, header=""):
+    values = dict(zip(NAMES, check_vector(x)))
+    lines = [header] if header else []
+    for role in sizing.TRANSISTORS:
+        fingers = int(round(values[f"{role}.ng"]))
+        lines += [f"[{role}]", f"w = {_um(values[f'{role}.finger'] * fingers)}", f"l = {_um(values[f'{role}.l'])}",
+                  f"ng = {fingers}", ""]
+    lines += ["[cc]", f"w = {_um(values['cc.w'])}", f"l = {_um(values['cc.l'])}", "",
+              "[rz]", f"w = {_um(rz_width)}", f"l = {_um(values['rz.l'])}"]
+    return "\n".join(lines) + "\n"
+
+
+def _um(value):
+    return f"{round(value, 6):.6g}" if value != int(value) else f"{value:.1f}"
+
+
+def design_of(x, rz_width):
+    return sizing.parse(sizing_text(x, rz_width), "candidate")
+
+
+def vector_of(design):
+    x = []
+    for role in sizing.TRANSISTORS:
+        transistor = design.transistors[role]
+        x += [transistor.w / transistor.ng, transistor.l, transistor.ng]
+    x += [design.cc.w, design.cc.l, design.rz.l]
+    return np.array(x)
+
+
+# WIRING
+
+def wiring(path=None):
+    """Capacitance in fF on each wired net: the last extraction's (design/wiring.toml) where it is over the floor."""
+    path = Path(path or ROOT / "design/wiring.toml")
+    if not path.is_file():
+        raise OptimiseError(f"wiring file missing: {path}")
+    try:
+        table = tomllib.loads(path.read_text()).get("wiring")
+    except tomllib.TOMLDecodeError as error:
+        raise OptimiseError(f"{path}: not valid TOML ({error})") from None
+    if not isinstance(table, dict) or set(table) != set(WIRED_NETS):
+        raise OptimiseError(f"{path}: [wiring] must give exactly {', '.join(WIRED_NETS)} in fF")
+    found = {}
+    for net in WIRED_NETS:
+        value = table[net]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < 1e4:
+            raise OptimiseError(f"{path}: {net} must be a capacitance in fF, not {value!r}")
+        found[net] = max(WIRING_FLOOR, float(value))
+    return found
+
+
+def extracted_wiring(netlist_path):
+    """Total capacitance in fF from each wired net to every other net, in a netlist that signoff extracted."""
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise OptimiseError(f"extracted netlist missing: {path}")
+    totals = dict.fromkeys(WIRED_NETS, 0.0)
+    count = 0
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0][:1].upper() != "C":
+            continue
+        if len(fields) < 4:
+            raise OptimiseError(f"{path}: a capacitor line that can't be read: {line.strip()!r}")
+        nets = [node.split("__")[0] for node in fields[1:3]]
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise OptimiseError(f"{path}: a capacitor line that can't be read: {line.strip()!r}") from None
+        count += 1
+        if nets[0] != nets[1]:
+            for net in nets:
+                if net in totals:
+                    totals[net] += value * 1e15
+    if not count:
+        raise OptimiseError(f"{path} has no capacitor, so it was not extracted with capacitance")
+    return totals
+
+
+def wired_cell(design, capacitance):
+    """The schematic netlist with the estimated wiring as capacitors to VSS inside the subcircuit."""
+    text = netlist.subcircuit(design)
+    lines = [f"Cwire_{net.lower()} {net} VSS {value:.6g}f" for net, value in capacitance.items()]
+    return text.replace(".ends bbamp", "\n".join(lines) + "\n.ends bbamp")
+
+
+# ROWS
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    sense: str  # min, max or within
+    limit: float
+    unit: str
+    scale: float
+    stepped: bool = False  # needs the sensitivity steps, so held at the process CMRR row's corners only
+
+    def margin(self, value):
+        if self.sense == "min":
+            return value - self.limit
+        if self.sense == "max":
+            return self.limit - value
+        return self.limit - abs(value)
+
+
+ROWS = (
+    Row("supply_current", "idd", "max", 40.0, "uA", 40.0),
+    Row("dc_gain", "gain_db", "min", 61.0, "dB", 61.0),
+    Row("unity_gain_bandwidth", "ugb_mhz", "min", 2.3, "MHz", 2.3),
+    Row("phase_margin", "pm_deg", "min", 65.0, "deg", 65.0),
+    Row("balance", "balance_mv", "within", 5.0, "mV", 5.0),
+    Row("psrr", "psrr_db", "min", 50.0, "dB", 50.0),
+    Row("process_cmrr", "process_db", "min", 62.5, "dB", 62.5, stepped=True),
+    Row("offset_3sigma", "offset_3sigma_mv", "max", 5.0, "mV", 5.0, stepped=True),
+)
+
+
+def stepped_corners(limits=None):
+    """The corners of the specification's process CMRR row."""
+    path = Path(limits or ROOT / "signoff/bbamp.limits.toml")
+    table = tomllib.loads(path.read_text())
+    for row in table.get("spec", []):
+        if row.get("name") == "process_cmrr":
+            return tuple(row["corners"])
+    raise OptimiseError(f"{path} has no process_cmrr row")
+
+
+def constraints(corners, stepped):
+    return [(row, corner) for row in ROWS for corner in corners if corner in stepped or not row.stepped]
+
+
+def figure(figures, name):
+    if name == "process_db":
+        return figures.process_db
+    if name == "offset_3sigma_mv":
+        return figures.offset_3sigma_mv
+    return figures[name]
+
+
+def margins(results, corners, stepped):
+    """{(row name, corner): margin} for the figures of each corner; a missing corner or figure is an error."""
+    found = {}
+    for row, corner in constraints(corners, stepped):
+        if corner not in results:
+            raise runner.SimulationError(f"no figures at {corner}")
+        try:
+            value = figure(results[corner], row.figure)
+        except (KeyError, ZeroDivisionError) as error:
+            raise runner.SimulationError(f"no {row.figure} at {corner} ({error})") from None
+        if not math.isfinite(value):
+            raise runner.SimulationError(f"{row.figure} = {value} at {corner}")
+        found[(row.name, corner)] = row.margin(value)
+    return found
+
+
+def worst(found):
+    """The (row, corner) of least margin relative to its row's scale, and that margin."""
+    if not found:
+        raise OptimiseError("no margin to compare")
+    scales = {row.name: row.scale for row in ROWS}
+    key = min(found, key=lambda item: (found[item] / scales[item[0]], item))
+    return key, found[key]
+
+
+# EVALUATION
+
+@dataclass
+class Result:
+    index: int
+    x: list
+    area: float
+    current: float = math.nan  # greatest supply current over the corners, uA
+    margins: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)  # corner: {name: value}
+    reason: str = ""
+
+    @property
+    def feasible(self):
+        return not self.reason and all(value >= 0 for value in self.margins.values())
+
+
+@dataclass
+class Evaluation:
+    """One candidate at every corner, one ngspice run a corner, in the candidate's own run folder."""
+
+    folder: str
+    capacitance: dict
+    corners: tuple  # kit.Corner
+    stepped: tuple  # names
+    rz_width: float
+
+    def __call__(self, job):
+        index, x = job
+        result = Result(index, [float(value) for value in x], math.nan)
+        try:
+            design = design_of(x, self.rz_width)
+        except (OptimiseError, sizing.SizingError) as error:
+            result.reason = f"sizing: {error}"
+            return result
+        result.area = design.active_area
+        cell_text = wired_cell(design, self.capacitance)
+        results = {}
+        for corner in self.corners:
+            try:
+                results[corner.name] = batch.run(corner, Path(self.folder, f"{index:05d}", corner.name), cell_text,
+                                                 with_steps=corner.name in self.stepped)
+            except (runner.SimulationError, kit.KitError) as error:
+                result.reason = f"{corner.name}: {_short(error)}"
+                return result
+        names = [corner.name for corner in self.corners]
+        try:
+            result.margins = margins(results, names, self.stepped)
+        except runner.SimulationError as error:
+            result.reason = _short(error)
+            return result
+        result.current = max(results[name]["idd"] for name in names)
+        for name, figures in results.items():
+            result.figures[name] = dict(figures.values)
+            if name in self.stepped:
+                result.figures[name].update(process_db=figures.process_db, offset_3sigma_mv=figures.offset_3sigma_mv,
+                                            sigma_x=figures.report.sigma_x)
+        return result
+
+
+def _short(error):
+    return re.sub(r"\s+", " ", str(error))[:300]
+
+
+def local_pool(workers=None):
+    """pymoo's starmap parallelisation over threads: each thread waits on its own ngspice runs."""
+    pool = ThreadPool(workers or runner.cores())
+    return StarmapParallelization(pool.starmap), pool
+
+
+class Sizing(Problem):
+    def __init__(self, evaluation, parallel, objectives=("area",)):
+        self.evaluation, self.parallel, self.objectives = evaluation, parallel, objectives
+        self.keys = constraints([corner.name for corner in evaluation.corners], evaluation.stepped)
+        super().__init__(n_var=len(VARIABLES), n_obj=len(objectives), n_ieq_constr=len(self.keys),
+                         xl=np.array([variable.low for variable in VARIABLES]), xu=np.array([variable.high for variable in VARIABLES]))
+        self.results = []
+
+    def _evaluate(self, X, out, *args, **kwargs):
+        jobs = [(len(self.results) + offset, snap(x)) for offset, x in enumerate(X)]
+        results = self.parallel(self.evaluation, jobs)
+        self.results += results
+        out["F"] = np.array([self.objective_values(result) for result in results])
+        out["G"] = np.array([self.constraint_values(result) for result in results])
+
+    def objective_values(self, result):
+        values = {"area": result.area, "current": result.current}
+        return [values[name] if math.isfinite(values[name]) else FAILED * 1e3 for name in self.objectives]
+
+    def constraint_values(self, result):
+        if result.reason:
+            return [FAILED] * len(self.keys)
+        scales = {row.name: row.scale for row in ROWS}
+        return [-result.margins[(row.name, corner)] / scales[row.name] for row, corner in self.keys]
+
+
+class Snap(Repair):
+    def _do(self, problem, X, **kwargs):
+        return np.array([snap(x) for x in X])
+
+
+def initial(start, population, seed):
+    """The start design and draws around it, each variable within a factor of two (log-uniform)."""
+    rng = np.random.default_rng(seed)
+    low = np.array([variable.low for variable in VARIABLES])
+    high = np.array([variable.high for variable in VARIABLES])
+    rows = [snap(start)]
+    while len(rows) < population:
+        draw = snap(np.clip(start * np.exp(rng.uniform(-math.log(2), math.log(2), len(start))), low, high))
+        if not any(np.array_equal(draw, row) for row in rows):
+            rows.append(draw)
+    return np.array(rows)
+
+
+# RUN
+
+@dataclass
+class Run:
+    seed: int
+    evaluations: int
+    results: list
+    seconds: float
+    workers: int
+    history: Path
+    front: list = field(default_factory=list)
+
+    def best(self):
+        feasible = [result for result in self.results if result.feasible]
+        return least(feasible, "area") if feasible else None
+
+
+def least(results, key):
+    """The result of least area or current; equal values go to the earlier evaluation."""
+    results = list(results)
+    if not results:
+        raise OptimiseError("no candidate to choose from")
+    return min(results, key=lambda result: (getattr(result, key), result.index))
+
+
+def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=None, population=POPULATION,
+             pareto=False, corners=None, capacitance=None, echo=print):
+    if isinstance(evaluations, bool) or not isinstance(evaluations, int) or evaluations < 1:
+        raise OptimiseError(f"the evaluation budget must be a whole number of 1 or more, got {evaluations!r}")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise OptimiseError(f"the seed must be a whole number of 0 or more, got {seed!r}")
+    start_design = sizing.load(start or ROOT / "design/bbamp_hand.toml")
+    folder = Path(folder or ROOT / "build/optimise") / ("pareto" if pareto else "area")
+    folder.mkdir(parents=True, exist_ok=True)
+    all_corners = tuple(kit.corners())
+    chosen = tuple(each for each in all_corners if corners is None or each.name in corners)
+    evaluation = Evaluation(str(folder / "runs"), capacitance or wiring(), chosen, stepped_corners(), start_design.rz.w)
+    owned = None
+    if parallel is None:
+        parallel, owned = local_pool(workers)
+    objectives = ("area", "current") if pareto else ("area",)
+    problem = Sizing(evaluation, parallel, objectives)
+    population = min(population, evaluations)
+    sampling = initial(vector_of(start_design), population, seed)
+    kind = NSGA2 if pareto else GA
+    algorithm = kind(pop_size=population, sampling=sampling, repair=Snap(), eliminate_duplicates=True)
+    algorithm.setup(problem, termination=NoTermination(), seed=seed)
+    history = folder / "history.csv"
+    began = time.monotonic()
+    echo(f"optimise: {evaluations} evaluations, seed {seed}, population {population}, {workers or runner.cores()} workers, "
+         f"{len(problem.keys)} constraints at {', '.join(corner.name for corner in chosen)}")
+    try:
+        generation = 0
+        while len(problem.results) < evaluations:
+            offspring = algorithm.ask()
+            offspring = offspring[:evaluations - len(problem.results)]
+            if len(offspring) == 0:
+                raise OptimiseError("the algorithm proposed no new candidate")
+            first = len(problem.results)
+            algorithm.evaluator.eval(problem, offspring)
+            algorithm.tell(infills=offspring)
+            write_history(history, problem.results[first:], generation, append=generation > 0)
+            echo(generation_line(generation, problem.results, problem.results[first:]))
+            generation += 1
+    finally:
+        if owned is not None:
+            owned.close()
+    run = Run(seed, len(problem.results), problem.results, time.monotonic() - began, workers or runner.cores(), history)
+    if pareto:
+        run.front = front(problem.results)
+        write_history(folder / "front.csv", run.front, "front")
+    return run
+
+
+def generation_line(generation, results, latest):
+    feasible = [result for result in results if result.feasible]
+    text = (f"generation {generation}: {len(results)} evaluations, {sum(result.feasible for result in latest)} of {len(latest)} "
+            f"feasible ({len(feasible)} in all)")
+    if not feasible:
+        return text + ", no feasible candidate yet"
+    best = least(feasible, "area")
+    (name, corner), value = worst(best.margins)
+    unit = {row.name: row.unit for row in ROWS}[name]
+    return text + f", best area {best.area:.1f} um2 (evaluation {best.index}, worst margin {value:+.3g} {unit} {name} at {corner})"
+
+
+def front(results):
+    """The feasible results that no other feasible result beats in both area and current."""
+    feasible = [result for result in results if result.feasible]
+    kept = []
+    for result in feasible:
+        beaten = any(other.area <= result.area and other.current <= result.current and
+                     (other.area < result.area or other.current < result.current) for other in feasible)
+        if not beaten:
+            kept.append(result)
+    return sorted(kept, key=lambda result: (result.area, result.index))
+
+
+def write_history(path, results, generation, append=False):
+    keys = sorted({key for result in results for key in result.margins})
+    with open(path, "a" if append else "w", newline="") as handle:
+        writer = csv.writer(handle)
+        if not append:
+            writer.writerow(["evaluation", "generation", "feasible", "area_um2", "current_ua", "reason", *NAMES,
+                             *[f"margin:{name}@{corner}" for name, corner in _all_keys()]])
+        for result in results:
+            writer.writerow([result.index, generation, int(result.feasible), f"{result.area:.3f}", f"{result.current:.4f}",
+                             result.reason, *[f"{value:g}" for value in result.x],
+                             *[f"{result.margins[key]:.5g}" if key in result.margins else "" for key in _all_keys()]])
+    return keys
+
+
+def _all_keys():
+    names = [corner.name for corner in kit.corners()]
+    return [(row.name, corner) for row, corner in constraints(names, stepped_corners())]
+
+
+def write_design(path, result, run, rz_width):
+    header = (f"# Sizing of bbamp, generated by contra_mode.optimise (make optimise EVALS={run.evaluations} SEED={run.seed}), "
+              f"evaluation {result.index} of that run, do not edit. Lengths and widths in um, w over all fingers.")
+    text = sizing_text(result.x, rz_width, header + "\n")
+    sizing.parse(text, str(path))
+    Path(path).write_text(text)
+
+
+def margin_table(result):
+    """Each constraint's margin at each corner, as a table."""
+    names = sorted({corner for _, corner in result.margins}, key=lambda name: [corner.name for corner in kit.corners()].index(name))
+    lines = ["| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for row in ROWS:
+        cells = [f"{result.margins[(row.name, name)]:+.3g}" if (row.name, name) in result.margins else "" for name in names]
+        sense = {"min": "at least", "max": "at most", "within": "within +/-"}[row.sense]
+        lines.append(f"| {row.name} | {sense} {row.limit:g} {row.unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
