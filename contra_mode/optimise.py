@@ -29,13 +29,14 @@ class OptimiseError(ValueError):
 
 
 # VARIABLES
-# Finger width, length and finger count of each role, the capacitor's sides and the resistor's length.
-# Widths and lengths snap to STEP, a multiple of the layout's grid; the passives to PASSIVE_STEP.
+# The sink and the bias diode are counts of the tail's unit and the second-stage device is a count of the mirror's
+# fingers, so that the first stage stays balanced over the corners: the second stage's count is trim times the one
+# that gives it the mirror's current density. Widths and lengths snap to STEP, a multiple of the layout's grid.
 STEP = 0.01  # um
 PASSIVE_STEP = 0.1  # um
-FINGERS = (1, 16)
 CAPACITOR = (sizing.LIMITS["cc_side"][0], 50.0)  # um a side
-RESISTOR = (2.0, 80.0)  # um long, at the sizing's width
+RESISTOR = (2.0, 80.0)  # um long, at the start design's width
+TRIM = (0.8, 1.25)
 
 
 @dataclass(frozen=True)
@@ -47,13 +48,16 @@ class Variable:
 
 
 def variables():
-    found = []
-    for role in sizing.TRANSISTORS:
-        found += [Variable(f"{role}.finger", *sizing.LIMITS["w_finger"], STEP), Variable(f"{role}.l", *sizing.LIMITS["l"], STEP),
-                  Variable(f"{role}.ng", *FINGERS, 1)]
-    found += [Variable("cc.w", *CAPACITOR, PASSIVE_STEP), Variable("cc.l", *CAPACITOR, PASSIVE_STEP),
-              Variable("rz.l", *RESISTOR, PASSIVE_STEP)]
-    return found
+    finger, length = sizing.LIMITS["w_finger"], sizing.LIMITS["l"]
+    return [
+        Variable("pair.finger", *finger, STEP), Variable("pair.l", *length, STEP), Variable("pair.ng", 1, 16, 1),
+        Variable("mirror.finger", *finger, STEP), Variable("mirror.l", *length, STEP), Variable("mirror.ng", 1, 16, 1),
+        Variable("second.trim", *TRIM, 0.01),
+        Variable("unit.finger", *finger, STEP), Variable("unit.l", *length, STEP),
+        Variable("tail.ng", 1, 16, 1), Variable("sink.ng", 1, 32, 1), Variable("bias.ng", 1, 8, 1),
+        Variable("cc.w", *CAPACITOR, PASSIVE_STEP), Variable("cc.l", *CAPACITOR, PASSIVE_STEP),
+        Variable("rz.l", *RESISTOR, PASSIVE_STEP),
+    ]
 
 
 VARIABLES = variables()
@@ -90,20 +94,34 @@ def _numeric(x):
     return True
 
 
+def second_fingers(mirror, tail, sink, trim):
+    """Fingers of the second-stage device: trim times those that carry the sink's current at the mirror's density."""
+    return max(1, round(trim * 2 * mirror * sink / tail))
+
+
+def roles(x):
+    """(finger width, length, fingers) of each role, and the capacitor's sides and the resistor's length."""
+    value = dict(zip(NAMES, check_vector(x)))
+    count = {name: int(round(value[f"{name}.ng"])) for name in ("pair", "mirror", "tail", "sink", "bias")}
+    count["second"] = second_fingers(count["mirror"], count["tail"], count["sink"], value["second.trim"])
+    shape = {"pair": "pair", "mirror": "mirror", "second": "mirror", "tail": "unit", "sink": "unit", "bias": "unit"}
+    found = {role: (value[f"{shape[role]}.finger"], value[f"{shape[role]}.l"], count[role]) for role in sizing.TRANSISTORS}
+    return found, (value["cc.w"], value["cc.l"]), value["rz.l"]
+
+
 def sizing_text(x, rz_width, header=""):
-    values = dict(zip(NAMES, check_vector(x)))
+    transistors, capacitor, length = roles(x)
     lines = [header] if header else []
-    for role in sizing.TRANSISTORS:
-        fingers = int(round(values[f"{role}.ng"]))
-        lines += [f"[{role}]", f"w = {_um(values[f'{role}.finger'] * fingers)}", f"l = {_um(values[f'{role}.l'])}",
-                  f"ng = {fingers}", ""]
-    lines += ["[cc]", f"w = {_um(values['cc.w'])}", f"l = {_um(values['cc.l'])}", "",
-              "[rz]", f"w = {_um(rz_width)}", f"l = {_um(values['rz.l'])}"]
+    for role, (finger, l, fingers) in transistors.items():
+        lines += [f"[{role}]", f"w = {_um(finger * fingers)}", f"l = {_um(l)}", f"ng = {fingers}", ""]
+    lines += ["[cc]", f"w = {_um(capacitor[0])}", f"l = {_um(capacitor[1])}", "",
+              "[rz]", f"w = {_um(rz_width)}", f"l = {_um(length)}"]
     return "\n".join(lines) + "\n"
 
 
 def _um(value):
-    return f"{round(value, 6):.6g}" if value != int(value) else f"{value:.1f}"
+    value = round(value, 6)
+    return f"{value:.1f}" if value == int(value) else f"{value:.6g}"
 
 
 def design_of(x, rz_width):
@@ -111,12 +129,20 @@ def design_of(x, rz_width):
 
 
 def vector_of(design):
-    x = []
-    for role in sizing.TRANSISTORS:
-        transistor = design.transistors[role]
-        x += [transistor.w / transistor.ng, transistor.l, transistor.ng]
-    x += [design.cc.w, design.cc.l, design.rz.l]
-    return np.array(x)
+    """The variables of a design whose sink and bias diode share the tail's unit and whose second stage the mirror's."""
+    t = design.transistors
+    finger = {role: t[role].w / t[role].ng for role in t}
+    for role, unit in (("second", "mirror"), ("sink", "tail"), ("bias", "tail")):
+        if not (math.isclose(finger[role], finger[unit], rel_tol=1e-6) and math.isclose(t[role].l, t[unit].l, rel_tol=1e-6)):
+            raise OptimiseError(f"{design.source}: [{role}] is not drawn from the fingers of [{unit}], "
+                                "which the optimiser's variables need")
+    base = 2 * t["mirror"].ng * t["sink"].ng / t["tail"].ng
+    x = np.array([finger["pair"], t["pair"].l, t["pair"].ng, finger["mirror"], t["mirror"].l, t["mirror"].ng,
+                  t["second"].ng / base, finger["tail"], t["tail"].l, t["tail"].ng, t["sink"].ng, t["bias"].ng,
+                  design.cc.w, design.cc.l, design.rz.l])
+    if second_fingers(t["mirror"].ng, t["tail"].ng, t["sink"].ng, snap(x)[6]) != t["second"].ng:
+        raise OptimiseError(f"{design.source}: [second] has {t['second'].ng} fingers, which no trim gives")
+    return x
 
 
 # WIRING
@@ -357,13 +383,14 @@ class Snap(Repair):
 
 
 def initial(start, population, seed):
-    """The start design and draws around it, each variable within a factor of two (log-uniform)."""
+    """The start design and draws around it: each size within a factor of two (log-uniform), the trim within 10 %."""
     rng = np.random.default_rng(seed)
     low = np.array([variable.low for variable in VARIABLES])
     high = np.array([variable.high for variable in VARIABLES])
+    spread = np.array([math.log(1.1) if variable.name == "second.trim" else math.log(2) for variable in VARIABLES])
     rows = [snap(start)]
     while len(rows) < population:
-        draw = snap(np.clip(start * np.exp(rng.uniform(-math.log(2), math.log(2), len(start))), low, high))
+        draw = snap(np.clip(start * np.exp(rng.uniform(-spread, spread)), low, high))
         if not any(np.array_equal(draw, row) for row in rows):
             rows.append(draw)
     return np.array(rows)

@@ -11,7 +11,8 @@ TRANSISTORS = {  # role: (kit device, instances)
     "sink": ("sg13_lv_nmos", 1),
     "bias": ("sg13_lv_nmos", 1),
 }
-LIMITS = {"l": (0.13, 10.0), "w_finger": (0.15, 10.0), "cc_side": (5.0, 200.0)}  # um: the kit's model range, the layout's least capacitor
+LIMITS = {"l": (0.13, 10.0), "w_finger": (0.15, 10.0),  # um, the kit's model range
+          "cc_side": (5.0, 200.0), "rz_w": (0.5, 20.0), "rz_l": (0.5, 500.0)}  # the layout's least capacitor, the kit's rppd
 
 
 class SizingError(ValueError):
@@ -104,7 +105,7 @@ def parse(text, where="sizing"):
         if extra:
             raise SizingError(f"{where} [{name}]: unknown key '{extra[0]}'")
     capacitor = Passive(_number(cc, "w", f"{where} [cc]", *LIMITS["cc_side"]), _number(cc, "l", f"{where} [cc]", *LIMITS["cc_side"]))
-    resistor = Passive(_number(rz, "w", f"{where} [rz]", 0.5, 20.0), _number(rz, "l", f"{where} [rz]", 0.5, 500.0))
+    resistor = Passive(_number(rz, "w", f"{where} [rz]", *LIMITS["rz_w"]), _number(rz, "l", f"{where} [rz]", *LIMITS["rz_l"]))
     return Sizing(where, transistors, capacitor, resistor)
 
 

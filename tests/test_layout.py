@@ -70,7 +70,7 @@ def test_narrow_finger_off_grid_is_refused(width, ok):
     design = sizing.parse(GOOD.replace("[bias]\nw = 4.0\nl = 8.0\nng = 1", f"[bias]\nw = {width}\nl = 8.0\nng = 1"))
     assert design.transistors["bias"].w == float(width)
     if ok:
-        bbamp.refuse_broken_fingers(design)
+        bbamp.refuse_undrawable(design)
     else:
         with pytest.raises(bbamp.LayoutError, match=r"\[bias\].*295 nm"):
-            bbamp.refuse_broken_fingers(design)
+            bbamp.refuse_undrawable(design)

@@ -1,0 +1,3 @@
+[wiring]
+stage1 = 25.0
+mirror = 

@@ -1,0 +1,4 @@
+[wiring]
+stage1 = 25.0
+mirror = 3.0
+OUT = 19.99
