@@ -12,8 +12,8 @@ from pymoo.algorithms.moo.nsga2 import NSGA2
 from pymoo.algorithms.soo.nonconvex.ga import GA
 from pymoo.core.problem import Problem
 from pymoo.core.repair import Repair
-from pymoo.parallelization.starmap import StarmapParallelization
 from pymoo.core.termination import NoTermination
+from pymoo.parallelization.starmap import StarmapParallelization
 
 from . import batch, kit, netlist, runner, sizing
 
@@ -495,7 +495,6 @@ def front(results):
 
 
 def write_history(path, results, generation, append=False):
-    keys = sorted({key for result in results for key in result.margins})
     with open(path, "a" if append else "w", newline="") as handle:
         writer = csv.writer(handle)
         if not append:
@@ -505,7 +504,6 @@ def write_history(path, results, generation, append=False):
             writer.writerow([result.index, generation, int(result.feasible), f"{result.area:.3f}", f"{result.current:.4f}",
                              result.reason, *[f"{value:g}" for value in result.x],
                              *[f"{result.margins[key]:.5g}" if key in result.margins else "" for key in _all_keys()]])
-    return keys
 
 
 def _all_keys():

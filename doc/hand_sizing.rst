@@ -1,7 +1,7 @@
 Hand sizing of bbamp
 ====================
 
-The first sizing of ``bbamp`` (``design/bbamp.toml``) was made by hand before the optimiser exists. We chose the currents first, then the lengths for output conductance, and last the compensation for phase margin at the corners and the four crossings. The figures below are at the typical corner (tt, 1.2 V, 27 C, IBIAS = 1 uA) unless noted.
+The first sizing of ``bbamp`` (``design/bbamp_hand.toml``, until commit 33572ba ``design/bbamp.toml``) was made by hand before the optimiser existed. It is now the optimiser's start design. We chose the currents first, then the lengths for output conductance, and last the compensation for phase margin at the corners and the four crossings. The figures below are at the typical corner (tt, 1.2 V, 27 C, IBIAS = 1 uA) unless noted.
 
 Operating point figures come from ``contra-mode op --corner tt``, bench figures from ``contra-mode bench dc loop cm``, both on the schematic. Everything else is a hand calculation from those figures, written out beside it.
 

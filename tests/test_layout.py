@@ -6,7 +6,7 @@ from contra_mode.layout import bbamp, tech
 from contra_mode.netlist import PORTS
 from conftest import ROOT
 
-GOOD = (ROOT / "design/bbamp.toml").read_text()
+GOOD = (ROOT / "design/bbamp_hand.toml").read_text()  # the hand sizing, a fixed input
 
 
 @pytest.fixture(scope="module")
@@ -52,11 +52,15 @@ def test_size_is_reported_and_within_the_area_row(built):
 
 
 def test_capacitor_too_small_for_its_tap_is_refused(tmp_path):
-    sizing = tmp_path / "small.toml"
-    sizing.write_text(GOOD.replace("[cc]\nw = 26.0\nl = 26.0", "[cc]\nw = 2.0\nl = 2.0"))
-    assert sizing.read_text() != GOOD
+    path = tmp_path / "small.toml"
+    path.write_text(GOOD.replace("[cc]\nw = 26.0\nl = 26.0", "[cc]\nw = 2.0\nl = 2.0"))
+    assert path.read_text() != GOOD
+    with pytest.raises(sizing.SizingError, match=r"\[cc\].*'w' = 2.0 lies outside 5.0"):
+        bbamp.build(path, tmp_path / "small.gds")
+    design = sizing.parse(GOOD)
+    small = sizing.Sizing("small", design.transistors, sizing.Passive(3.0, 3.0), design.rz)
     with pytest.raises(bbamp.LayoutError, match="capacitor"):
-        bbamp.build(sizing, tmp_path / "small.gds")
+        bbamp.refuse_undrawable(small)
 
 
 def test_missing_sizing_file_builds_nothing(tmp_path):

@@ -404,3 +404,13 @@ def test_dask_cluster_gives_the_local_figures(needs_ngspice, tmp_path):
         assert mine.reason == theirs.reason
         assert mine.margins == theirs.margins
         assert mine.area == theirs.area
+
+
+def test_pareto_run_writes_its_front(needs_ngspice, tmp_path):
+    run = optimise.optimise(6, 2, HAND, tmp_path, population=3, pareto=True, corners=("ff_wcs",), echo=lambda line: None)
+    assert run.front and all(result.feasible for result in run.front)
+    assert run.front == optimise.front(run.results)
+    with open(tmp_path / "pareto/front.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [int(row["evaluation"]) for row in rows] == [result.index for result in run.front]
+    assert (tmp_path / "pareto/history.csv").is_file() and not (tmp_path / "area").exists()

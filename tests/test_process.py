@@ -8,7 +8,8 @@ from contra_mode import bench, cli, cmrr, kit, process, runner
 from conftest import CASES, ROOT
 
 CELL = ROOT / "cells/bbamp.spice"
-EXTRACTED = CASES / "bbamp_extracted_style.spice"
+EXTRACTED = CASES / "bbamp_extracted_style.spice"  # drawn from the hand sizing
+HAND = CASES / "bbamp_hand.spice"
 LOCKED = ("tt", "slow", "fast")
 BAND = (0.716, 1.296)  # 99 % chi-square band of s/sigma for 39 degrees of freedom
 
@@ -195,7 +196,7 @@ def test_histogram_counts_every_sample():
 # EXTRACTED NETLIST
 def test_monte_carlo_on_an_extracted_style_netlist(needs_ngspice, tmp_path):
     extracted = process.monte_carlo(kit.corner("tt"), tmp_path / "extracted", 4, EXTRACTED)
-    schematic = process.monte_carlo(kit.corner("tt"), tmp_path / "schematic", 4, CELL)
+    schematic = process.monte_carlo(kit.corner("tt"), tmp_path / "schematic", 4, HAND)
     assert len(extracted.ratio) == len(extracted.offset_mv) == len(schematic.ratio) == 4
     assert len(set(extracted.ratio.tolist())) == 4 and len(set(extracted.offset_mv.tolist())) == 4
     assert extracted.mean == pytest.approx(schematic.mean, rel=0.15)

@@ -5,7 +5,7 @@ import pytest
 from contra_mode import netlist, sizing
 from conftest import ROOT
 
-GOOD = (ROOT / "design/bbamp.toml").read_text()
+GOOD = (ROOT / "design/bbamp_hand.toml").read_text()  # the hand sizing, a fixed input
 
 
 def replace(text, section, key, value):
@@ -103,7 +103,9 @@ def test_capacitor_top_plate_on_comp():
     assert line.split()[1:3] == ["comp", "OUT"]
 
 
-def test_committed_netlist_is_generated(tmp_path):
+@pytest.mark.parametrize("source,committed", [("design/bbamp.toml", "cells/bbamp.spice"),
+                                              ("design/bbamp_hand.toml", "tests/cases/bbamp_hand.spice")])
+def test_committed_netlist_is_generated(tmp_path, source, committed):
     out = tmp_path / "bbamp.spice"
-    netlist.write(ROOT / "design/bbamp.toml", out)
-    assert out.read_text() == (ROOT / "cells/bbamp.spice").read_text()
+    netlist.write(ROOT / source, out)
+    assert out.read_text() == (ROOT / committed).read_text()
