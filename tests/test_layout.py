@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -78,3 +82,13 @@ def test_narrow_finger_off_grid_is_refused(width, ok):
     else:
         with pytest.raises(bbamp.LayoutError, match=r"\[bias\].*295 nm"):
             bbamp.refuse_undrawable(design)
+
+
+def test_pcell_library_keeps_out_of_the_shared_temporary_folder(tmp_path):
+    # A folder where the library would write its pre-processed module makes a shared write fail.
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    code = "from contra_mode.layout import tech; tech.load_library()"
+    done = subprocess.run([sys.executable, "-c", code], env={**os.environ, "TMPDIR": str(tmp_path)},
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["bondpad_code_pre.py"]

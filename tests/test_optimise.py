@@ -396,7 +396,8 @@ def test_dask_cluster_gives_the_local_figures(needs_ngspice, tmp_path):
     finally:
         pool.close()
     evaluation.folder = str(tmp_path / "dask")
-    with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None) as cluster, \
+    with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None,
+                      local_directory=str(tmp_path / "scratch")) as cluster, \
             Client(cluster) as client:
         remote = DaskParallelization(client)(evaluation, jobs)
     assert [result.index for result in remote] == [0, 1, 2, 3]

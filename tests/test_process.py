@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from contra_mode import bench, cli, cmrr, kit, process, runner
+from contra_mode import bench, cli, cmrr, kit, netlist, process, runner, sizing
 from conftest import CASES, ROOT
 
 CELL = ROOT / "cells/bbamp.spice"
@@ -62,11 +62,18 @@ def test_sigmas_scale_with_area():
 
 
 # NETLIST EDITS
-def test_devices_of_the_committed_netlist():
-    found = process.devices(CELL.read_text())
+def test_devices_of_the_hand_netlist():
+    found = process.devices(HAND.read_text())
     assert [device.instance for device in found] == [f"XM{index}" for index in range(1, 9)]
     assert [device.polarity for device in found] == [1, 1, -1, -1, 1, -1, 1, 1]
     assert (found[4].w, found[4].l, found[4].ng) == (16.0, 8.0, 4)
+
+
+def test_devices_of_the_committed_netlist_are_the_sizing_file():
+    design = sizing.load(ROOT / "design/bbamp.toml")
+    for device, (instance, role, *_) in zip(process.devices(CELL.read_text()), netlist.CONNECTIONS):
+        transistor = design.transistors[role]
+        assert (device.instance, device.w, device.l, device.ng) == (instance, transistor.w, transistor.l, transistor.ng)
 
 
 @pytest.mark.parametrize("text,words", [("XM1 d g s b sg13_lv_nmos w=4 l=2u\n", "w and l in um"),

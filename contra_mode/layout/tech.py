@@ -1,5 +1,7 @@
 import math
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -69,7 +71,16 @@ def load_library():
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
     import pya  # noqa: F401
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The library writes pre-processed modules under fixed names in the temporary folder and deletes them
+    # after import, so two builds at once break each other. Each import gets a folder of its own.
+    own, shared = tempfile.mkdtemp(prefix="sg13g2_pycell_"), tempfile.tempdir
+    tempfile.tempdir = own
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(own, ignore_errors=True)
 
 
 class Canvas:
