@@ -35,13 +35,13 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 5
      - Sizing to the limits on the schematic at the three locked corners fails at the crossings and after wiring is added.
      - high
-     - The optimiser's margins and crossings are not built yet. The hand sizing was made with margin instead: 71.9 degrees at the worst locked corner on the schematic (``contra-mode bench loop``) and 71.4 degrees on the extracted layout (``signoff run``).
-     - The ``loop`` bench at the three locked corners and the four crossings in ``signoff run``, on the layout extracted with wire resistance (finding 9). The optimiser's margins: pending ``contra_mode:optimiser``.
+     - The optimiser (``contra_mode/optimise.py``) holds every binding row at the seven corners on the schematic with the wiring capacitance of ``design/wiring.toml`` (20 fF or the last extraction's value on stage1, mirror and OUT), with 65 degrees of phase margin and 2.3 MHz of bandwidth inside it. Its sizing (run O1 in ``doc/optimiser.rst``) had 65.74 degrees at ss_bcs with that wiring and 67.25 degrees after extraction.
+     - ``tests/test_optimise.py``: a candidate just past each margin is infeasible and one just inside is feasible, the constraints cover the seven corners, and the wiring goes into the netlist. The ``loop`` bench at seven corners in ``signoff run``, and the planted fault ``miller_cap``, which ``signoff run`` catches at 53.4 degrees at fast.
    * - 6
      - A 40-sample 3-sigma figure on the limit passes sign-off about half the time.
      - medium
-     - The hand sizing holds 67.4 dB on the schematic (``signoff sim signoff/bbamp.toml cm --schematic``) and 67.0 dB on the extracted layout (``signoff run``), above 62.5 dB. ``make mc SAMPLES=400`` is built. Its run at tt, slow and fast (``contra-mode mc --samples 400``) gives 68.69 dB, 66.87 dB and 69.70 dB for the hand sizing (``doc/process_cmrr.rst``, run C). ``make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice`` runs the same on the extracted netlist, where 400 samples give 69.13 dB, 67.26 dB and 70.19 dB (run E).
-     - The process CMRR row in ``signoff run``. The 400-sample run of an optimiser's sizing: pending ``contra_mode:mc400``.
+     - The optimiser holds the tool's process CMRR at 62.5 dB or more at tt, slow and fast. Its sizing went through ``make mc SAMPLES=400`` before it was landed: 65.26 dB or more at all seven corners, least at ff_hot_low (run M1 in ``doc/optimiser.rst``). The hand sizing's 400-sample figures are in ``doc/process_cmrr.rst`` (runs C and E).
+     - The process CMRR row in ``signoff run``, and the planted fault ``tail_length``, which ``signoff run`` catches at 1.294e-3 (57.8 dB) at slow. ``tests/test_optimise.py`` holds the batched d and sigma_x to the one-run-a-step figures within 0.1 %.
    * - 7
      - This machine exports PDK=sky130A, and the kit's start-up file then loads nothing.
      - medium
@@ -56,4 +56,4 @@ This table follows the findings of the plan's design review, one row each. A row
      - The crossings ran only the shortest bench, the ``dc`` operating point, so a layout whose wiring drops the phase margin below 60 degrees at a crossing while the locked corners pass would be signed off. Gain, bandwidth and CMRR were not seen there either. The same case came from the second review of the plan.
      - high
      - The four crossings (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V) are ``[[corner]]`` entries of ``signoff/bbamp.toml``. Every binding row without corners of its own now runs ``dc``, ``loop`` and ``cm`` on the extracted netlist at seven corners in every ``signoff run``. The extraction now includes wire resistance. The Monte Carlo rows keep the specification's corners.
-     - ``signoff run signoff/bbamp.toml`` in CI. On the current layout the least phase margin is 67.87 degrees at ss_bcs. A copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on that copy). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.
+     - ``signoff run signoff/bbamp.toml`` in CI. On the optimiser's layout (commit 22deaf9) the least phase margin is 67.25 degrees at ss_bcs. On the hand sizing's layout, a copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on that copy). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.

@@ -14,7 +14,7 @@ The threshold source was checked against the kit's own parameter. Moving delvto 
 Figures at the three corners of the specification
 --------------------------------------------------
 
-The committed netlist ``cells/bbamp.spice`` (hand sizing) on the schematic. The runs are:
+The hand sizing's netlist on the schematic. It was ``cells/bbamp.spice`` when these runs were made, and is ``tests/cases/bbamp_hand.spice`` since the optimiser's sizing replaced it (``doc/optimiser.rst``). The runs are:
 
 - A: ``contra-mode cmrr --terms 3`` (``make cmrr``, part of ``make``), all seven corners.
 - B: ``contra-mode mc --corner tt --corner slow --corner fast``, 40 samples, seeds 1 to 40.
