@@ -145,6 +145,9 @@ def _optimise(arguments, optimiser):
     print(f"least area: evaluation {best.index}, {best.area:.1f} um2 active, greatest current {best.current:.2f} uA")
     print("margins (figure less limit, in the row's unit) at each corner:")
     print(optimiser.margin_table(best))
+    if arguments.corner:
+        print(f"{arguments.out} not written: the run held {', '.join(arguments.corner)} only, and a sizing must hold all seven corners")
+        return 0
     optimiser.write_design(arguments.out, best, run, optimiser.sizing.load(arguments.start).rz.w)
     print(f"wrote {arguments.out}")
     return 0

@@ -351,7 +351,7 @@ def local_pool(workers=None):
     return StarmapParallelization(pool.starmap), pool
 
 
-class Sizing(Problem):
+class SizingProblem(Problem):
     def __init__(self, evaluation, parallel, objectives=("area",)):
         self.evaluation, self.parallel, self.objectives = evaluation, parallel, objectives
         self.keys = constraints([corner.name for corner in evaluation.corners], evaluation.stepped)
@@ -437,7 +437,7 @@ def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=
     if parallel is None:
         parallel, owned = local_pool(workers)
     objectives = ("area", "current") if pareto else ("area",)
-    problem = Sizing(evaluation, parallel, objectives)
+    problem = SizingProblem(evaluation, parallel, objectives)
     population = min(population, evaluations)
     sampling = initial(vector_of(start_design), population, seed)
     kind = NSGA2 if pareto else GA

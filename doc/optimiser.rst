@@ -87,14 +87,14 @@ Each candidate is written as a netlist with 20 fF or the last extraction's capac
 
 The seven corners are the three of the specification table and the four crossings of ``signoff/bbamp.toml``. A constraint is the margin divided by the row's limit, so that pymoo's sum of violations weighs the rows alike. A candidate whose run fails, or whose run prints no figure that a row needs, gets a violation of 1000 on every constraint and its reason in the history. Its area is still known and recorded.
 
-One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. This is 7 ngspice processes a candidate instead of 33 a corner. A candidate takes about 13 s of CPU, of which 3.5 s for each corner with steps.
+One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. This is 7 ngspice processes a candidate instead of 33 a corner. In a trial of 8 candidates on the earlier variables (``contra-mode optimise --evals 8 --seed 1 --population 4``) a candidate took about 13 s of CPU, and one batched run at tt with its steps took 3.8 s when timed alone.
 
 ``tests/test_optimise.py`` holds the batched run to ``contra-mode cmrr`` on the committed netlist (d and sigma_x within 0.1 % at tt, slow and fast) and to the ``dc``, ``loop`` and ``psrr`` benches at slow. Its offset sigma is compared with 40 Monte Carlo samples inside the 99 % chi-square band.
 
 The run that made the sizing
 ----------------------------
 
-Run O1 made the committed sizing. It was ``contra-mode optimise --evals 1600 --seed 1 --workers 7`` at commit cc774a8, which is ``make optimise EVALS=1600 SEED=1`` with one of the eight cores left for other work. The worker count does not change the result, because every candidate keeps its place in the order of evaluation. The run took 3943 s on 7 workers, about 17 s of worker time a candidate while test runs shared the machine. The algorithm is pymoo's GA with a population of 40, its default crossover and mutation, duplicates removed, and every offspring snapped to the steps above. The first generation is the hand sizing and 39 draws around it, each size within a factor of two and the trim within 10 %.
+Run O1 made the committed sizing. It was ``contra-mode optimise --evals 1600 --seed 1 --workers 7`` at commit cc774a8, which is ``make optimise EVALS=1600 SEED=1`` with one of the eight cores left for other work. The worker count does not change the result, because every candidate keeps its place in the order of evaluation (``tests/test_optimise.py`` compares a short run on 1 and on 4 workers). A run with ``--corner`` is a study and does not write the sizing file. The run took 3943 s on 7 workers, about 17 s of worker time a candidate while test runs shared the machine. The algorithm is pymoo's GA with a population of 40, its default crossover and mutation, duplicates removed, and every offspring snapped to the steps above. The first generation is the hand sizing and 39 draws around it, each size within a factor of two and the trim within 10 %.
 
 Of the 1600 candidates 1037 were feasible and none failed to simulate. Among the infeasible ones the phase margin failed in 301, the balance in 159, the bandwidth in 131, the offset in 119, the process CMRR in 74 and the gain in 16 (a candidate may fail several).
 

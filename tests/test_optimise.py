@@ -130,7 +130,7 @@ def test_objective_of_the_hand_sizing_is_its_active_area_by_hand():
     by_hand = 256 + 20 + 128 + 60 + 384 + 32 + 676 + 15
     design = optimise.design_of(hand_vector(), 0.5)
     assert design.active_area == pytest.approx(by_hand)
-    problem = optimise.Sizing.__new__(optimise.Sizing)
+    problem = optimise.SizingProblem.__new__(optimise.SizingProblem)
     problem.objectives = ("area",)
     assert problem.objective_values(optimise.Result(0, [], design.active_area, 20.0)) == [pytest.approx(by_hand)]
 
@@ -332,7 +332,7 @@ def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path, mon
     found = evaluation((3, hand_vector()))
     assert found.reason == "ss_bcs: ngspice failed in somewhere: Timestep too small"
     assert not found.feasible and found.area > 0
-    problem = optimise.Sizing(evaluation, lambda function, jobs: [function(job) for job in jobs])
+    problem = optimise.SizingProblem(evaluation, lambda function, jobs: [function(job) for job in jobs])
     assert problem.constraint_values(found) == [optimise.FAILED] * len(problem.keys)
 
 
@@ -415,3 +415,17 @@ def test_pareto_run_writes_its_front(needs_ngspice, tmp_path):
         rows = list(csv.DictReader(handle))
     assert [int(row["evaluation"]) for row in rows] == [result.index for result in run.front]
     assert (tmp_path / "pareto/history.csv").is_file() and not (tmp_path / "area").exists()
+
+
+def test_worker_count_does_not_change_the_run(needs_ngspice, tmp_path):
+    runs = [optimise.optimise(6, 4, HAND, tmp_path / str(workers), workers=workers, population=3, corners=("ff_wcs",),
+                              echo=lambda line: None) for workers in (1, 4)]
+    assert [(result.x, result.margins) for result in runs[0].results] == [(result.x, result.margins) for result in runs[1].results]
+
+
+def test_study_on_some_corners_leaves_the_sizing_file_alone(needs_ngspice, tmp_path, capsys):
+    out = tmp_path / "bbamp.toml"
+    code = cli.main(["optimise", "--evals", "2", "--seed", "1", "--population", "2", "--corner", "ff_wcs",
+                     "--runs", str(tmp_path), "--out", str(out)])
+    assert code == 0 and not out.exists()
+    assert "not written: the run held ff_wcs only" in capsys.readouterr().out
