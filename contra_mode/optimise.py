@@ -237,7 +237,12 @@ ROWS = (
 def stepped_corners(limits=None):
     """The corners of the specification's process CMRR row."""
     path = Path(limits or ROOT / "signoff/bbamp.limits.toml")
-    table = tomllib.loads(path.read_text())
+    if not path.is_file():
+        raise OptimiseError(f"limits file missing: {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise OptimiseError(f"{path}: not valid TOML ({error})") from None
     for row in table.get("spec", []):
         if row.get("name") == "process_cmrr":
             return tuple(row["corners"])

@@ -76,6 +76,13 @@ def test_stepped_rows_are_held_at_the_process_cmrr_corners_only():
     assert len(keys) == 6 * 7 + 2 * 3
 
 
+@pytest.mark.parametrize("case,words", [("none.toml", "limits file missing"), ("config_garbled.toml", "not valid TOML"),
+                                        ("wiring_small.toml", "has no process_cmrr row")])
+def test_bad_limits_file_fails(case, words):
+    with pytest.raises(optimise.OptimiseError, match=words):
+        optimise.stepped_corners(CASES / case)
+
+
 def test_missing_figure_is_an_error():
     results = corner_set()
     del results["ff_wcs"].values["pm_deg"]
@@ -350,6 +357,20 @@ def test_missing_figure_makes_the_candidate_infeasible_with_its_reason(tmp_path,
     assert "gain_db at fast" in found.reason and not found.feasible
 
 
+@pytest.mark.parametrize("order", [("ss_cold", "ff_hot_low"), ("ff_hot_low", "ss_cold")])
+def test_greatest_current_over_the_corners_in_both_orders(tmp_path, monkeypatch, order):
+    currents = dict(zip(order, (31.0, 29.0)))
+
+    def figures(corner, folder, cell_text, with_steps=True, params=None):
+        return passing(corner.name, idd=currents.get(corner.name, 20.0))
+
+    monkeypatch.setattr(batch, "run", figures)
+    evaluation = optimise.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0},
+                                     tuple(kit.corners()), LOCKED, 0.5)
+    found = evaluation((0, hand_vector()))
+    assert found.current == 31.0 and found.feasible
+
+
 def test_hand_sizing_through_the_evaluation(needs_ngspice, tmp_path):
     evaluation = optimise.Evaluation(str(tmp_path), optimise.wiring(), tuple(kit.corners()), LOCKED, 0.5)
     found = evaluation((0, hand_vector()))
@@ -396,7 +417,7 @@ def test_dask_cluster_gives_the_local_figures(needs_ngspice, tmp_path):
     finally:
         pool.close()
     evaluation.folder = str(tmp_path / "dask")
-    with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None,
+    with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=":0",
                       local_directory=str(tmp_path / "scratch")) as cluster, \
             Client(cluster) as client:
         remote = DaskParallelization(client)(evaluation, jobs)
