@@ -118,7 +118,7 @@ class Script:
                  f"print {prefix}cmrr_inv cmrr_inv_imag cmrr_db psrr_db")
 
 
-def control(shapes, table, with_steps):
+def control(shapes, planned):
     script = Script()
 
     # dc
@@ -141,7 +141,7 @@ def control(shapes, table, with_steps):
     script.open_loop("", psrr=True)
 
     # sensitivity
-    for index, step in enumerate(steps(shapes, table) if with_steps else []):
+    for index, step in enumerate(planned):
         script.add(f"* step {index}: {step.instance} {step.parameter}")
         script.add(*(f"alter {_target(copy, step, shapes)}={step.set_to}" for copy in COPIES))
         script.run("op", "op")
@@ -151,17 +151,14 @@ def control(shapes, table, with_steps):
     return script.lines
 
 
-def deck(corner, cell_text, with_steps=True, params=None):
+def deck(corner, cell_text, planned, params=None):
     shapes = process.devices(cell_text)
     circuit = bench.text("corner")
-    body = circuit.rstrip("\n") + "\n\n.control\n" + "\n".join(control(shapes, kit.mismatch(), with_steps)) + "\n.endc\n.end\n"
+    body = circuit.rstrip("\n") + "\n\n.control\n" + "\n".join(control(shapes, planned)) + "\n.endc\n.end\n"
     return bench.compose(body, corner, with_gate_sources(cell_text, shapes), params)
 
 
-def parse(log, corner, cell_text, with_steps=True):
-    shapes = process.devices(cell_text)
-    table = kit.mismatch()
-    planned = steps(shapes, table) if with_steps else []
+def parse(log, corner, planned):
     wanted = list(NOMINAL) + [f"step{index}_{name}" for index in range(len(planned)) for name in ("vos", "cmrr_inv")]
     found = runner.figures(log, wanted)
     figures = Figures(corner.name, {name: found[name] for name in NOMINAL})
@@ -177,5 +174,6 @@ def parse(log, corner, cell_text, with_steps=True):
 
 def run(corner, folder, cell_text, with_steps=True, params=None):
     """Every figure of one corner from one ngspice run."""
-    log = runner.run(deck(corner, cell_text, with_steps, params), Path(folder))
-    return parse(log, corner, cell_text, with_steps)
+    planned = steps(process.devices(cell_text), kit.mismatch()) if with_steps else []
+    log = runner.run(deck(corner, cell_text, planned, params), Path(folder))
+    return parse(log, corner, planned)

@@ -140,7 +140,7 @@ def _optimise(arguments, optimiser):
         for label, result in (("least area", optimiser.least(run.front, "area")),
                               ("least current", optimiser.least(run.front, "current"))):
             print(f"{label}: evaluation {result.index}, {result.area:.1f} um2, {result.current:.2f} uA")
-            print(optimiser.sizing_text(result.x, optimiser.sizing.load(arguments.start).rz.w))
+            print(optimiser.sizing_text(result.x, run.rz_width))
         return 0
     print(f"least area: evaluation {best.index}, {best.area:.1f} um2 active, greatest current {best.current:.2f} uA")
     print("margins (figure less limit, in the row's unit) at each corner:")
@@ -148,7 +148,7 @@ def _optimise(arguments, optimiser):
     if arguments.corner:
         print(f"{arguments.out} not written: the run held {', '.join(arguments.corner)} only, and a sizing must hold all seven corners")
         return 0
-    optimiser.write_design(arguments.out, best, run, optimiser.sizing.load(arguments.start).rz.w)
+    optimiser.write_design(arguments.out, best, run)
     print(f"wrote {arguments.out}")
     return 0
 

@@ -352,7 +352,7 @@ The sign-off run S1 reports the least figure of each row over the corners that t
 
    * - row
      - limit
-     - hand sizing (``doc/hand_sizing.rst``, commit e1f55bc)
+     - hand sizing (``signoff run`` at d44c5c9 on the layout of 4b87908; the binding rows as in ``doc/hand_sizing.rst``)
      - optimiser (run S1, commit 22deaf9)
    * - supply current
      - at most 40 uA
@@ -391,7 +391,7 @@ The sign-off run S1 reports the least figure of each row over the corners that t
      - -4.57 mV at ss_cold
      - -1.85 mV at ss_cold
 
-The active area fell from 1571.0 um2 to 615.5 um2 (61 %) and the bounding box from 3259.6 um2 to 1696.0 um2 (48 %). The supply current fell by 28 %. The process CMRR lost 1.4 dB and stays 5.8 dB above the limit. The input noise at 1 kHz rose from 356.7 nV/rtHz to 454.6 nV/rtHz at tt, since the pair's area and current fell, and it gates nothing.
+The active area fell from 1571.0 um2 to 615.5 um2 (61 %) and the bounding box from 3259.6 um2 to 1696.0 um2 (48 %). The supply current fell by 28 %. The process CMRR lost 1.4 dB and stays 5.8 dB above the limit. The input noise at 1 kHz rose from 356.7 nV/rtHz to 454.6 nV/rtHz at tt (the stretch row's figure in the same two sign-off runs), since the pair's area and current fell, and it gates nothing.
 
 400-sample Monte Carlo
 ----------------------

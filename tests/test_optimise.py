@@ -120,7 +120,7 @@ def test_best_is_feasible_only():
     low_but_failing = result(0, 50.0, 10.0, margin=-0.01)
     failed = result(1, 40.0, 10.0, reason="tt: ngspice failed")
     good = result(2, 90.0, 30.0)
-    run = optimise.Run(1, 3, [low_but_failing, failed, good], 0.0, 1, None)
+    run = optimise.Run(1, 3, [low_but_failing, failed, good], 0.0, 1, None, 0.5)
     assert run.best() is good
     assert not failed.feasible and not low_but_failing.feasible
 
@@ -232,6 +232,11 @@ def test_garbled_vector_makes_the_candidate_infeasible_with_its_reason(tmp_path)
 def test_budget_of_zero_fails(budget, tmp_path):
     with pytest.raises(optimise.OptimiseError, match="evaluation budget"):
         optimise.optimise(budget, 1, folder=tmp_path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="no corner named 'ff_hot'"):
+        optimise.optimise(2, 1, HAND, tmp_path, corners=("tt", "ff_hot"))
 
 
 def test_command_refuses_a_zero_budget_and_an_unknown_option(capsys):
