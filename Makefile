@@ -3,6 +3,8 @@ SAMPLES ?= 40
 NETLIST ?=
 EVALS ?= 2000
 SEED ?= 1
+MODE ?= process
+ENGINE ?= pymoo
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
@@ -30,7 +32,7 @@ mc: $(STAMP)
 	$(PY) -m contra_mode mc --samples $(SAMPLES)$(if $(NETLIST), --netlist $(NETLIST))
 
 optimise: $(STAMP)
-	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED)
+	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --mode $(MODE) --engine $(ENGINE)
 
 pareto: $(STAMP)
 	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --pareto

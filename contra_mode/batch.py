@@ -13,8 +13,24 @@ class Step:
     instance: str
     parameter: str
     sigma: float
-    set_to: str  # alter value at +1 sigma
-    reset_to: str  # alter value back at nominal
+    polarity: int  # +1 for NMOS, -1 for PMOS
+    nominal: float  # um for w and l, else unused
+
+    def value(self, k):
+        """The alter value with the parameter moved by k sigma."""
+        if self.parameter == "vt":
+            return f"{-self.polarity * k * self.sigma:.9g}"
+        if self.parameter == "mobility":
+            return f"{1 + k * self.sigma:.12g}"
+        return f"{(self.nominal + k * self.sigma) * 1e-6:.12g}"
+
+    @property
+    def set_to(self):
+        return self.value(1)
+
+    @property
+    def reset_to(self):
+        return self.value(0)
 
 
 @dataclass
@@ -25,6 +41,7 @@ class Figures:
     values: dict
     terms: list = field(default_factory=list)  # process.Term, change of Acm/Adm
     offset_terms: list = field(default_factory=list)  # change of vos in mV, same order
+    variables: list = field(default_factory=list)  # (instance, parameter) that the terms must cover
 
     def __getitem__(self, name):
         return self.values[name]
@@ -36,6 +53,11 @@ class Figures:
     @property
     def process_db(self):
         return self.report.process_db
+
+    @property
+    def worst_case_db(self):
+        """The pseudo worst case CMRR of the paper's Sec. II from the same steps."""
+        return self.report.worst_case_db(self.variables)
 
     @property
     def offset_3sigma_mv(self):
@@ -58,14 +80,8 @@ def steps(shapes, table):
     found = []
     for device in shapes:
         for parameter, sigma in device.sigmas(table).items():
-            if parameter == "vt":
-                found.append(Step(device.instance, parameter, sigma, f"{-device.polarity * sigma:.9g}", "0"))
-            elif parameter == "mobility":
-                found.append(Step(device.instance, parameter, sigma, f"{1 + sigma:.12g}", "1"))
-            else:
-                nominal = getattr(device, parameter)
-                found.append(Step(device.instance, parameter, sigma, f"{(nominal + sigma) * 1e-6:.12g}",
-                                  f"{nominal * 1e-6:.12g}"))
+            nominal = getattr(device, parameter) if parameter in ("w", "l") else 0.0
+            found.append(Step(device.instance, parameter, sigma, device.polarity, nominal))
     return found
 
 
@@ -158,10 +174,10 @@ def deck(corner, cell_text, planned, params=None):
     return bench.compose(body, corner, with_gate_sources(cell_text, shapes), params)
 
 
-def parse(log, corner, planned):
+def parse(log, corner, planned, variables=()):
     wanted = list(NOMINAL) + [f"step{index}_{name}" for index in range(len(planned)) for name in ("vos", "cmrr_inv")]
     found = runner.figures(log, wanted)
-    figures = Figures(corner.name, {name: found[name] for name in NOMINAL})
+    figures = Figures(corner.name, {name: found[name] for name in NOMINAL}, variables=list(variables))
     for index, step in enumerate(planned):
         figures.terms.append(process.Term(step.instance, step.parameter, step.sigma,
                                           found[f"step{index}_cmrr_inv"] - found["cmrr_inv"]))
@@ -174,6 +190,27 @@ def parse(log, corner, planned):
 
 def run(corner, folder, cell_text, with_steps=True, params=None):
     """Every figure of one corner from one ngspice run."""
-    planned = steps(process.devices(cell_text), kit.mismatch()) if with_steps else []
+    shapes, table = process.devices(cell_text), kit.mismatch()
+    planned = steps(shapes, table) if with_steps else []
     log = runner.run(deck(corner, cell_text, planned, params), Path(folder))
-    return parse(log, corner, planned)
+    return parse(log, corner, planned, process.variables(shapes, table) if with_steps else ())
+
+
+def adverse(corner, folder, cell_text, directions, params=None):
+    """Acm/Adm of the open-loop copy with every mismatch variable at 3 sigma at once, each in its given direction.
+
+    The second simulation of the pseudo worst case: directions are +1 or -1 in the sensitivity steps' order."""
+    shapes = process.devices(cell_text)
+    planned = steps(shapes, kit.mismatch())
+    if len(directions) != len(planned) or any(direction not in (1, -1) for direction in directions):
+        raise runner.SimulationError(f"the adverse run needs +1 or -1 for each of the {len(planned)} variables, "
+                                     f"got {list(directions)!r}")
+    script = Script()
+    for step, direction in zip(planned, directions):
+        script.add(*(f"alter {_target(copy, step, shapes)}={step.value(3 * direction)}" for copy in COPIES))
+    script.run("op", "op")
+    script.add("let adverse_vos = (v(fout)-v(finp))*1e3", "print adverse_vos")
+    script.open_loop("", psrr=False)
+    body = bench.text("corner").rstrip("\n") + "\n\n.control\n" + "\n".join(script.lines) + "\n.endc\n.end\n"
+    log = runner.run(bench.compose(body, corner, with_gate_sources(cell_text, shapes), params), Path(folder))
+    return runner.figures(log, ("cmrr_inv", "adverse_vos"))

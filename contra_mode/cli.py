@@ -125,7 +125,9 @@ def optimise(arguments):
 
 def _optimise(arguments, optimiser):
     run = optimiser.optimise(arguments.evals, arguments.seed, arguments.start, arguments.runs, arguments.workers,
-                             population=arguments.population, pareto=arguments.pareto, corners=arguments.corner)
+                             population=arguments.population, pareto=arguments.pareto, corners=arguments.corner,
+                             mode=arguments.mode, engine=arguments.engine)
+    out = arguments.out or sizing_out(arguments, run)
     print(f"{run.evaluations} evaluations in {run.seconds:.0f} s on {run.workers} workers, history in {run.history}")
     failed = [result for result in run.results if result.reason]
     if failed:
@@ -144,13 +146,20 @@ def _optimise(arguments, optimiser):
         return 0
     print(f"least area: evaluation {best.index}, {best.area:.1f} um2 active, greatest current {best.current:.2f} uA")
     print("margins (figure less limit, in the row's unit) at each corner:")
-    print(optimiser.margin_table(best))
+    print(optimiser.margin_table(best, run.mode))
     if arguments.corner:
-        print(f"{arguments.out} not written: the run held {', '.join(arguments.corner)} only, and a sizing must hold all seven corners")
+        print(f"{out} not written: the run held {', '.join(arguments.corner)} only, and a sizing must hold all seven corners")
         return 0
-    optimiser.write_design(arguments.out, best, run)
-    print(f"wrote {arguments.out}")
+    optimiser.write_design(out, best, run)
+    print(f"wrote {out}")
     return 0
+
+
+def sizing_out(arguments, run):
+    """The sizing file of a run: the cell's for pymoo, the baseline's for the worst-case mode, the run folder's for Optuna."""
+    if run.engine == "optuna":
+        return str(Path(run.history).with_name("best.toml"))
+    return str(ROOT / ("design/bbamp.toml" if run.mode == "process" else f"design/bbamp_{run.mode}.toml"))
 
 
 def wiring(arguments):
@@ -226,7 +235,11 @@ def main(argv=None):
     command.add_argument("--evals", type=int, required=True, help="evaluation budget")
     command.add_argument("--seed", type=int, required=True)
     command.add_argument("--start", default=str(ROOT / "design/bbamp_hand.toml"), help="the design the first generation is drawn around")
-    command.add_argument("--out", default=str(ROOT / "design/bbamp.toml"))
+    command.add_argument("--out", help="the sizing file written (default: design/bbamp.toml, design/bbamp_worstcase.toml "
+                         "in the worst-case mode, best.toml in the run folder for Optuna)")
+    command.add_argument("--mode", default="process", help="process: the process CMRR row; worstcase: the baseline, "
+                         "whose CMRR row is the pseudo worst case")
+    command.add_argument("--engine", default="pymoo", help="pymoo (its GA) or optuna (TPE with constraints)")
     command.add_argument("--population", type=int, default=40)
     command.add_argument("--workers", type=int, help="candidates at once (default: every core)")
     command.add_argument("--corner", action="append", help="only these corners (a study; the sizing file needs all seven)")

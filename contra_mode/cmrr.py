@@ -52,6 +52,19 @@ def _values(name, values):
     return array
 
 
+def _sensitivities(sensitivities):
+    values = _values("sensitivities", sensitivities)
+    if values.ndim != 1 or values.size == 0:
+        raise CmrrError(f"the pseudo worst case needs a list of one or more sensitivities, got {sensitivities!r}")
+    if not np.isfinite(values).all():
+        raise CmrrError("a sensitivity is not finite")
+    zero = np.flatnonzero(values == 0)
+    if zero.size:
+        raise CmrrError(f"sensitivity {zero[0]} of {values.size} is zero: the step of that variable moved nothing, "
+                        "so it was not run or not read")
+    return values
+
+
 def _probability(name, value):
     value = _number(name, value)
     if not 0 < value < 1:
@@ -81,6 +94,25 @@ def deterministic_cmrr_inv(gmi, gml, gdi, go, gdl=0.0):
     go = _conductance("go", go)
     gdl = _conductance("gdl", gdl)
     return -go * (gdi + gdl) / (2 * gmi * gml)
+
+
+def pseudo_worst_case(d, sensitivities):
+    """The pseudo worst case CMRR of Sec. II: every random variable at 3 sigma, each in the direction that adds to |d|.
+
+    sensitivities are the changes of x for each variable at +1 sigma; the result is (|d| + 3 sum |s|)^-1."""
+    d = _number("d", d)
+    values = _sensitivities(sensitivities)
+    return 1 / (abs(d) + 3 * float(np.abs(values).sum()))
+
+
+def adverse_directions(ratio, sensitivities):
+    """+1 or -1 for each variable: the sign of the 3-sigma move that adds its change to the ratio's own sign.
+
+    A ratio of exactly zero takes the positive direction, which gives the same magnitude."""
+    ratio = _number("ratio", ratio)
+    values = _sensitivities(sensitivities)
+    sign = -1.0 if ratio < 0 else 1.0
+    return [sign * (1.0 if value > 0 else -1.0) for value in values]
 
 
 def pelgrom_sigma_vt(k, w, l):

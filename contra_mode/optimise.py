@@ -232,6 +232,22 @@ ROWS = (
     Row("process_cmrr", "process_db", "min", 62.5, "dB", 62.5, stepped=True),
     Row("offset_3sigma", "offset_3sigma_mv", "max", 5.0, "mV", 5.0, stepped=True),
 )
+# The baseline's CMRR row: the pseudo worst case of the paper's Sec. II, every mismatch variable at 3 sigma in the
+# direction that they add, held at 60 dB where the process CMRR row is held. Every other row stays as above.
+WORST_CASE = Row("worst_case_cmrr", "worst_case_db", "min", 60.0, "dB", 60.0, stepped=True)
+MODES = ("process", "worstcase")
+ENGINES = ("pymoo", "optuna")
+SCALES = {row.name: row.scale for row in (*ROWS, WORST_CASE)}
+UNITS = {row.name: row.unit for row in (*ROWS, WORST_CASE)}
+
+
+def rows(mode="process"):
+    """The constraint rows of a mode: the process CMRR row, or in its place the pseudo worst case."""
+    if mode not in MODES:
+        raise OptimiseError(f"no mode named {mode!r}; the modes are {', '.join(MODES)}")
+    if mode == "process":
+        return ROWS
+    return tuple(WORST_CASE if row.name == "process_cmrr" else row for row in ROWS)
 
 
 def stepped_corners(limits=None):
@@ -249,8 +265,8 @@ def stepped_corners(limits=None):
     raise OptimiseError(f"{path} has no process_cmrr row")
 
 
-def constraints(corners, stepped):
-    return [(row, corner) for row in ROWS for corner in corners if corner in stepped or not row.stepped]
+def constraints(corners, stepped, mode="process"):
+    return [(row, corner) for row in rows(mode) for corner in corners if corner in stepped or not row.stepped]
 
 
 def figure(figures, name):
@@ -258,13 +274,15 @@ def figure(figures, name):
         return figures.process_db
     if name == "offset_3sigma_mv":
         return figures.offset_3sigma_mv
+    if name == "worst_case_db":
+        return figures.worst_case_db
     return figures[name]
 
 
-def margins(results, corners, stepped):
+def margins(results, corners, stepped, mode="process"):
     """{(row name, corner): margin} for the figures of each corner; a missing corner or figure is an error."""
     found = {}
-    for row, corner in constraints(corners, stepped):
+    for row, corner in constraints(corners, stepped, mode):
         if corner not in results:
             raise runner.SimulationError(f"no figures at {corner}")
         try:
@@ -281,8 +299,7 @@ def worst(found):
     """The (row, corner) of least margin relative to its row's scale, and that margin."""
     if not found:
         raise OptimiseError("no margin to compare")
-    scales = {row.name: row.scale for row in ROWS}
-    key = min(found, key=lambda item: (found[item] / scales[item[0]], item))
+    key = min(found, key=lambda item: (found[item] / SCALES[item[0]], item))
     return key, found[key]
 
 
@@ -312,6 +329,7 @@ class Evaluation:
     corners: tuple  # kit.Corner
     stepped: tuple  # names
     rz_width: float
+    mode: str = "process"
 
     def __call__(self, job):
         index, x = job
@@ -333,7 +351,7 @@ class Evaluation:
                 return result
         names = [corner.name for corner in self.corners]
         try:
-            result.margins = margins(results, names, self.stepped)
+            result.margins = margins(results, names, self.stepped, self.mode)
         except runner.SimulationError as error:
             result.reason = _short(error)
             return result
@@ -343,6 +361,8 @@ class Evaluation:
             if name in self.stepped:
                 result.figures[name].update(process_db=figures.process_db, offset_3sigma_mv=figures.offset_3sigma_mv,
                                             sigma_x=figures.report.sigma_x)
+                if self.mode == "worstcase":
+                    result.figures[name]["worst_case_db"] = figures.worst_case_db
         return result
 
 
@@ -359,7 +379,7 @@ def local_pool(workers=None):
 class SizingProblem(Problem):
     def __init__(self, evaluation, parallel, objectives=("area",)):
         self.evaluation, self.parallel, self.objectives = evaluation, parallel, objectives
-        self.keys = constraints([corner.name for corner in evaluation.corners], evaluation.stepped)
+        self.keys = constraints([corner.name for corner in evaluation.corners], evaluation.stepped, evaluation.mode)
         super().__init__(n_var=len(VARIABLES), n_obj=len(objectives), n_ieq_constr=len(self.keys),
                          xl=np.array([variable.low for variable in VARIABLES]), xu=np.array([variable.high for variable in VARIABLES]))
         self.results = []
@@ -378,8 +398,7 @@ class SizingProblem(Problem):
     def constraint_values(self, result):
         if result.reason:
             return [FAILED] * len(self.keys)
-        scales = {row.name: row.scale for row in ROWS}
-        return [-result.margins[(row.name, corner)] / scales[row.name] for row, corner in self.keys]
+        return [-result.margins[(row.name, corner)] / SCALES[row.name] for row, corner in self.keys]
 
 
 class Snap(Repair):
@@ -413,6 +432,8 @@ class Run:
     history: Path
     rz_width: float  # um, the start design's, which every candidate keeps
     front: list = field(default_factory=list)
+    mode: str = "process"
+    engine: str = "pymoo"
 
     def best(self):
         feasible = [result for result in self.results if result.feasible]
@@ -427,21 +448,32 @@ def least(results, key):
     return min(results, key=lambda result: (getattr(result, key), result.index))
 
 
+def folder_name(mode, engine, pareto):
+    if pareto:
+        return "pareto"
+    return ("area" if mode == "process" else mode) + ("" if engine == "pymoo" else f"_{engine}")
+
+
 def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=None, population=POPULATION,
-             pareto=False, corners=None, capacitance=None, echo=print):
+             pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo"):
     if isinstance(evaluations, bool) or not isinstance(evaluations, int) or evaluations < 1:
         raise OptimiseError(f"the evaluation budget must be a whole number of 1 or more, got {evaluations!r}")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise OptimiseError(f"the seed must be a whole number of 0 or more, got {seed!r}")
+    rows(mode)
+    if engine not in ENGINES:
+        raise OptimiseError(f"no engine named {engine!r}; the engines are {', '.join(ENGINES)}")
+    if pareto and (engine != "pymoo" or mode != "process"):
+        raise OptimiseError("the Pareto run is pymoo's NSGA-II in the process mode only")
     start_design = sizing.load(start or ROOT / "design/bbamp_hand.toml")
-    folder = Path(folder or ROOT / "build/optimise") / ("pareto" if pareto else "area")
+    folder = Path(folder or ROOT / "build/optimise") / folder_name(mode, engine, pareto)
     folder.mkdir(parents=True, exist_ok=True)
     all_corners = tuple(kit.corners())
     unknown = sorted(set(corners or ()) - {each.name for each in all_corners})
     if unknown:
         raise OptimiseError(f"no corner named {unknown[0]!r} in the sign-off configuration")
     chosen = tuple(each for each in all_corners if corners is None or each.name in corners)
-    evaluation = Evaluation(str(folder / "runs"), capacitance or wiring(), chosen, stepped_corners(), start_design.rz.w)
+    evaluation = Evaluation(str(folder / "runs"), capacitance or wiring(), chosen, stepped_corners(), start_design.rz.w, mode)
     owned = None
     if parallel is None:
         parallel, owned = local_pool(workers)
@@ -449,35 +481,104 @@ def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=
     problem = SizingProblem(evaluation, parallel, objectives)
     population = min(population, evaluations)
     sampling = initial(vector_of(start_design), population, seed)
-    kind = NSGA2 if pareto else GA
-    algorithm = kind(pop_size=population, sampling=sampling, repair=Snap(), eliminate_duplicates=True)
-    algorithm.setup(problem, termination=NoTermination(), seed=seed)
     history = folder / "history.csv"
     began = time.monotonic()
-    echo(f"optimise: {evaluations} evaluations, seed {seed}, population {population}, {workers or runner.cores()} workers, "
-         f"{len(problem.keys)} constraints at {', '.join(corner.name for corner in chosen)}")
+    echo(f"optimise: {engine}, {mode} mode, {evaluations} evaluations, seed {seed}, population {population}, "
+         f"{workers or runner.cores()} workers, {len(problem.keys)} constraints at {', '.join(corner.name for corner in chosen)}")
+    loop = optuna_loop if engine == "optuna" else pymoo_loop
     try:
-        generation = 0
-        while len(problem.results) < evaluations:
-            offspring = algorithm.ask()
-            offspring = offspring[:evaluations - len(problem.results)]
-            if len(offspring) == 0:
-                raise OptimiseError("the algorithm proposed no new candidate")
-            first = len(problem.results)
-            algorithm.evaluator.eval(problem, offspring)
-            algorithm.tell(infills=offspring)
-            write_history(history, problem.results[first:], generation, append=generation > 0)
-            echo(generation_line(generation, problem.results, problem.results[first:]))
-            generation += 1
+        loop(problem, evaluations, seed, sampling, pareto, history, echo)
     finally:
         if owned is not None:
             owned.close()
     run = Run(seed, len(problem.results), problem.results, time.monotonic() - began, workers or runner.cores(), history,
-              start_design.rz.w)
+              start_design.rz.w, mode=mode, engine=engine)
     if pareto:
         run.front = front(problem.results)
-        write_history(folder / "front.csv", run.front, "front")
+        write_history(folder / "front.csv", run.front, "front", mode=mode)
     return run
+
+
+def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo):
+    kind = NSGA2 if pareto else GA
+    algorithm = kind(pop_size=len(sampling), sampling=sampling, repair=Snap(), eliminate_duplicates=True)
+    algorithm.setup(problem, termination=NoTermination(), seed=seed)
+    generation = 0
+    while len(problem.results) < evaluations:
+        offspring = algorithm.ask()
+        offspring = offspring[:evaluations - len(problem.results)]
+        if len(offspring) == 0:
+            raise OptimiseError("the algorithm proposed no new candidate")
+        first = len(problem.results)
+        algorithm.evaluator.eval(problem, offspring)
+        algorithm.tell(infills=offspring)
+        write_history(history, problem.results[first:], generation, append=generation > 0, mode=problem.evaluation.mode)
+        echo(generation_line(generation, problem.results, problem.results[first:]))
+        generation += 1
+
+
+# OPTUNA
+# The same problem through Optuna's TPE sampler with its constraints: each variable is a whole count of its step
+# between the bounds that snap gives, the start population is enqueued first, and each batch of the population's
+# size is asked, run through the same evaluation and told in order, so that a seed gives one run whatever the
+# number of workers. A candidate that repeats an earlier one is told the earlier figures and does not count.
+ASKS_PER_EVALUATION = 20  # a run that asks this many times its budget without reaching it fails
+
+
+def grid(variable):
+    return math.ceil(round(variable.low / variable.step, 6)), math.floor(round(variable.high / variable.step, 6))
+
+
+def trial_params(x):
+    """The Optuna parameters (counts of each variable's step) of a snapped vector."""
+    return {variable.name: int(round(value / variable.step)) for value, variable in zip(snap(x), VARIABLES)}
+
+
+def trial_vector(trial):
+    return np.array([round(trial.suggest_int(variable.name, *grid(variable)) * variable.step, 6) for variable in VARIABLES])
+
+
+def sampler(seed, population):
+    import optuna
+    return optuna.samplers.TPESampler(seed=seed, n_startup_trials=population, multivariate=True, constant_liar=True)
+
+
+def optuna_loop(problem, evaluations, seed, sampling, pareto, history, echo):
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="minimize", sampler=sampler(seed, len(sampling)))
+    for x in sampling:
+        study.enqueue_trial(trial_params(x))
+    seen = {}
+    asks, batch, mode = 0, 0, problem.evaluation.mode
+    while len(problem.results) < evaluations:
+        if asks >= ASKS_PER_EVALUATION * evaluations:
+            raise OptimiseError(f"Optuna asked {asks} times and proposed only {len(problem.results)} new candidates")
+        count = min(len(sampling), evaluations - len(problem.results))
+        trials = [study.ask() for _ in range(count)]
+        asks += count
+        vectors = [trial_vector(trial) for trial in trials]
+        fresh, keys = [], []
+        for x in vectors:
+            key = tuple(x)
+            if key not in seen and key not in keys:
+                keys.append(key)
+                fresh.append(x)
+        first = len(problem.results)
+        if fresh:
+            out = {}
+            problem._evaluate(np.array(fresh), out)
+            for key, f, g in zip(keys, out["F"], out["G"]):
+                seen[key] = (float(f[0]), [float(value) for value in g])
+        for trial, x in zip(trials, vectors):
+            value, constraint = seen[tuple(x)]
+            for (row, corner), each in zip(problem.keys, constraint):
+                trial.set_constraint(f"{row.name}@{corner}", each)
+            study.tell(trial, value)
+        if fresh:
+            write_history(history, problem.results[first:], batch, append=batch > 0, mode=mode)
+            echo(generation_line(batch, problem.results, problem.results[first:]))
+            batch += 1
 
 
 def generation_line(generation, results, latest):
@@ -488,7 +589,7 @@ def generation_line(generation, results, latest):
         return text + ", no feasible candidate yet"
     best = least(feasible, "area")
     (name, corner), value = worst(best.margins)
-    unit = {row.name: row.unit for row in ROWS}[name]
+    unit = UNITS[name]
     return text + f", best area {best.area:.1f} um2 (evaluation {best.index}, worst margin {value:+.3g} {unit} {name} at {corner})"
 
 
@@ -504,9 +605,9 @@ def front(results):
     return sorted(kept, key=lambda result: (result.area, result.index))
 
 
-def write_history(path, results, generation, append=False):
+def write_history(path, results, generation, append=False, mode="process"):
     names = [corner.name for corner in kit.corners()]
-    keys = [(row.name, corner) for row, corner in constraints(names, stepped_corners())]
+    keys = [(row.name, corner) for row, corner in constraints(names, stepped_corners(), mode)]
     with open(path, "a" if append else "w", newline="") as handle:
         writer = csv.writer(handle)
         if not append:
@@ -519,19 +620,27 @@ def write_history(path, results, generation, append=False):
 
 
 def write_design(path, result, run):
-    header = (f"# Sizing of bbamp, generated by contra_mode.optimise (make optimise EVALS={run.evaluations} SEED={run.seed}), "
+    command = f"make optimise EVALS={run.evaluations} SEED={run.seed}"
+    if run.mode != "process":
+        command += f" MODE={run.mode}"
+    if run.engine != "pymoo":
+        command += f" ENGINE={run.engine}"
+    header = (f"# Sizing of bbamp, generated by contra_mode.optimise ({command}), "
               f"evaluation {result.index} of that run, do not edit. Lengths and widths in um, w over all fingers.")
+    if run.mode == "worstcase":
+        header += ("\n# The baseline: its CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the "
+                   "adverse direction), not the process CMRR. The signed-off cell is design/bbamp.toml.")
     text = sizing_text(result.x, run.rz_width, header + "\n")
     sizing.parse(text, str(path))
     Path(path).write_text(text)
 
 
-def margin_table(result):
+def margin_table(result, mode="process"):
     """Each constraint's margin at each corner, as a table."""
     order = [corner.name for corner in kit.corners()]
     names = sorted({corner for _, corner in result.margins}, key=order.index)
     lines = ["| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
-    for row in ROWS:
+    for row in rows(mode):
         cells = [f"{result.margins[(row.name, name)]:+.3g}" if (row.name, name) in result.margins else "" for name in names]
         sense = {"min": "at least", "max": "at most", "within": "within +/-"}[row.sense]
         lines.append(f"| {row.name} | {sense} {row.limit:g} {row.unit} | " + " | ".join(cells) + " |")

@@ -76,6 +76,11 @@ def devices(cell_text, where="the cell netlist"):
     return found
 
 
+def variables(shapes, table):
+    """(instance, parameter) of every mismatch variable of the transistors, in the sensitivity run's order."""
+    return [(device.instance, parameter) for device in shapes for parameter in device.sigmas(table)]
+
+
 def perturb(cell_text, device, parameter, sigma):
     """The cell netlist and the control lines for one device with one parameter moved by +sigma.
 
@@ -140,6 +145,30 @@ class Report:
     @property
     def process_db(self):
         return cmrr.db(self.process)
+
+    def worst_case(self, expected):
+        """The pseudo worst case CMRR of Sec. II from the terms, which must hold each expected variable once."""
+        have = [(term.instance, term.parameter) for term in self.terms]
+        missing = [key for key in expected if key not in have]
+        if missing:
+            raise runner.SimulationError(f"no sensitivity of {missing[0][0]} {missing[0][1]} at {self.corner} "
+                                         f"({len(missing)} of {len(expected)} variables missing)")
+        extra = [key for key in have if have.count(key) > 1 or key not in expected]
+        if extra:
+            raise runner.SimulationError(f"{extra[0][0]} {extra[0][1]} at {self.corner} is not one expected variable "
+                                         "with one sensitivity")
+        try:
+            return cmrr.pseudo_worst_case(self.d, [term.change for term in self.terms])
+        except cmrr.CmrrError as error:
+            zero = [f"{term.instance} {term.parameter}" for term in self.terms if term.change == 0]
+            raise runner.SimulationError(f"at {self.corner}: {error}" + (f" ({zero[0]})" if zero else "")) from None
+
+    def worst_case_db(self, expected):
+        return cmrr.db(self.worst_case(expected))
+
+    def directions(self):
+        """+1 or -1 sigma for each term in order: the pseudo worst case's move of that variable."""
+        return cmrr.adverse_directions(self.ratio, [term.change for term in self.terms])
 
     def largest(self, count=5):
         return sorted(self.terms, key=lambda term: abs(term.change), reverse=True)[:count]
