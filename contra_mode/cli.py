@@ -52,21 +52,29 @@ def _corners(arguments):
 
 
 def process_cmrr(arguments):
+    from . import batch, process
     from . import bench as benches
-    from . import process
     process.devices(benches.cell_text(arguments.netlist), arguments.netlist)
     print(f"process CMRR of {arguments.netlist}: d from the nominal cm bench, sigma_x from one run for each "
           "mismatch parameter of each transistor at +1 sigma")
-    print("| corner | Acm/Adm | sigma_x | process CMRR | eq. 16 with gdl | eq. 16 / tool | eq. 24 | eq. 24 / tool | balance (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("pseudo worst case (Sec. II): (|Acm/Adm| + 3 sum |s|)^-1 from the same steps, and Acm/Adm simulated with "
+          "every variable at 3 sigma at once in the direction its step gives")
+    print("| corner | Acm/Adm | sigma_x | process CMRR | eq. 16 with gdl | eq. 16 / tool | eq. 24 | eq. 24 / tool | balance (mV) "
+          "| pseudo worst case | sum abs(s) / sigma_x | all at 3 sigma, simulated |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    cell_text = benches.cell_text(arguments.netlist)
+    variables = process.variables(process.devices(cell_text), kit.mismatch())
     reports = []
     for corner in _corners(arguments):
         report = process.sensitivity(corner, Path(arguments.runs, corner.name, "sensitivity"), arguments.netlist)
         closed = process.closed_forms(corner, Path(arguments.runs, corner.name, "op"), arguments.netlist)
+        moved = batch.adverse(corner, Path(arguments.runs, corner.name, "adverse"), cell_text, report.directions())
         reports.append(report)
+        spread = sum(abs(term.change) for term in report.terms) / report.sigma_x
         print(f"| {corner.name} | {report.ratio:+.4e} | {report.sigma_x:.4e} | {report.process_db:.2f} dB | "
               f"{closed.ratio_eq16:+.4e} | {closed.ratio_eq16 / report.ratio:.2f}x | {closed.sigma_eq24:.4e} | "
-              f"{closed.sigma_eq24 / report.sigma_x:.2f}x | {closed.balance_mv:+.2f} |")
+              f"{closed.sigma_eq24 / report.sigma_x:.2f}x | {closed.balance_mv:+.2f} | {report.worst_case_db(variables):.2f} dB | "
+              f"{spread:.2f} | {moved['cmrr_inv']:+.4e} ({cmrr.db(1 / abs(moved['cmrr_inv'])):.2f} dB) |")
     worst = process.least(reports)
     print(f"least process CMRR: {worst.process_db:.2f} dB at {worst.corner} "
           f"(|d| = {abs(worst.d):.4e}, 3 sigma_x = {3 * worst.sigma_x:.4e})")
@@ -162,6 +170,30 @@ def sizing_out(arguments, run):
     return str(ROOT / ("design/bbamp.toml" if run.mode == "process" else f"design/bbamp_{run.mode}.toml"))
 
 
+def history(arguments):
+    from . import optimise as optimiser
+    counts = arguments.counts
+    print("| run | evaluations | " + " | ".join(f"least feasible area in the first {count} (um2)" for count in counts) + " |")
+    print("|---|---|" + "---|" * len(counts))
+    for path in arguments.history:
+        try:
+            length = len(optimiser.read_history(path))
+            found = optimiser.best_by_count(path, [count for count in counts if count <= length])
+        except optimiser.OptimiseError as error:
+            print(f"contra-mode: {error}", file=sys.stderr)
+            return 2
+        cells = []
+        for count in counts:
+            if count not in found:
+                cells.append("not run")
+            elif found[count] is None:
+                cells.append("none feasible")
+            else:
+                cells.append(f"{found[count][0]:.1f} (evaluation {found[count][1]})")
+        print(f"| {path} | {length} | " + " | ".join(cells) + " |")
+    return 0
+
+
 def wiring(arguments):
     from . import optimise as optimiser
     try:
@@ -246,6 +278,11 @@ def main(argv=None):
     command.add_argument("--pareto", action="store_true", help="area and supply current, the front written to build/optimise")
     command.add_argument("--runs", default=str(ROOT / "build/optimise"))
     command.set_defaults(run=optimise)
+
+    command = commands.add_parser("history", help="least feasible area after given counts of evaluations")
+    command.add_argument("history", nargs="+", help="history.csv of an optimiser run")
+    command.add_argument("--counts", type=int, nargs="+", default=[250, 500, 1000, 2000])
+    command.set_defaults(run=history)
 
     command = commands.add_parser("wiring", help="wiring capacitance of stage1, mirror and OUT from an extraction")
     command.add_argument("--netlist", default=str(ROOT / "build/signoff/bbamp/netlists/bbamp.spice"))

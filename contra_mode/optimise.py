@@ -619,6 +619,47 @@ def write_history(path, results, generation, append=False, mode="process"):
                              *[f"{result.margins[key]:.5g}" if key in result.margins else "" for key in keys]])
 
 
+def read_history(path):
+    """(evaluation, feasible, area) of each row of a history file, which must hold evaluations 0 to n - 1 in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise OptimiseError(f"history file missing: {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = sorted({"evaluation", "feasible", "area_um2"} - set(reader.fieldnames or ()))
+        if missing:
+            raise OptimiseError(f"{path}: no column {missing[0]}")
+        found = []
+        for line, row in enumerate(reader, 2):
+            try:
+                index, feasible, area = int(row["evaluation"]), int(row["feasible"]), float(row["area_um2"])
+            except (TypeError, ValueError):
+                raise OptimiseError(f"{path}, line {line}: can't be read") from None
+            if index != len(found) or feasible not in (0, 1) or (feasible and not (math.isfinite(area) and area > 0)):
+                raise OptimiseError(f"{path}, line {line}: evaluation {len(found)} with 0 or 1 for feasible and, "
+                                    "if feasible, an area above zero is expected")
+            found.append((index, bool(feasible), area))
+    if not found:
+        raise OptimiseError(f"{path} holds no evaluation")
+    return found
+
+
+def best_by_count(path, counts):
+    """{N: (least feasible area, its evaluation) among the first N evaluations}; None where none was feasible.
+
+    A count beyond the run's length is an error, never the run's last figure."""
+    rows = read_history(path)
+    found = {}
+    for count in counts:
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise OptimiseError(f"a count of evaluations must be a whole number of 1 or more, got {count!r}")
+        if count > len(rows):
+            raise OptimiseError(f"{path} holds {len(rows)} evaluations, fewer than {count}")
+        feasible = [(area, index) for index, ok, area in rows[:count] if ok]
+        found[count] = min(feasible) if feasible else None
+    return found
+
+
 def write_design(path, result, run):
     command = f"make optimise EVALS={run.evaluations} SEED={run.seed}"
     if run.mode != "process":

@@ -346,3 +346,42 @@ def test_garbled_c_is_refused(c):
 def test_bad_draw_is_refused(samples, seed):
     with pytest.raises(cmrr.CmrrError):
         cmrr.draw(-1e-4, 1e-4, samples, seed)
+
+
+# PSEUDO WORST CASE (SEC. II)
+def test_paper_pseudo_worst_case_from_its_printed_figures():
+    # Sec. II: the deterministic CMRR is 63.7 dB and the pseudo worst case random CMRR 51.6 dB, so 3 sum |s| is
+    # 10^(-51.6/20) = 2.630e-3, and the total (6.55e-4 + 2.630e-3)^-1 = 304.4 is 49.67 dB, printed as 49.6 dB.
+    total = cmrr.pseudo_worst_case(paper_d(), [10 ** (-51.6 / 20) / 3])
+    assert cmrr.db(total) == pytest.approx(49.67, abs=0.01)
+    assert cmrr.db(total) < cmrr.db(cmrr.process_cmrr(paper_d(), SIGMA_X)) - 6
+
+
+@pytest.mark.parametrize("s", [(2e-5, -5e-5), (-5e-5, 2e-5)], ids=["small first", "large first"])
+@pytest.mark.parametrize("d", [1e-4, -1e-4], ids=["d positive", "d negative"])
+def test_pseudo_worst_case_of_two_variables_by_hand(s, d):
+    # |d| + 3 (|s1| + |s2|) = 1e-4 + 3 (2e-5 + 5e-5) = 3.1e-4; the process definition's root sum of squares is less
+    assert cmrr.pseudo_worst_case(d, s) == pytest.approx(1 / 3.1e-4, rel=1e-12)
+    assert cmrr.process_cmrr(d, math.hypot(*s)) == pytest.approx(1 / (1e-4 + 3 * math.hypot(2e-5, 5e-5)), rel=1e-12)
+    directions = cmrr.adverse_directions(d, s)
+    assert d + sum(3 * k * value for k, value in zip(directions, s)) == pytest.approx(math.copysign(3.1e-4, d), rel=1e-12)
+    assert directions == [math.copysign(1, d) * math.copysign(1, value) for value in s]
+
+
+def test_pseudo_worst_case_at_zero_d_takes_the_positive_directions():
+    assert cmrr.adverse_directions(0.0, [2e-5, -5e-5]) == [1.0, -1.0]
+    assert cmrr.pseudo_worst_case(0.0, [2e-5, -5e-5]) == pytest.approx(1 / 2.1e-4, rel=1e-12)
+
+
+@pytest.mark.parametrize("s,words", [([2e-5, 0.0], "sensitivity 1 of 2 is zero"), ([], "one or more"),
+                                     ([2e-5, math.nan], "NaN"), ([2e-5, math.inf], "not finite"),
+                                     ("many", "must be numbers"), (None, "missing")])
+def test_bad_sensitivities_are_refused(s, words):
+    for call in (cmrr.pseudo_worst_case, cmrr.adverse_directions):
+        with pytest.raises(cmrr.CmrrError, match=words):
+            call(1e-4, s)
+
+
+def test_bad_d_of_the_pseudo_worst_case_is_refused():
+    with pytest.raises(cmrr.CmrrError, match=r"^d "):
+        cmrr.pseudo_worst_case(None, [1e-5])

@@ -25,10 +25,12 @@ def passing(corner, **changes):
     values = {"idd": 20.0, "vos_mv": 0.0, "balance_mv": 0.0, "gain_db": 70.0, "ugb_mhz": 5.0, "pm_deg": 75.0,
               "cmrr_inv": 1e-4, "cmrr_inv_imag": 0.0, "psrr_db": 70.0}
     process_db = changes.pop("process_db", None)
+    process_db = changes.pop("worst_case_db", process_db)  # with one term the two definitions agree
     offset = changes.pop("offset_3sigma_mv", None)
     values.update(changes)
     figures = batch.Figures(corner, values)
     if corner in LOCKED:
+        figures.variables = [("XM1", "vt")]
         if process_db is not None:
             values["cmrr_inv"] = 10 ** (-process_db / 20) / 2
             figures.terms = [process.Term("XM1", "vt", 1.0, values["cmrr_inv"] / 3)]
@@ -38,8 +40,8 @@ def passing(corner, **changes):
     return figures
 
 
-def feasible(results):
-    found = optimise.margins(results, ALL, LOCKED)
+def feasible(results, mode="process"):
+    found = optimise.margins(results, ALL, LOCKED, mode)
     return all(value >= 0 for value in found.values())
 
 
@@ -67,6 +69,51 @@ def test_just_inside_is_feasible_and_just_past_is_not(name, inside, past, corner
     assert feasible(good)
     assert optimise.margins(bad, ALL, LOCKED)[key] < 0
     assert not feasible(bad)
+
+
+@pytest.mark.parametrize("inside,past", [(60.01, 59.99)])
+def test_worst_case_row_just_inside_and_just_past(inside, past):
+    good = corner_set(slow={"worst_case_db": inside})
+    bad = corner_set(slow={"worst_case_db": past})
+    assert optimise.margins(good, ALL, LOCKED, "worstcase")[("worst_case_cmrr", "slow")] == pytest.approx(0.01, abs=1e-9)
+    assert feasible(good, "worstcase") and not feasible(bad, "worstcase")
+    # 60.01 dB is under the process mode's 62.5 dB, so the same figures fail there
+    assert not feasible(good)
+
+
+def test_worst_case_mode_swaps_the_cmrr_row_only():
+    process_rows, baseline_rows = optimise.rows("process"), optimise.rows("worstcase")
+    assert [row.name for row in baseline_rows] == [row.name if row.name != "process_cmrr" else "worst_case_cmrr"
+                                                   for row in process_rows]
+    assert [row for row in baseline_rows if row.name != "worst_case_cmrr"] == \
+        [row for row in process_rows if row.name != "process_cmrr"]
+    assert optimise.WORST_CASE.limit == 60.0 and optimise.WORST_CASE.sense == "min" and optimise.WORST_CASE.stepped
+    keys = optimise.constraints(ALL, LOCKED, "worstcase")
+    assert [corner for row, corner in keys if row.name == "worst_case_cmrr"] == list(LOCKED)
+    assert len(keys) == len(optimise.constraints(ALL, LOCKED))
+
+
+def test_unknown_mode_and_engine_fail(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="no mode named 'worst'"):
+        optimise.rows("worst")
+    with pytest.raises(optimise.OptimiseError, match="no mode named 'worst'"):
+        optimise.optimise(2, 1, HAND, tmp_path, mode="worst")
+    with pytest.raises(optimise.OptimiseError, match="no engine named 'hyperopt'"):
+        optimise.optimise(2, 1, HAND, tmp_path, engine="hyperopt")
+    with pytest.raises(optimise.OptimiseError, match="Pareto run is pymoo"):
+        optimise.optimise(2, 1, HAND, tmp_path, engine="optuna", pareto=True)
+    assert not (tmp_path / "area").exists()
+
+
+def test_worst_case_figure_is_the_reports():
+    figures = passing("slow")
+    figures.terms = [process.Term("XM1", "vt", 1.0, 2e-5), process.Term("XM2", "vt", 1.0, -5e-5)]
+    figures.variables = [("XM1", "vt"), ("XM2", "vt")]
+    # |1e-4| + 3 (2e-5 + 5e-5) = 3.1e-4
+    assert optimise.figure(figures, "worst_case_db") == pytest.approx(-20 * math.log10(3.1e-4), rel=1e-12)
+    figures.variables.append(("XM3", "vt"))
+    with pytest.raises(runner.SimulationError, match="no sensitivity of XM3 vt"):
+        optimise.figure(figures, "worst_case_db")
 
 
 def test_stepped_rows_are_held_at_the_process_cmrr_corners_only():
@@ -251,7 +298,34 @@ def test_command_refuses_a_zero_budget_and_an_unknown_option(capsys):
 def test_make_optimise_passes_budget_and_seed():
     lines = subprocess.run(["make", "-n", "optimise", "EVALS=12", "SEED=7"], cwd=ROOT, capture_output=True,
                            text=True, check=True).stdout.splitlines()
-    assert any(line.endswith("optimise --evals 12 --seed 7") for line in lines)
+    assert any(line.endswith("optimise --evals 12 --seed 7 --mode process --engine pymoo") for line in lines)
+    lines = subprocess.run(["make", "-n", "optimise", "EVALS=12", "SEED=7", "MODE=worstcase", "ENGINE=optuna"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.splitlines()
+    assert any(line.endswith("optimise --evals 12 --seed 7 --mode worstcase --engine optuna") for line in lines)
+
+
+def test_sizing_file_of_each_mode_and_engine(tmp_path):
+    def run_of(mode, engine):
+        return optimise.Run(1, 2, [], 0.0, 1, tmp_path / "history.csv", 0.5, mode=mode, engine=engine)
+
+    arguments = cli.argparse.Namespace(out=None)
+    assert cli.sizing_out(arguments, run_of("process", "pymoo")) == str(ROOT / "design/bbamp.toml")
+    assert cli.sizing_out(arguments, run_of("worstcase", "pymoo")) == str(ROOT / "design/bbamp_worstcase.toml")
+    assert cli.sizing_out(arguments, run_of("worstcase", "optuna")) == str(tmp_path / "best.toml")
+    assert [optimise.folder_name(*case) for case in (("process", "pymoo", False), ("worstcase", "pymoo", False),
+                                                     ("process", "optuna", False), ("process", "pymoo", True))] == \
+        ["area", "worstcase", "area_optuna", "pareto"]
+
+
+def test_baseline_sizing_file_says_what_it_is(tmp_path):
+    x = hand_vector()
+    found = optimise.Result(7, list(x), 1571.0)
+    path = tmp_path / "bbamp_worstcase.toml"
+    optimise.write_design(path, found, optimise.Run(1, 40, [found], 0.0, 1, None, 0.5, mode="worstcase"))
+    text = path.read_text()
+    assert text.startswith("# Sizing of bbamp, generated by contra_mode.optimise (make optimise EVALS=40 SEED=1 MODE=worstcase)")
+    assert "pseudo worst case" in text.splitlines()[1]
+    assert sizing.load(path).active_area == pytest.approx(sizing.load(HAND).active_area)
 
 
 # WIRING
@@ -316,6 +390,27 @@ def test_batched_figures_against_the_benches(needs_ngspice, batched, tmp_path):
     assert (figures["gain_db"], figures["ugb_mhz"], figures["pm_deg"]) == pytest.approx(
         (loop["gain_db"], loop["ugb_mhz"], loop["pm_deg"]), rel=1e-4)
     assert figures["psrr_db"] == pytest.approx(psrr["psrr_db"], abs=1e-3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow"])
+def test_pseudo_worst_case_against_a_second_simulation(needs_ngspice, batched, corner, tmp_path):
+    # every variable at 3 sigma at once in the direction its step gives: the linear sum within 15 %, same sign,
+    # and the opposite directions far smaller, which a swapped sense or a factor of 2 would not give
+    figures = batched[corner]
+    report = figures.report
+    linear = abs(report.ratio) + 3 * sum(abs(term.change) for term in report.terms)
+    assert 1 / linear == pytest.approx(10 ** (figures.worst_case_db / 20), rel=1e-9)
+    directions = report.directions()
+    moved = batch.adverse(kit.corner(corner), tmp_path / "adverse", CELL.read_text(), directions)
+    assert moved["cmrr_inv"] == pytest.approx(math.copysign(linear, report.ratio), rel=0.15)
+    reversed_ = batch.adverse(kit.corner(corner), tmp_path / "reversed", CELL.read_text(), [-k for k in directions])
+    assert abs(reversed_["cmrr_inv"]) < linear / 2
+
+
+@pytest.mark.parametrize("directions,words", [([1] * 31, "for each of the 32 variables"), ([1] * 31 + [0], "got")])
+def test_adverse_run_refuses_garbled_directions(directions, words, tmp_path):
+    with pytest.raises(runner.SimulationError, match=words):
+        batch.adverse(kit.corner("tt"), tmp_path, CELL.read_text(), directions)
 
 
 def test_offset_estimate_against_the_monte_carlo(needs_ngspice, batched, tmp_path):
@@ -455,3 +550,115 @@ def test_study_on_some_corners_leaves_the_sizing_file_alone(needs_ngspice, tmp_p
                      "--runs", str(tmp_path), "--out", str(out)])
     assert code == 0 and not out.exists()
     assert "not written: the run held ff_wcs only" in capsys.readouterr().out
+
+
+# OPTUNA
+def capacitor_margin(corner, folder, cell_text, with_steps=True, params=None):
+    """Figures whose phase margin grows with the capacitor's area, so that a least area must be traded for it."""
+    import re
+    w, l = (float(value) for value in re.search(r"cap_cmim w=([\d.]+)u l=([\d.]+)u", cell_text).groups())
+    return passing(corner.name, pm_deg=60.0 + w * l / 100.0)
+
+
+def test_optuna_with_the_same_seed_gives_the_same_best_candidate(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "run", capacitor_margin)
+    quiet = dict(population=5, echo=lambda line: None, engine="optuna")
+    runs = [optimise.optimise(30, 11, HAND, tmp_path / str(index), workers=workers, **quiet)
+            for index, workers in enumerate((1, 4))]
+    assert [result.x for result in runs[0].results] == [result.x for result in runs[1].results]
+    best = [run.best() for run in runs]
+    assert best[0] is not None and best[0].x == best[1].x and best[0].index >= 5  # found by TPE, not the start
+    other = optimise.optimise(30, 12, HAND, tmp_path / "other", **quiet)
+    assert [result.x for result in other.results][5:] != [result.x for result in runs[0].results][5:]
+    assert (tmp_path / "0/area_optuna/history.csv").is_file()
+
+
+def test_optuna_starts_from_pymoos_first_population(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "run", capacitor_margin)
+    runs = {engine: optimise.optimise(8, 3, HAND, tmp_path, population=4, engine=engine, echo=lambda line: None)
+            for engine in optimise.ENGINES}
+    first = [[result.x for result in run.results[:4]] for run in runs.values()]
+    assert first[0] == first[1] and first[0][0] == list(optimise.snap(hand_vector()))
+    assert [result.index for result in runs["optuna"].results] == list(range(8))
+
+
+def test_optuna_candidates_lie_on_the_grid_inside_the_bounds(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "run", capacitor_margin)
+    run = optimise.optimise(20, 5, HAND, tmp_path, population=4, engine="optuna", echo=lambda line: None)
+    for result in run.results:
+        assert list(optimise.snap(result.x)) == result.x
+        optimise.check_vector(result.x)
+
+
+def test_optuna_that_proposes_only_repeats_fails_by_count(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "run", capacitor_margin)
+    start = optimise.snap(hand_vector())
+    monkeypatch.setattr(optimise, "trial_vector", lambda trial: [trial.suggest_int(variable.name, *optimise.grid(variable))
+                                                                for variable in optimise.VARIABLES] and start)
+    with pytest.raises(optimise.OptimiseError, match="Optuna asked 40 times and proposed only 1 new candidates"):
+        optimise.optimise(2, 1, HAND, tmp_path, population=2, engine="optuna", echo=lambda line: None)
+
+
+def test_optuna_tells_the_constraints(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "run", capacitor_margin)
+    told = []
+    original = optimise.optuna_loop
+
+    def spy(problem, *arguments):
+        import optuna
+        tell = optuna.Study.tell
+
+        def recording(study, trial, value, **keywords):
+            frozen = tell(study, trial, value, **keywords)
+            told.append((value, frozen.constraints))
+            return frozen
+        monkeypatch.setattr(optuna.Study, "tell", recording)
+        return original(problem, *arguments)
+
+    monkeypatch.setattr(optimise, "optuna_loop", spy)
+    run = optimise.optimise(4, 1, HAND, tmp_path, population=4, engine="optuna", echo=lambda line: None)
+    assert [value for value, _ in told] == [result.area for result in run.results]
+    keys = optimise.constraints(ALL, LOCKED)
+    for (value, constraints), result in zip(told, run.results):
+        assert sorted(constraints) == sorted(f"{row.name}@{corner}" for row, corner in keys)
+        assert constraints["phase_margin@tt"] == pytest.approx(-result.margins[("phase_margin", "tt")] / 65.0)
+        assert constraints["phase_margin@tt"] != 0
+
+
+# HISTORY
+def test_least_area_by_count_of_evaluations():
+    found = optimise.best_by_count(CASES / "history_small.csv", [1, 2, 3, 4, 5, 6])
+    # evaluation 1 (50 um2) is infeasible and 5 failed to size; 4 (70 um2) is counted from the fifth evaluation on
+    assert found == {1: (100.0, 0), 2: (100.0, 0), 3: (80.0, 2), 4: (80.0, 2), 5: (70.0, 4), 6: (70.0, 4)}
+
+
+def test_least_area_by_count_in_both_orders():
+    small = optimise.best_by_count(CASES / "history_small.csv", [3, 5])
+    reversed_ = optimise.best_by_count(CASES / "history_reversed.csv", [3, 5])
+    assert small == {3: (80.0, 2), 5: (70.0, 4)}
+    assert reversed_ == {3: (70.0, 2), 5: (70.0, 2)}
+
+
+def test_count_of_none_feasible_and_past_the_run():
+    assert optimise.best_by_count(CASES / "history_none_feasible.csv", [1, 2]) == {1: None, 2: None}
+    with pytest.raises(optimise.OptimiseError, match="holds 6 evaluations, fewer than 7"):
+        optimise.best_by_count(CASES / "history_small.csv", [7])
+    with pytest.raises(optimise.OptimiseError, match="whole number of 1 or more"):
+        optimise.best_by_count(CASES / "history_small.csv", [0])
+
+
+@pytest.mark.parametrize("case,words", [("none.csv", "history file missing"), ("history_gap.csv", "line 3: evaluation 1"),
+                                        ("history_garbled.csv", "line 3: can't be read"),
+                                        ("history_no_feasible_column.csv", "no column feasible"),
+                                        ("history_feasible_nan.csv", "line 3: evaluation 1"), ("empty.spice", "no column")])
+def test_bad_history_fails(case, words):
+    with pytest.raises(optimise.OptimiseError, match=words):
+        optimise.best_by_count(CASES / case, [1])
+
+
+def test_history_command_says_not_run_past_the_run(capsys):
+    code = cli.main(["history", str(CASES / "history_small.csv"), "--counts", "3", "6", "7"])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert lines[-1].endswith("| 6 | 80.0 (evaluation 2) | 70.0 (evaluation 4) | not run |")
+    assert cli.main(["history", str(CASES / "history_garbled.csv")]) == 2

@@ -176,6 +176,39 @@ def test_sigma_x_is_the_root_sum_of_squares():
     assert [term.instance for term in report.largest(2)] == ["XM2", "XM1"]
 
 
+def report_of(*changes, ratio=1e-4):
+    names = [("XM1", "vt"), ("XM2", "vt"), ("XM1", "l")]
+    return process.Report("slow", ratio, [process.Term(name, parameter, 1.0, change)
+                                          for (name, parameter), change in zip(names, changes)])
+
+
+def test_worst_case_of_a_report_by_hand():
+    # |Acm/Adm| + 3 (|s1| + |s2| + |s3|) = 1e-4 + 3 (1e-5 + 3e-5 + 2e-5) = 2.8e-4
+    report = report_of(1e-5, -3e-5, 2e-5)
+    expected = [("XM1", "vt"), ("XM2", "vt"), ("XM1", "l")]
+    assert report.worst_case(expected) == pytest.approx(1 / 2.8e-4, rel=1e-12)
+    assert report.worst_case_db(list(reversed(expected))) == pytest.approx(cmrr.db(1 / 2.8e-4), rel=1e-12)
+    assert report.directions() == [1.0, -1.0, 1.0]
+    assert report_of(1e-5, -3e-5, 2e-5, ratio=-1e-4).directions() == [-1.0, 1.0, -1.0]
+
+
+@pytest.mark.parametrize("changes,expected,words", [
+    ((1e-5, 3e-5), [("XM1", "vt"), ("XM2", "vt"), ("XM1", "l")], "no sensitivity of XM1 l at slow"),
+    ((1e-5, 3e-5, 2e-5), [("XM1", "vt"), ("XM2", "vt")], "XM1 l at slow is not one expected variable"),
+    ((1e-5, 0.0, 2e-5), [("XM1", "vt"), ("XM2", "vt"), ("XM1", "l")], r"is zero.*\(XM2 vt\)"),
+])
+def test_worst_case_with_a_missing_extra_or_zero_variable_fails(changes, expected, words):
+    with pytest.raises(runner.SimulationError, match=words):
+        report_of(*changes).worst_case(expected)
+
+
+def test_variables_are_every_device_and_parameter():
+    shapes = process.devices(HAND.read_text())
+    found = process.variables(shapes, kit.mismatch())
+    assert len(found) == 4 * len(shapes) == len(set(found))
+    assert found[:4] == [(shapes[0].instance, name) for name in ("vt", "mobility", "w", "l")]
+
+
 def test_least_in_both_orders():
     low = process.Report("slow", 1e-3, [process.Term("XM1", "vt", 1e-3, 1e-4)])
     high = process.Report("fast", 1e-4, [process.Term("XM1", "vt", 1e-3, 1e-5)])
@@ -234,6 +267,19 @@ def test_mc_command_on_an_extracted_style_netlist(needs_ngspice, tmp_path, capsy
     assert code == 0
     assert f"from the schematic {CELL}" in out
     assert "| tt | 2 |" in out
+
+
+def test_cmrr_command_prints_the_pseudo_worst_case(needs_ngspice, reports, tmp_path, capsys):
+    assert cli.main(["cmrr", "--corner", "slow", "--runs", str(tmp_path)]) == 0
+    row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| slow |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    report = reports["slow"]
+    variables = process.variables(process.devices(CELL.read_text()), kit.mismatch())
+    assert cells[9] == f"{report.worst_case_db(variables):.2f} dB"
+    assert float(cells[10]) == pytest.approx(sum(abs(term.change) for term in report.terms) / report.sigma_x, abs=0.01)
+    simulated = float(cells[11].split()[0])
+    assert simulated == pytest.approx(math.copysign(1 / report.worst_case(variables), report.ratio), rel=0.15)
+    assert report.worst_case_db(variables) < report.process_db
 
 
 def test_cmrr_command_refuses_an_extracted_netlist(tmp_path, capsys):
