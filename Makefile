@@ -9,9 +9,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all build netlist cmrr mc optimise pareto wiring test test-core test-process paper signoff clean
+.PHONY: all build baseline netlist cmrr mc optimise pareto wiring test test-core test-process paper signoff clean
 
-all: build cmrr
+all: build baseline cmrr
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,6 +21,9 @@ $(STAMP): pyproject.toml
 
 build: $(STAMP)
 	$(PY) -m contra_mode build
+
+baseline: $(STAMP)
+	$(PY) -m contra_mode build --sizing design/bbamp_worstcase.toml --netlist cells/bbamp_worstcase.spice --gds build/gds/bbamp_worstcase.gds
 
 netlist: $(STAMP)
 	$(PY) -m contra_mode build --no-layout

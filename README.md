@@ -2,16 +2,16 @@
 
 contra-mode sizes the baseband amplifier of an always-on wake-up receiver on IHP SG13G2 at 1.2 V for least area. Its common-mode rejection is judged as a process figure, the CMRR that holds for a process rather than for one sample ("Analysis of Random Common-Mode Rejection Ratio in Op-Amps", Sec. IV).
 
-The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `design/bbamp.toml` drives the netlist `cells/bbamp.spice` and the layout. The optimiser writes that file (`make optimise`), starting from the hand sizing in `design/bbamp_hand.toml`.
+The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `design/bbamp.toml` drives the netlist `cells/bbamp.spice` and the layout. The optimiser writes that file (`make optimise`), starting from the hand sizing in `design/bbamp_hand.toml`. The baseline sizing `design/bbamp_worstcase.toml` (`cells/bbamp_worstcase.spice`) is the same optimiser holding the pseudo worst case CMRR instead of the process CMRR, and `doc/area_study.rst` compares the two.
 
 ## Set-up on a fresh machine
 
-The project needs Python 3.11 or newer, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it), pymoo (the optimiser), distributed (Dask, for evaluating candidates on a cluster) and pytest.
+The project needs Python 3.11 or newer, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it), pymoo (the optimiser), optuna (its second engine, with alembic, SQLAlchemy, colorlog, tqdm and PyYAML, which optuna itself needs), distributed (Dask, for evaluating candidates on a cluster) and pytest.
 
 Any `python3` from 3.11 on serves. `make` builds `.venv` with the first `python3` on PATH, or with `make PYTHON=...`. The whole of `.ci/run` has passed with the distribution's Python 3.13 (PATH cut to the system folders) and with Python 3.11, on fresh clones of commit f3772f9 (about 7 minutes, the two runs side by side on 8 cores). Where the distribution's `python3` can't make a venv, `.ci/run` installs python3-venv first.
 
 ```
-make        # netlist and GDS from design/bbamp.toml, the device table, the layout size and the process CMRR at seven corners
+make        # netlist and GDS from design/bbamp.toml and from the baseline's sizing, the device tables, the layout sizes and the process CMRR at seven corners
 make test   # the tests
 ```
 
@@ -28,10 +28,13 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
 | `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
 | `contra-mode op --corner slow` | prints every transistor's operating point in the follower |
-| `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It moves each transistor of the schematic, so it refuses an extracted netlist |
+| `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
 | `contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
 | `make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice` | the same Monte Carlo on the netlist that `signoff run` extracted, with the tool's figures taken from the schematic `cells/bbamp.spice` (`--schematic` names another) |
 | `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. It writes `design/bbamp.toml` and its history to `build/optimise/area/history.csv` |
+| `make optimise MODE=worstcase` | the baseline: the CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the adverse direction) at 60 dB, every other row as above. It writes `design/bbamp_worstcase.toml`; `make baseline` builds its netlist and GDS |
+| `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` and leaves the sizing files alone |
+| `contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
 | `make wiring` | reads the wiring capacitance of stage1, mirror and OUT from the last extraction into `design/wiring.toml`, which the optimiser uses (20 fF where it is less) |
 | `contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
@@ -49,4 +52,4 @@ Outside sign-off the runner loads the kit's models for the corner itself, copies
 | `benches/` | ngspice decks `dc`, `loop`, `cm`, `psrr`, `noise` |
 | `signoff/` | sign-off configuration, the copied specification table, the pending list |
 | `tests/` | pytest; `tests/cases` holds own inputs, `tests/faults` the planted faults |
-| `doc/` | optimiser, hand sizing, equation core study, process CMRR against Monte Carlo, design review table |
+| `doc/` | optimiser, area study (process against pseudo worst case, pymoo against Optuna), hand sizing, equation core study, process CMRR against Monte Carlo, design review table |
