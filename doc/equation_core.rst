@@ -22,7 +22,7 @@ Contents of the core
      - parts of sigma_x^2, sigma_x
    * - ``abs_y_mean``, ``abs_y_sigma``
      - eqs. 26, 28
-     - E{|y|}, sigma of |y|
+     - E{\|y\|}, sigma of \|y\|
    * - ``cmrr_pdf``, ``cmrr_pdf_balanced``
      - eqs. 32, 46
      - f_c(c)
@@ -37,7 +37,7 @@ Contents of the core
      - median and quantiles of c, the mean of c cut off at a limit
    * - ``process_cmrr``
      - eqs. 45, 48
-     - (3 sigma_x + |d|)^-1
+     - (3 sigma_x + \|d\|)^-1
    * - ``draw``
      - Table 3, column B
      - figures of a fixed-seed Gaussian draw of x
@@ -67,7 +67,7 @@ What agrees
    * - process CMRR with sigma_x = 2.976e-4 (eq. 45)
      - 56.20 dB
      - 56.2 dB (Sec. IV)
-   * - E{|y|} (eq. 26)
+   * - E{\|y\|} (eq. 26)
      - 6.5836e-4
      - 6.579e-4 (Table 3, A)
    * - P(c > process CMRR), eq. 37 and eq. 40
@@ -80,16 +80,16 @@ The sympy solve gives Adm = gmi / (gdi + gdl) to leading order (eq. 9), and the 
 
 where dgm12 is the relative gm difference of the pair, dgm34 that of the load and dgd12 the relative gd difference of the pair. The load's gd mismatch enters only at second order. A numerical solve of the three nodes agrees with both d and the three coefficients of x (``tests/test_derivation.py``).
 
-The pdf of eq. 32 integrates to one for d < 0, d > 0 and d = 0, at r = |d|/sigma_x from 0.5 to 5, and eq. 37 agrees with a numerical integral of it within 1e-8. At the process CMRR, eq. 40 exceeds eq. 37 by at most 1 - P(3 + 2r), which is 3.2e-5 at r = 0.5. The fixed-seed draws lie within the 99.9 % bounds of eqs. 26 and 28 for their sample size, for both signs of d.
+The pdf of eq. 32 integrates to one for d < 0, d > 0 and d = 0, at r = \|d\|/sigma_x from 0.5 to 5, and eq. 37 agrees with a numerical integral of it within 1e-8. At the process CMRR, eq. 40 exceeds eq. 37 by at most 1 - P(3 + 2r), which is 3.2e-5 at r = 0.5. The fixed-seed draws lie within the 99.9 % bounds of eqs. 26 and 28 for their sample size, for both signs of d.
 
 Where they do not agree
 -----------------------
 
 **Eq. 16 leaves out the load.** The full solution gives d = -go (gdi + gdl) / (2 gmi gml), the common-mode gain 1/(2 gp Ro) of the course notes on Sec. 22.1.3. The printed eq. 16 is the case gdl = 0. With gdl close to gdi it is low by a factor of 2, so the design path always passes gdl. The reproduction of Table 2 calls it with gdl = 0, because Table 2 gives no gdl.
 
-**Table 3's sigma of |y| does not follow from eq. 28.** With d = -6.5548e-4 and sigma_x = 2.976e-4, eq. 28 gives 2.9116e-4, where the table prints 2.797e-4, 4 % lower. The draw of 1,000,000 samples gives 2.9066e-4, so eq. 28 holds and the printed figure does not. The table's E{c} and sigma_c follow from the printed value: eqs. 35 and 36 with E{|y|} = 6.579e-4 and sigma |y| = 2.797e-4 give 1794.7 and 646.2, against 1.795e3 and 6.462e2 in the table. With eq. 28's value they would be 1816 and 671.7. We have not found where 2.797e-4 comes from. The test ``test_table_3_column_a`` checks eq. 28's value and states the gap.
+**Table 3's sigma of \|y\| does not follow from eq. 28.** With d = -6.5548e-4 and sigma_x = 2.976e-4, eq. 28 gives 2.9116e-4, where the table prints 2.797e-4, 4 % lower. The draw of 1,000,000 samples gives 2.9066e-4, so eq. 28 holds and the printed figure does not. The table's E{c} and sigma_c follow from the printed value: eqs. 35 and 36 with E{\|y\|} = 6.579e-4 and sigma \|y\| = 2.797e-4 give 1794.7 and 646.2, against 1.795e3 and 6.462e2 in the table. With eq. 28's value they would be 1816 and 671.7. We have not found where 2.797e-4 comes from. The test ``test_table_3_column_a`` checks eq. 28's value and states the gap.
 
-**Eq. 36 is read as sigma_c = sigma |y| / E{|y|}^2.** The copy prints (sigma |y| / E{|y|})^2, which has no unit and is 0.18 with the table's values. The delta method gives sigma |y| / E{|y|}^2, and this is the form that reproduces the table's 646.2.
+**Eq. 36 is read as sigma_c = sigma \|y\| / E{\|y\|}^2.** The copy prints (sigma \|y\| / E{\|y\|})^2, which has no unit and is 0.18 with the table's values. The delta method gives sigma \|y\| / E{\|y\|}^2, and this is the form that reproduces the table's 646.2.
 
 **The mean of c does not exist.** For large c the pdf of eq. 32 falls as 2 f_y(0) / c^2, so the integral of eq. 33 grows as 2 f_y(0) ln C when it is cut off at C. The paper says in Secs. III and V that the mean is finite.
 
@@ -107,7 +107,7 @@ Where they do not agree
    * - 1e7
      - 3510
 
-The step per decade is 546, which is 2 f_y(0) ln 10 for the paper's d and sigma_x. Sample means grow with the sample count in the same way: 2097 over 200 samples and 4731 over 1,000,000, with sample sigmas of 3299 and 5.9e5. Table 3's column B (E{c} = 2.017e3, sigma_c = 1.847e3 from 200 numbers) are such sample figures, and eq. 35's 1816 (65.2 dB) is a delta-method figure only. The median of c is stable: 1526 (63.7 dB) from the equations and in both draws. It sits at 1/|d| because at r = 2.2 the sum y = x + d changes sign in only 1.4 % of samples. The tool therefore reports the median and the quantile-based process CMRR, never a mean of c.
+The step per decade is 546, which is 2 f_y(0) ln 10 for the paper's d and sigma_x. Sample means grow with the sample count in the same way: 2097 over 200 samples and 4731 over 1,000,000, with sample sigmas of 3299 and 5.9e5. Table 3's column B (E{c} = 2.017e3, sigma_c = 1.847e3 from 200 numbers) are such sample figures, and eq. 35's 1816 (65.2 dB) is a delta-method figure only. The median of c is stable: 1526 (63.7 dB) from the equations and in both draws. It sits at 1/\|d\| because at r = 2.2 the sum y = x + d changes sign in only 1.4 % of samples. The tool therefore reports the median and the quantile-based process CMRR, never a mean of c.
 
 **Eq. 24 counts the pair's threshold difference twice.** In eq. 17 the pair's threshold difference appears in the go term and again in the 2 gdi term, with opposite signs. Eq. 24 adds their variances as if they were independent, which gives the factor go^2 + 4 gdi^2. Taken together the coefficient is (2 gdi - go), so the derived factor is (go - 2 gdi)^2, and the printed form is high by 4 go gdi sigma_VTi^2 / (2 gmi^2 Vovi^2). This holds when gd follows the drain current (gd = lambda Id with lambda untouched by mismatch), which is what eq. 13 assumes. In Table 2, go = 43.7 uS and 2 gdi = 44 uS, so the pair's threshold part nearly cancels. The threshold part of sigma_x is then 8.69e-5 derived and 1.537e-4 by eq. 24 as printed.
 

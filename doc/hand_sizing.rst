@@ -104,7 +104,7 @@ The closed form d = -go (gdi + gdl) / (2 gmi gml) of the balanced first stage gi
 
 The lengths were chosen for this figure. The NMOS devices of this kit keep a gm/gds of only 40 to 60 even at 8 um, so the tail's go and the pair's gdi cannot be made small. The PMOS mirror was widened to 10 um / 1 um instead, which puts it in weak inversion (gm/Id of 19.7) and gives 2.3 times the gml of a 2 um / 2 um mirror (17.6 uS). Earlier trials on the same benches, with the pair at 4 um / 4 um, the tail at 4 um / 10 um and the mirror at 2 um / 2 um, gave cmrr_inv of 1.14e-3 at slow (a cm bench run made while sizing; that trial file was not kept).
 
-With 40 mismatch samples at each corner (``signoff sim signoff/bbamp.toml cm --schematic``) the largest |mean| + 3 sigma was 4.28e-4, at slow, a process CMRR of 67.4 dB on the schematic. The extracted figures are in the next section. Mismatch draws follow the extracted device order, so the schematic and layout figures come from different draws.
+With 40 mismatch samples at each corner (``signoff sim signoff/bbamp.toml cm --schematic``) the largest \|mean\| + 3 sigma was 4.28e-4, at slow, a process CMRR of 67.4 dB on the schematic. The extracted figures are in the next section. Mismatch draws follow the extracted device order, so the schematic and layout figures come from different draws.
 
 Sign-off
 --------
@@ -134,7 +134,7 @@ The figures below come from ``signoff run signoff/bbamp.toml`` at commit e1f55bc
      - at least 60 deg
      - 67.87 deg
      - ss_bcs
-   * - process CMRR, |mean| + 3 sigma of Acm/Adm, 40 samples
+   * - process CMRR, \|mean\| + 3 sigma of Acm/Adm, 40 samples
      - within +/-1e-3
      - 4.35e-4 (67.2 dB)
      - slow

@@ -76,11 +76,11 @@ Each candidate is written as a netlist with 20 fF or the last extraction's capac
      - at least 50 dB
      - at least 50 dB
      - seven
-   * - process CMRR, the tool's |d| + 3 sigma_x
+   * - process CMRR, the tool's \|d\| + 3 sigma_x
      - at least 62.5 dB
      - at least 60 dB over 40 samples
      - tt, slow, fast
-   * - 3-sigma offset (stretch), |vos| + 3 sigma from the same steps
+   * - 3-sigma offset (stretch), \|vos\| + 3 sigma from the same steps
      - within 5 mV
      - within 5 mV over 40 samples
      - tt, slow, fast
@@ -508,6 +508,8 @@ Other modes
 -----------
 
 ``contra-mode optimise --pareto`` (``make pareto``) adds the greatest supply current over the corners as a second objective and runs NSGA-II from the same start. It writes the feasible non-dominated designs to ``build/optimise/pareto/front.csv`` and prints the least-area and least-current ones. Run P1, ``make pareto EVALS=200 SEED=1`` at commit 22deaf9, took 538 s on 8 workers and found 55 feasible candidates. Its front holds 3 designs, from 1100.9 um2 at 16.39 uA to 1352.7 um2 at 11.76 uA (the greatest current over the seven corners). 200 evaluations are far too few to compare with run O1, and no sizing was taken from it.
+
+``make optimise MODE=worstcase`` is the baseline, with the pseudo worst case of the paper's Sec. II (60 dB) in place of the process CMRR row, and ``make optimise ENGINE=optuna`` solves the same problem with Optuna's TPE sampler. ``doc/area_study.rst`` compares them with run O1. Its run W1 found a design of 481.6 um2 that also meets every row of the process mode, so O1's 615.5 um2 is not the least area of this problem. The signed-off cell stays O1's.
 
 The evaluation function is the same on a Dask cluster: ``pymoo.parallelization.dask.DaskParallelization`` with a ``dask.distributed`` client takes the place of the local thread pool. ``tests/test_optimise.py`` starts a ``LocalCluster`` of two single-thread workers and gets the same margins, areas and reasons for four candidates as the local pool.
 

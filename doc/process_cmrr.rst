@@ -1,7 +1,7 @@
 The tool's process CMRR against Monte Carlo
 ===========================================
 
-The tool reports the process CMRR of a bbamp netlist as (3 sigma_x + |d|)^-1, the figure of "Analysis of Random Common-Mode Rejection Ratio in Op-Amps", Sec. IV, with both parts taken from the simulator rather than from the paper's closed forms.
+The tool reports the process CMRR of a bbamp netlist as (3 sigma_x + \|d\|)^-1, the figure of "Analysis of Random Common-Mode Rejection Ratio in Op-Amps", Sec. IV, with both parts taken from the simulator rather than from the paper's closed forms.
 
 - d is the Acm/Adm of the nominal ``cm`` bench at the corner (vd = INP - INN; the paper's d is its negative).
 - sigma_x comes from a sensitivity run. Each of the eight transistors gets one ``cm`` run for each of its four mismatch parameters at +1 sigma: the threshold by a source in series with the gate, the mobility by ``alter`` of the PSP instance's factuo, and W and L on the instance line. sigma_x^2 is the sum of the squared changes of Acm/Adm. The sigmas are read from the kit's mismatch library at run time and scaled as the kit's mismatch models scale them (threshold and mobility by 1/sqrt(W L), W and L absolute).
@@ -93,9 +93,9 @@ The crossings in run A repeat the locked corners' figures where only the passive
 
 The sensitivity estimate and the samples agree. The nominal d lies within 0.6 % of every sample mean. sigma_x lies inside the 99 % chi-square band of the 40-sample sigma at all three corners, though low at tt and slow.
 
-The 400-sample sigma of run C is 5 % to 6 % above sigma_x at every corner, 1.5 to 1.7 standard errors of a 400-sample sigma. Run D settles this. Over 2000 samples a corner, with a seed block of its own at each corner, sigma / sigma_x is 1.005, 1.022 and 1.002, within 1.4 standard errors (1.6 % for 2000 samples) of 1, and the process CMRR from the samples is within 0.04 dB of the tool's. The excess of run C is sampling scatter that the three corners share, since they draw from the same seeds. Sample by sample, the deviations of Acm/Adm from their mean correlate with r = 0.88 between tt and slow, 0.75 between tt and fast and 0.34 between slow and fast (seeds 1 to 400, ``process.monte_carlo`` at each corner and ``numpy.corrcoef``), so the three excesses of run C are not three independent findings. Run D leaves room for an error of sigma_x, from the +1 sigma steps or elsewhere, of about 3 % at most. A 5 % excess in sigma_x would move the process CMRR by 0.1 dB here, because |d| is 3.7 to 4.7 times 3 sigma_x.
+The 400-sample sigma of run C is 5 % to 6 % above sigma_x at every corner, 1.5 to 1.7 standard errors of a 400-sample sigma. Run D settles this. Over 2000 samples a corner, with a seed block of its own at each corner, sigma / sigma_x is 1.005, 1.022 and 1.002, within 1.4 standard errors (1.6 % for 2000 samples) of 1, and the process CMRR from the samples is within 0.04 dB of the tool's. The excess of run C is sampling scatter that the three corners share, since they draw from the same seeds. Sample by sample, the deviations of Acm/Adm from their mean correlate with r = 0.88 between tt and slow, 0.75 between tt and fast and 0.34 between slow and fast (seeds 1 to 400, ``process.monte_carlo`` at each corner and ``numpy.corrcoef``), so the three excesses of run C are not three independent findings. Run D leaves room for an error of sigma_x, from the +1 sigma steps or elsewhere, of about 3 % at most. A 5 % excess in sigma_x would move the process CMRR by 0.1 dB here, because \|d\| is 3.7 to 4.7 times 3 sigma_x.
 
-The histogram printed by ``contra-mode mc`` puts c = 1/|Acm/Adm| into eight bins of equal probability under eq. 32 with the tool's d and sigma_x. In run B the counts per bin (5 expected) were 3 to 7 at tt, 2 to 8 at slow and 2 to 8 at fast.
+The histogram printed by ``contra-mode mc`` puts c = 1/\|Acm/Adm\| into eight bins of equal probability under eq. 32 with the tool's d and sigma_x. In run B the counts per bin (5 expected) were 3 to 7 at tt, 2 to 8 at slow and 2 to 8 at fast.
 
 After extraction
 ----------------
@@ -146,7 +146,7 @@ The extracted netlist rejects common mode 0.4 dB to 0.5 dB better than the schem
 - The nominal d is 3 % to 4 % lower. Wire resistance moves the first-stage balance by -0.27 mV to -0.39 mV, and d falls with it. At the 2.3e-5 per mV of the XM6 sweep below (run at tt) the balance accounts for 55 % to 85 % of the drop, and the rest was not traced.
 - The spread is 3 % to 9 % lower, because the kit's models draw dW and dL once an instance. On the schematic a device of ng fingers takes one draw, and in the layout each finger takes its own. The threshold and mobility terms scale with the finger's area and do not change, but the W terms' variance grows by ng and the L terms' falls by ng. The mirror's 1 um length gives its L terms 8 % (slow) to 38 % (fast) of sigma_x^2, and these halve with its two fingers. Applying these factors to the 32 terms of the sensitivity run at each corner (``process.sensitivity`` in a Python session on the schematic, the terms that ``contra-mode cmrr --terms 32`` prints) gives 2.041e-5, 3.136e-5 and 1.952e-5, which is 0.950, 0.986 and 0.929 of the schematic's sigma_x. The 400-sample sigmas of run E are within 1.5 % of these.
 
-With the nominal d of run F and these per-finger figures, (3 sigma_x + |d|)^-1 gives 69.09 dB, 67.20 dB and 70.17 dB, within 0.06 dB of run E. The tool's figure on the schematic is thus 0.2 dB to 0.4 dB below what the layout gives. The sign-off's own 40 samples on the same extracted netlist gave 4.348e-4 (67.2 dB) at slow (``signoff run`` in ``.ci/run`` on a fresh clone of commit 4a49130).
+With the nominal d of run F and these per-finger figures, (3 sigma_x + \|d\|)^-1 gives 69.09 dB, 67.20 dB and 70.17 dB, within 0.06 dB of run E. The tool's figure on the schematic is thus 0.2 dB to 0.4 dB below what the layout gives. The sign-off's own 40 samples on the same extracted netlist gave 4.348e-4 (67.2 dB) at slow (``signoff run`` in ``.ci/run`` on a fresh clone of commit 4a49130).
 
 The 3-sigma offset of run E is 3.29 mV to 3.62 mV. The sign-off's 40-sample stretch figure on the same netlist is -4.35 mV at tt, in that same run. A 40-sample sigma scatters by about 11 % a standard error, so the two are 2 standard errors apart, and the difference was not traced further.
 
