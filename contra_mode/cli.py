@@ -54,7 +54,8 @@ def _corners(arguments):
 def process_cmrr(arguments):
     from . import batch, process
     from . import bench as benches
-    process.devices(benches.cell_text(arguments.netlist), arguments.netlist)
+    cell_text = benches.cell_text(arguments.netlist)
+    variables = process.variables(process.devices(cell_text, arguments.netlist), kit.mismatch())
     print(f"process CMRR of {arguments.netlist}: d from the nominal cm bench, sigma_x from one run for each "
           "mismatch parameter of each transistor at +1 sigma")
     print("pseudo worst case (Sec. II): (|Acm/Adm| + 3 sum |s|)^-1 from the same steps, and Acm/Adm simulated with "
@@ -62,8 +63,6 @@ def process_cmrr(arguments):
     print("| corner | Acm/Adm | sigma_x | process CMRR | eq. 16 with gdl | eq. 16 / tool | eq. 24 | eq. 24 / tool | balance (mV) "
           "| pseudo worst case | sum abs(s) / sigma_x | all at 3 sigma, simulated |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")
-    cell_text = benches.cell_text(arguments.netlist)
-    variables = process.variables(process.devices(cell_text), kit.mismatch())
     reports = []
     for corner in _corners(arguments):
         report = process.sensitivity(corner, Path(arguments.runs, corner.name, "sensitivity"), arguments.netlist)

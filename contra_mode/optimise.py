@@ -64,12 +64,17 @@ VARIABLES = variables()
 NAMES = [variable.name for variable in VARIABLES]
 
 
+def grid(variable):
+    """The least and greatest whole count of the variable's step inside its bounds."""
+    return math.ceil(round(variable.low / variable.step, 6)), math.floor(round(variable.high / variable.step, 6))
+
+
 def snap(x):
     """The nearest vector that the layout generator draws, inside the bounds."""
     x = np.asarray(x, dtype=float).copy()
     for index, variable in enumerate(VARIABLES):
-        steps = math.ceil(round(variable.low / variable.step, 6)), math.floor(round(variable.high / variable.step, 6))
-        count = min(max(round(x[index] / variable.step), steps[0]), steps[1])
+        low, high = grid(variable)
+        count = min(max(round(x[index] / variable.step), low), high)
         x[index] = round(count * variable.step, 6)
     return x
 
@@ -523,10 +528,6 @@ def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo):
 # size is asked, run through the same evaluation and told in order, so that a seed gives one run whatever the
 # number of workers. A candidate that repeats an earlier one is told the earlier figures and does not count.
 ASKS_PER_EVALUATION = 20  # a run that asks this many times its budget without reaching it fails
-
-
-def grid(variable):
-    return math.ceil(round(variable.low / variable.step, 6)), math.floor(round(variable.high / variable.step, 6))
 
 
 def trial_params(x):

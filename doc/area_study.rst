@@ -62,6 +62,9 @@ Runs
    * - B1
      - ``make baseline``, the baseline's netlist and layout
      - 80d3a36
+   * - V1
+     - ``batch.run`` at slow on each design's wired schematic, the optimiser's own call, from a Python session (no command of the tree prints these terms), with each threshold's share of the offset's variance taken from ``Figures.offset_terms``
+     - 559d647
 
 W1, T1 and P2 shared the eight cores for most of their time, so their seconds are not comparable with O1's. P2's first 1600 evaluations are those of O1, row for row (its history file equals O1's over those rows), which also shows that O1 can be repeated from the tree.
 
@@ -204,7 +207,7 @@ The paper's Table 2 amplifier has d = -6.55e-4 and sigma_x = 2.976e-4. Its proce
 
 Our kit gives nearly the same kappa, 2.89 to 3.43 over the seven corners and the two designs (C1, C2). There are 32 variables, but three thresholds carry most of sigma_x, so kappa stays near 3 rather than near the root of 32. To meet a CMRR by the pseudo worst case that the process definition already meets, sigma_x must fall by kappa, and the gate area of the mirror and the tail must grow by kappa squared, 8 to 12 times on our kit and 8.7 times for the paper's stage. That is what the 6.6 dB gap costs wherever the CMRR row binds. The optimiser's limits narrow it. Holding 60 dB by the pseudo worst case against 62.5 dB by the process definition at O1's slow corner (d = 3.08e-4) allows a sigma_x of 7.98e-5 against 1.47e-4, 1.85 times less, which is 3.4 times the area of those devices.
 
-In ``bbamp`` the offset row asks for the mirror to be large first. In the offset steps of one batched run at slow on each wired schematic, the thresholds of the mirror carry 79 % of the offset's variance in O1's design and 48 % in the baseline, and the pair's thresholds most of the rest, and once the 5 mV 3-sigma offset is met the CMRR holds 61.5 dB to 68.2 dB by the pseudo worst case at the specification's corners. The saving that the plan expected would appear in a block whose CMRR row binds before its offset, for example with a looser offset row or a tighter CMRR row. We did not run such a case.
+In ``bbamp`` the offset row asks for the mirror to be large first. In run V1 the thresholds of the mirror carry 79 % of the offset's variance in O1's design and 48 % in the baseline, and the pair's thresholds most of the rest, and once the 5 mV 3-sigma offset is met the CMRR holds 61.5 dB to 68.2 dB by the pseudo worst case at the specification's corners. The saving that the plan expected would appear in a block whose CMRR row binds before its offset, for example with a looser offset row or a tighter CMRR row. We did not run such a case.
 
 Not run
 -------
