@@ -1,11 +1,22 @@
 import math
+import re
+import shutil
+import tempfile
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import bench, kit, process, runner
+import numpy as np
+
+from . import bench, kit, netlist, process, runner
 
 NOMINAL = ("idd", "vos_mv", "balance_mv", "gain_db", "ugb_mhz", "pm_deg", "cmrr_inv", "cmrr_inv_imag", "psrr_db")
 COPIES = ("xfol", "xdut")  # the follower and the open-loop amplifier of benches/corner.sp
+# Every operating point of a batched deck starts from node guesses and is solved to this tolerance. Without the
+# guesses ngspice fell back to gmin stepping on most decks, and at its default tolerance the figures moved with the
+# path that the solver took (0.3 dB of process CMRR at tt on the sizing of run O1).
+FALLBACK = re.compile(r"^Note: Starting (?:dynamic gmin|true gmin|source) stepping", re.M)
+TOLERANCE = {"reltol": 1e-6, "vntol": 1e-10, "abstol": 1e-12}
 
 
 @dataclass
@@ -42,6 +53,7 @@ class Figures:
     terms: list = field(default_factory=list)  # process.Term, change of Acm/Adm
     offset_terms: list = field(default_factory=list)  # change of vos in mV, same order
     variables: list = field(default_factory=list)  # (instance, parameter) that the terms must cover
+    fallbacks: int = 0  # operating points that needed gmin or source stepping
 
     def __getitem__(self, name):
         return self.values[name]
@@ -73,6 +85,99 @@ def with_gate_sources(cell_text, shapes):
         fields[2] = node
         cell_text = cell_text.replace(device.line, " ".join(fields) + f"\nV{node} {node} {device.gate} dc 0")
     return cell_text
+
+
+# NODE GUESSES
+# Each node of the cell is guessed from the sizing: the gate-source voltage of a diode-connected device of the same
+# length at the same current a micron of width, read off a sweep of the kit's devices at the corner. Both copies
+# follow the common-mode input at DC, so OUT and INN start there.
+SWEEP_LENGTHS = (0.13, 0.2, 0.35, 0.6, 1.0, 2.0, 4.0, 10.0)  # um
+BODY = 0.3  # V source to bulk of the pair's sweep
+_tables, _table_lock = {}, threading.Lock()
+
+
+def sweep_deck(corner):
+    lines = ["gate-source voltage against drain current of diode-connected devices, 1 um wide"]
+    kinds = (("n", "sg13_lv_nmos", 0.0), ("b", "sg13_lv_nmos", BODY), ("p", "sg13_lv_pmos", 0.0))
+    lines.append("Vg g 0 0")
+    lines.append(f"Vbody body 0 {-BODY}")
+    for kind, model, body in kinds:
+        for index, length in enumerate(SWEEP_LENGTHS):
+            name = f"{kind}{index}"
+            if kind == "p":
+                lines.append(f"XM{name} 0 0 s{name} g {model} w=1u l={length}u ng=1")
+                lines.append(f"V{name} g s{name} 0")
+            else:
+                bulk = "body" if body else "0"
+                lines.append(f"XM{name} d{name} d{name} 0 {bulk} {model} w=1u l={length}u ng=1")
+                lines.append(f"V{name} g d{name} 0")
+    names = [f"{kind}{index}" for kind, *_ in kinds for index in range(len(SWEEP_LENGTHS))]
+    lines += [".control", "dc vg 0 1.2 0.005",
+              "wrdata sweep.txt " + " ".join(f"i(v{name})" for name in names), ".endc", ".end"]
+    return bench.compose("\n".join(lines), corner, ""), names
+
+
+def vgs_table(corner):
+    """{kind: (gate voltages, log of current a um at each sweep length)} at a corner, swept once a process."""
+    with _table_lock:
+        if corner in _tables:
+            return _tables[corner]
+        deck, names = sweep_deck(corner)
+        folder = Path(tempfile.mkdtemp(prefix="contra-mode-vgs-"))
+        try:
+            runner.run(deck, folder)
+            path = folder / "sweep.txt"
+            if not path.is_file():
+                raise runner.SimulationError(f"the device sweep at {corner.name} wrote no sweep.txt")
+            data = np.loadtxt(path, ndmin=2)
+        finally:
+            shutil.rmtree(folder, ignore_errors=True)
+        if data.shape[1] != 2 * len(names):
+            raise runner.SimulationError(f"the device sweep at {corner.name} wrote {data.shape[1]} columns, "
+                                         f"not {2 * len(names)}")
+        voltage = data[:, 0]
+        currents = np.log(np.maximum(np.abs(data[:, 1::2]), 1e-30))
+        table = {kind: (voltage, currents[:, index * len(SWEEP_LENGTHS):(index + 1) * len(SWEEP_LENGTHS)])
+                 for index, kind in enumerate("nbp")}
+        _tables[corner] = table
+        return table
+
+
+def gate_voltage(table, kind, current, width, length):
+    """Gate-source voltage of a diode-connected device carrying current (A) over width and length in um."""
+    voltage, logs = table[kind]
+    target = math.log(max(current / width, 1e-30))
+    at = [float(np.interp(target, np.maximum.accumulate(logs[:, column]), voltage)) for column in range(logs.shape[1])]
+    return float(np.interp(math.log(length), np.log(SWEEP_LENGTHS), at))
+
+
+def nodesets(corner, shapes):
+    """.nodeset lines for both copies, from the sizing and the corner."""
+    role = {instance: role for instance, role, *_ in netlist.CONNECTIONS}
+    device = {role[shape.instance]: shape for shape in shapes if shape.instance in role}
+    missing = sorted({"pair", "mirror", "tail", "bias"} - set(device))
+    if missing:
+        raise runner.SimulationError(f"no {missing[0]} device in the cell, so its nodes can't be guessed")
+    table = vgs_table(corner)
+    vdd, vcm, ibias = corner.vdd, float(corner.param("vcm")), float(corner.param("ibias"))
+    ratio = (device["tail"].w / device["tail"].l) / (device["bias"].w / device["bias"].l)
+    half = ibias * ratio / 2
+    guess = {
+        "ibias": gate_voltage(table, "n", ibias, device["bias"].w, device["bias"].l),
+        "tail": vcm - gate_voltage(table, "b", half, device["pair"].w, device["pair"].l),
+        "mirror": vdd - gate_voltage(table, "p", half, device["mirror"].w, device["mirror"].l),
+    }
+    guess["stage1"] = guess["comp"] = guess["mirror"]
+    values = {"fibias": guess["ibias"], "ibias": guess["ibias"]}
+    values.update({name: vcm for name in ("fout", "finn", "out", "inn")})
+    for copy in COPIES:
+        values.update({f"{copy}.{node}": guess[node] for node in ("tail", "mirror", "stage1", "comp")})
+    return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in values.items())
+
+
+def solver_options(scale=1.0):
+    """The .option line of the batched decks; scale below 1 tightens every tolerance."""
+    return ".option " + " ".join(f"{name}={value * scale:.3g}" for name, value in TOLERANCE.items())
 
 
 def steps(shapes, table):
@@ -167,10 +272,15 @@ def control(shapes, planned):
     return script.lines
 
 
-def deck(corner, cell_text, planned, params=None):
+def preamble(corner, shapes, tolerance=1.0):
+    return "\n" + nodesets(corner, shapes) + "\n" + solver_options(tolerance) + "\n"
+
+
+def deck(corner, cell_text, planned, params=None, tolerance=1.0):
     shapes = process.devices(cell_text)
     circuit = bench.text("corner")
-    body = circuit.rstrip("\n") + "\n\n.control\n" + "\n".join(control(shapes, planned)) + "\n.endc\n.end\n"
+    body = (circuit.rstrip("\n") + "\n" + preamble(corner, shapes, tolerance) + "\n.control\n" +
+            "\n".join(control(shapes, planned)) + "\n.endc\n.end\n")
     return bench.compose(body, corner, with_gate_sources(cell_text, shapes), params)
 
 
@@ -188,12 +298,19 @@ def parse(log, corner, planned, variables=()):
     return figures
 
 
-def run(corner, folder, cell_text, with_steps=True, params=None):
+def run(corner, folder, cell_text, with_steps=True, params=None, tolerance=1.0):
     """Every figure of one corner from one ngspice run."""
     shapes, table = process.devices(cell_text), kit.mismatch()
     planned = steps(shapes, table) if with_steps else []
-    log = runner.run(deck(corner, cell_text, planned, params), Path(folder))
-    return parse(log, corner, planned, process.variables(shapes, table) if with_steps else ())
+    log = runner.run(deck(corner, cell_text, planned, params, tolerance), Path(folder))
+    figures = parse(log, corner, planned, process.variables(shapes, table) if with_steps else ())
+    figures.fallbacks = fallbacks(log)
+    return figures
+
+
+def fallbacks(log):
+    """Operating points of a log that ngspice solved by gmin or source stepping, not directly."""
+    return len(FALLBACK.findall(log))
 
 
 def adverse(corner, folder, cell_text, directions, params=None):
@@ -211,6 +328,7 @@ def adverse(corner, folder, cell_text, directions, params=None):
     script.run("op", "op")
     script.add("let adverse_vos = (v(fout)-v(finp))*1e3", "print adverse_vos")
     script.open_loop("", psrr=False)
-    body = bench.text("corner").rstrip("\n") + "\n\n.control\n" + "\n".join(script.lines) + "\n.endc\n.end\n"
+    body = (bench.text("corner").rstrip("\n") + "\n" + preamble(corner, shapes) + "\n.control\n" +
+            "\n".join(script.lines) + "\n.endc\n.end\n")
     log = runner.run(bench.compose(body, corner, with_gate_sources(cell_text, shapes), params), Path(folder))
     return runner.figures(log, ("cmrr_inv", "adverse_vos"))

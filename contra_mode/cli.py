@@ -133,7 +133,8 @@ def optimise(arguments):
 def _optimise(arguments, optimiser):
     run = optimiser.optimise(arguments.evals, arguments.seed, arguments.start, arguments.runs, arguments.workers,
                              population=arguments.population, pareto=arguments.pareto, corners=arguments.corner,
-                             mode=arguments.mode, engine=arguments.engine)
+                             mode=arguments.mode, engine=arguments.engine, local=arguments.local)
+    run.label = arguments.label or ""
     out = arguments.out or sizing_out(arguments, run)
     print(f"{run.evaluations} evaluations in {run.seconds:.0f} s on {run.workers} workers, history in {run.history}")
     failed = [result for result in run.results if result.reason]
@@ -272,6 +273,8 @@ def main(argv=None):
                          "whose CMRR row is the pseudo worst case")
     command.add_argument("--engine", default="pymoo", help="pymoo (its GA) or optuna (TPE with constraints)")
     command.add_argument("--population", type=int, default=40)
+    command.add_argument("--local", type=float, help="the local search's share of the budget (default 0.3; 0 for the GA alone)")
+    command.add_argument("--label", help="the run's label, written into the sizing file's first line")
     command.add_argument("--workers", type=int, help="candidates at once (default: every core)")
     command.add_argument("--corner", action="append", help="only these corners (a study; the sizing file needs all seven)")
     command.add_argument("--pareto", action="store_true", help="area and supply current, the front written to build/optimise")

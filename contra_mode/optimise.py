@@ -1,6 +1,7 @@
 import csv
 import math
 import re
+import subprocess
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -10,7 +11,12 @@ from pathlib import Path
 import numpy as np
 from pymoo.algorithms.moo.nsga2 import NSGA2
 from pymoo.algorithms.soo.nonconvex.ga import GA
+from pymoo.algorithms.soo.nonconvex.nelder import NelderMead
+from pymoo.algorithms.soo.nonconvex.pattern import PatternSearch, calc_sign, exploration_move, pattern_move
+from pymoo.core.individual import Individual
+from pymoo.core.population import Population
 from pymoo.core.problem import Problem
+from pymoo.core.replacement import is_better
 from pymoo.core.repair import Repair
 from pymoo.core.termination import NoTermination
 from pymoo.parallelization.starmap import StarmapParallelization
@@ -22,6 +28,10 @@ FAILED = 1e3  # every constraint of a candidate whose run failed, in units of th
 WIRING_FLOOR = 20.0  # fF on stage1, mirror and OUT until an extraction gives more
 WIRED_NETS = ("stage1", "mirror", "OUT")
 POPULATION = 40
+LOCAL_SHARE = 0.3  # of the budget, for the local search after the GA
+LOCAL_DELTA = 0.1  # the local search's first step, a share of each coordinate's range
+LOCAL_METHOD = "nelder"  # pymoo NelderMead, or "pattern" for its Hooke and Jeeves on the grid
+ASKS_PER_EVALUATION = 20  # a run that asks this many times its budget without reaching it fails
 
 
 class OptimiseError(ValueError):
@@ -45,16 +55,17 @@ class Variable:
     low: float
     high: float
     step: float  # 1 for a count
+    scale: str = "log"  # log, linear or count: how the search moves it
 
 
 def variables():
     finger, length = sizing.LIMITS["w_finger"], sizing.LIMITS["l"]
     return [
-        Variable("pair.finger", *finger, STEP), Variable("pair.l", *length, STEP), Variable("pair.ng", 1, 16, 1),
-        Variable("mirror.finger", *finger, STEP), Variable("mirror.l", *length, STEP), Variable("mirror.ng", 1, 16, 1),
-        Variable("second.trim", *TRIM, 0.01),
+        Variable("pair.finger", *finger, STEP), Variable("pair.l", *length, STEP), Variable("pair.ng", 1, 16, 1, "count"),
+        Variable("mirror.finger", *finger, STEP), Variable("mirror.l", *length, STEP),
+        Variable("mirror.ng", 1, 16, 1, "count"), Variable("second.trim", *TRIM, 0.01, "linear"),
         Variable("unit.finger", *finger, STEP), Variable("unit.l", *length, STEP),
-        Variable("tail.ng", 1, 16, 1), Variable("sink.ng", 1, 32, 1), Variable("bias.ng", 1, 8, 1),
+        Variable("tail.ng", 1, 16, 1, "count"), Variable("sink.ng", 1, 32, 1, "count"), Variable("bias.ng", 1, 8, 1, "count"),
         Variable("cc.w", *CAPACITOR, PASSIVE_STEP), Variable("cc.l", *CAPACITOR, PASSIVE_STEP),
         Variable("rz.l", *RESISTOR, PASSIVE_STEP),
     ]
@@ -71,12 +82,49 @@ def grid(variable):
 
 def snap(x):
     """The nearest vector that the layout generator draws, inside the bounds."""
-    x = np.asarray(x, dtype=float).copy()
-    for index, variable in enumerate(VARIABLES):
-        low, high = grid(variable)
-        count = min(max(round(x[index] / variable.step), low), high)
-        x[index] = round(count * variable.step, 6)
-    return x
+    return SPACE.snap(x)
+
+
+# SEARCH SPACE
+# The search moves widths, lengths and the passives' sides on a log scale, because the sizes span two decades, and
+# the trim and the counts as they are. A count stays whole: the repair snaps every vector before it is run.
+class Space:
+    def __init__(self, variables):
+        self.variables = list(variables)
+        self.log = np.array([variable.scale == "log" for variable in self.variables])
+        self.step = np.array([variable.step for variable in self.variables])
+        self.low = np.array([variable.low for variable in self.variables])
+        self.high = np.array([variable.high for variable in self.variables])
+
+    def snap(self, x):
+        """The nearest vector on the grid, inside the bounds."""
+        x = np.asarray(x, dtype=float).copy()
+        for index, variable in enumerate(self.variables):
+            low, high = grid(variable)
+            count = min(max(round(x[index] / variable.step), low), high)
+            x[index] = round(count * variable.step, 6)
+        return x
+
+    def internal(self, x):
+        """The search's coordinates of a design vector."""
+        x = np.asarray(x, dtype=float)
+        return np.where(self.log, np.log(np.maximum(x, 1e-12)), x)
+
+    def external(self, u):
+        """The snapped design vector of search coordinates."""
+        u = np.asarray(u, dtype=float)
+        return self.snap(np.where(self.log, np.exp(np.minimum(u, 50.0)), u))
+
+    def bounds(self):
+        return self.internal(self.low), self.internal(self.high)
+
+    def least_steps(self, x):
+        """The smallest move of each search coordinate that changes the snapped design at x."""
+        x = np.asarray(x, dtype=float)
+        return np.where(self.log, np.log1p(self.step / np.maximum(x, self.step)), self.step)
+
+
+SPACE = Space(VARIABLES)
 
 
 def check_vector(x):
@@ -209,6 +257,12 @@ def wired_cell(design, capacitance):
 
 # ROWS
 
+# The stretch row's 5 mV is a 3-sigma figure over samples, and the linear estimate reads low against it: at slow
+# the sizing of run O1 read 4.71 mV here and 4.94 mV over 400 samples (5 %), and a 400-sample 3-sigma figure scatters
+# by 3.5 % (one sigma). The optimiser holds 5 / (1.05 * 1.07) = 4.45 mV, rounded down.
+OFFSET_HELD = 4.4  # mV
+
+
 @dataclass(frozen=True)
 class Row:
     name: str
@@ -235,7 +289,7 @@ ROWS = (
     Row("balance", "balance_mv", "within", 5.0, "mV", 5.0),
     Row("psrr", "psrr_db", "min", 50.0, "dB", 50.0),
     Row("process_cmrr", "process_db", "min", 62.5, "dB", 62.5, stepped=True),
-    Row("offset_3sigma", "offset_3sigma_mv", "max", 5.0, "mV", 5.0, stepped=True),
+    Row("offset_3sigma", "offset_3sigma_mv", "max", OFFSET_HELD, "mV", 5.0, stepped=True),
 )
 # The baseline's CMRR row: the pseudo worst case of the paper's Sec. II, every mismatch variable at 3 sigma in the
 # direction that they add, held at 60 dB where the process CMRR row is held. Every other row stays as above.
@@ -319,6 +373,7 @@ class Result:
     margins: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)  # corner: {name: value}
     reason: str = ""
+    fallbacks: int = 0  # operating points solved by gmin or source stepping
 
     @property
     def feasible(self):
@@ -336,7 +391,12 @@ class Evaluation:
     rz_width: float
     mode: str = "process"
 
-    def __call__(self, job):
+    @property
+    def keys(self):
+        return constraints([corner.name for corner in self.corners], self.stepped, self.mode)
+
+    def __call__(self, job, map_corners=map):
+        """The candidate's result; map_corners runs its corners, one after another unless given a pool's map."""
         index, x = job
         result = Result(index, [float(value) for value in x], math.nan)
         try:
@@ -346,14 +406,13 @@ class Evaluation:
             return result
         result.area = design.active_area
         cell_text = wired_cell(design, self.capacitance)
+        outcomes = list(map_corners(lambda corner: self.corner(index, corner, cell_text), self.corners))
         results = {}
-        for corner in self.corners:
-            try:
-                results[corner.name] = batch.run(corner, Path(self.folder, f"{index:05d}", corner.name), cell_text,
-                                                 with_steps=corner.name in self.stepped)
-            except (runner.SimulationError, kit.KitError) as error:
-                result.reason = f"{corner.name}: {_short(error)}"
+        for corner, outcome in zip(self.corners, outcomes):
+            if isinstance(outcome, Exception):
+                result.reason = f"{corner.name}: {_short(outcome)}"
                 return result
+            results[corner.name] = outcome
         names = [corner.name for corner in self.corners]
         try:
             result.margins = margins(results, names, self.stepped, self.mode)
@@ -361,6 +420,7 @@ class Evaluation:
             result.reason = _short(error)
             return result
         result.current = max(results[name]["idd"] for name in names)
+        result.fallbacks = sum(figures.fallbacks for figures in results.values())
         for name, figures in results.items():
             result.figures[name] = dict(figures.values)
             if name in self.stepped:
@@ -369,6 +429,13 @@ class Evaluation:
                 if self.mode == "worstcase":
                     result.figures[name]["worst_case_db"] = figures.worst_case_db
         return result
+
+    def corner(self, index, corner, cell_text):
+        try:
+            return batch.run(corner, Path(self.folder, f"{index:05d}", corner.name), cell_text,
+                             with_steps=corner.name in self.stepped)
+        except (runner.SimulationError, kit.KitError) as error:
+            return error
 
 
 def _short(error):
@@ -382,19 +449,41 @@ def local_pool(workers=None):
 
 
 class SizingProblem(Problem):
-    def __init__(self, evaluation, parallel, objectives=("area",)):
-        self.evaluation, self.parallel, self.objectives = evaluation, parallel, objectives
-        self.keys = constraints([corner.name for corner in evaluation.corners], evaluation.stepped, evaluation.mode)
-        super().__init__(n_var=len(VARIABLES), n_obj=len(objectives), n_ieq_constr=len(self.keys),
-                         xl=np.array([variable.low for variable in VARIABLES]), xu=np.array([variable.high for variable in VARIABLES]))
-        self.results = []
+    """The sizing problem in the search's coordinates. A design already run is answered from the cache and does not
+    count as an evaluation."""
 
-    def _evaluate(self, X, out, *args, **kwargs):
-        jobs = [(len(self.results) + offset, snap(x)) for offset, x in enumerate(X)]
-        results = self.parallel(self.evaluation, jobs)
-        self.results += results
-        out["F"] = np.array([self.objective_values(result) for result in results])
-        out["G"] = np.array([self.constraint_values(result) for result in results])
+    def __init__(self, evaluation, parallel, objectives=("area",), space=None):
+        self.evaluation, self.parallel, self.objectives = evaluation, parallel, objectives
+        self.space = space or SPACE
+        self.keys = evaluation.keys
+        self.corner_map = None  # while set, a candidate's corners run at once through it (the local search)
+        self.local_map = None  # the pool's map that the local search sets as corner_map
+        low, high = self.space.bounds()
+        super().__init__(n_var=len(self.space.variables), n_obj=len(objectives), n_ieq_constr=len(self.keys), xl=low, xu=high)
+        self.results, self.seen = [], {}
+
+    def _evaluate(self, U, out, *args, **kwargs):
+        designs = [self.space.external(u) for u in U]
+        jobs = []
+        for x in designs:
+            key = tuple(x)
+            if key not in self.seen and all(key != tuple(job[1]) for job in jobs):
+                jobs.append((len(self.results) + len(jobs), x))
+        if self.corner_map is not None:
+            fresh = [self.evaluation(job, self.corner_map) for job in jobs]
+        else:
+            fresh = self.parallel(self.evaluation, jobs) if jobs else []
+        for result in fresh:
+            self.seen[tuple(result.x)] = result
+        self.results += fresh
+        found = [self.seen[tuple(x)] for x in designs]
+        out["F"] = np.array([self.objective_values(result) for result in found])
+        out["G"] = np.array([self.constraint_values(result) for result in found])
+
+    def new_designs(self, infills):
+        """How many designs of the individuals, or of one individual, have not been run yet."""
+        individuals = [infills] if isinstance(infills, Individual) else list(infills)
+        return len({tuple(self.space.external(each.X)) for each in individuals} - set(self.seen))
 
     def objective_values(self, result):
         values = {"area": result.area, "current": result.current}
@@ -403,23 +492,59 @@ class SizingProblem(Problem):
     def constraint_values(self, result):
         if result.reason:
             return [FAILED] * len(self.keys)
-        return [-result.margins[(row.name, corner)] / SCALES[row.name] for row, corner in self.keys]
+        return [-result.margins[(row.name, corner)] / row.scale for row, corner in self.keys]
 
 
 class Snap(Repair):
+    """Every search vector moved onto the coordinates of its snapped design."""
+
     def _do(self, problem, X, **kwargs):
-        return np.array([snap(x) for x in X])
+        return np.array([problem.space.internal(problem.space.external(u)) for u in X])
 
 
-def initial(start, population, seed):
-    """The start design and draws around it: each size within a factor of two (log-uniform), the trim within 10 %."""
+class GridPatternSearch(PatternSearch):
+    """pymoo's Hooke and Jeeves search, with each move at least one grid step of its coordinate. It has converged
+    when an exploration at the least steps finds nothing better."""
+
+    def __init__(self, space, **kwargs):
+        super().__init__(**kwargs)
+        self.space, self.converged, self._least = space, False, False
+
+    def _floored(self, point):
+        least = self.space.least_steps(self.space.external(point.X))
+        self._least = bool(np.all(self._rho * self._delta <= least * (1 + 1e-9)))
+        return np.maximum(self._delta, least / self._rho)
+
+    def _next(self):
+        if not is_better(self._explr, self._center):
+            if self._least:
+                self.converged = True
+                return
+            self.n_not_improved += 1
+            self._rho = self.init_rho ** self.n_not_improved
+            delta = self._floored(self._center)
+            self._explr = yield from exploration_move(self.problem, self._center, self._sign, delta, self._rho,
+                                                      random_state=self.random_state)
+        else:
+            self._direction = self._explr.X - self._center.X
+            self._center = self._explr
+            self._trial = yield pattern_move(self.problem, self._center, self._direction, self.step_size)
+            self._sign = calc_sign(self._direction)
+            delta = self._floored(self._trial)
+            self._explr = yield from exploration_move(self.problem, self._trial, self._sign, delta, self._rho,
+                                                      random_state=self.random_state)
+        self.pop = Population.create(self._center, self._explr)
+
+
+def initial(start, population, seed, space=None):
+    """The start design and draws around it: each size and count within a factor of two (log-uniform), the trim
+    within 10 %."""
+    space = space or SPACE
     rng = np.random.default_rng(seed)
-    low = np.array([variable.low for variable in VARIABLES])
-    high = np.array([variable.high for variable in VARIABLES])
-    spread = np.array([math.log(1.1) if variable.name == "second.trim" else math.log(2) for variable in VARIABLES])
-    rows = [snap(start)]
+    spread = np.array([math.log(1.1) if variable.scale == "linear" else math.log(2) for variable in space.variables])
+    rows = [space.snap(start)]
     while len(rows) < population:
-        draw = snap(np.clip(start * np.exp(rng.uniform(-spread, spread)), low, high))
+        draw = space.snap(np.clip(start * np.exp(rng.uniform(-spread, spread)), space.low, space.high))
         if not any(np.array_equal(draw, row) for row in rows):
             rows.append(draw)
     return np.array(rows)
@@ -439,6 +564,11 @@ class Run:
     front: list = field(default_factory=list)
     mode: str = "process"
     engine: str = "pymoo"
+    budget: int = 0
+    population: int = POPULATION
+    start: str = None  # the start design's path where it is not the hand sizing
+    local: float = None  # the local search's share, where it was given
+    label: str = ""
 
     def best(self):
         feasible = [result for result in self.results if result.feasible]
@@ -460,7 +590,11 @@ def folder_name(mode, engine, pareto):
 
 
 def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=None, population=POPULATION,
-             pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo"):
+             pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo", local=None):
+    if local is not None and (isinstance(local, bool) or not isinstance(local, (int, float)) or not 0 <= local <= 1):
+        raise OptimiseError(f"the local search's share of the budget must lie from 0 to 1, got {local!r}")
+    if local and (engine != "pymoo" or pareto):
+        raise OptimiseError("the local search follows pymoo's GA on the area only")
     if isinstance(evaluations, bool) or not isinstance(evaluations, int) or evaluations < 1:
         raise OptimiseError(f"the evaluation budget must be a whole number of 1 or more, got {evaluations!r}")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
@@ -484,42 +618,131 @@ def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=
         parallel, owned = local_pool(workers)
     objectives = ("area", "current") if pareto else ("area",)
     problem = SizingProblem(evaluation, parallel, objectives)
+    problem.local_map = owned.map if owned is not None else None
     population = min(population, evaluations)
     sampling = initial(vector_of(start_design), population, seed)
     history = folder / "history.csv"
     began = time.monotonic()
     echo(f"optimise: {engine}, {mode} mode, {evaluations} evaluations, seed {seed}, population {population}, "
          f"{workers or runner.cores()} workers, {len(problem.keys)} constraints at {', '.join(corner.name for corner in chosen)}")
-    loop = optuna_loop if engine == "optuna" else pymoo_loop
     try:
-        loop(problem, evaluations, seed, sampling, pareto, history, echo)
+        if engine == "optuna":
+            optuna_loop(problem, evaluations, seed, sampling, pareto, history, echo)
+        else:
+            pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, local)
     finally:
         if owned is not None:
             owned.close()
     run = Run(seed, len(problem.results), problem.results, time.monotonic() - began, workers or runner.cores(), history,
-              start_design.rz.w, mode=mode, engine=engine)
+              start_design.rz.w, mode=mode, engine=engine, budget=evaluations, population=population,
+              start=str(start) if start else None, local=local)
     if pareto:
         run.front = front(problem.results)
         write_history(folder / "front.csv", run.front, "front", mode=mode)
     return run
 
 
-def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo):
+def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, local=None):
+    """pymoo's GA (or NSGA-II) in the search's coordinates, then for a single objective the local search from its best
+    with the share of the budget that local gives (LOCAL_SHARE by default)."""
+    local = (0 if pareto else LOCAL_SHARE) if local is None else local
+    space = problem.space
     kind = NSGA2 if pareto else GA
-    algorithm = kind(pop_size=len(sampling), sampling=sampling, repair=Snap(), eliminate_duplicates=True)
+    algorithm = kind(pop_size=len(sampling), sampling=np.array([space.internal(x) for x in sampling]), repair=Snap(),
+                     eliminate_duplicates=True)
     algorithm.setup(problem, termination=NoTermination(), seed=seed)
-    generation = 0
-    while len(problem.results) < evaluations:
+    global_budget = evaluations - int(round(local * evaluations))
+    generation, asks = 0, 0
+    while len(problem.results) < global_budget:
         offspring = algorithm.ask()
-        offspring = offspring[:evaluations - len(problem.results)]
+        asks += len(offspring)
+        if asks > ASKS_PER_EVALUATION * evaluations:
+            raise OptimiseError(f"the GA asked {asks} times and proposed only {len(problem.results)} new candidates")
+        offspring = offspring[:global_budget - len(problem.results)]
         if len(offspring) == 0:
             raise OptimiseError("the algorithm proposed no new candidate")
         first = len(problem.results)
         algorithm.evaluator.eval(problem, offspring)
         algorithm.tell(infills=offspring)
-        write_history(history, problem.results[first:], generation, append=generation > 0, mode=problem.evaluation.mode)
+        if history is not None:
+            write_history(history, problem.results[first:], generation, append=generation > 0,
+                          mode=problem.evaluation.mode)
         echo(generation_line(generation, problem.results, problem.results[first:]))
         generation += 1
+    if len(problem.results) < evaluations:
+        refine(problem, evaluations, seed, history, echo, generation)
+
+
+def refine(problem, evaluations, seed, history, echo, generation=0):
+    """Hooke and Jeeves from the best design so far, one design at a time with its corners at once, started again
+    from the best while the budget lasts and a restart still finds a better design."""
+    mode, restarts = problem.evaluation.mode, 0
+    problem.corner_map = problem.local_map
+    try:
+        _refine(problem, evaluations, seed, history, echo, generation, mode, restarts)
+    finally:
+        problem.corner_map = None
+
+
+def _refine(problem, evaluations, seed, history, echo, generation, mode, restarts):
+    while len(problem.results) < evaluations:
+        start = best_so_far(problem.results)
+        if start is None:
+            return
+        before = start.index
+        x0 = np.array([problem.space.internal(start.x)])
+        if LOCAL_METHOD == "nelder":
+            search = NelderMead(x0=x0, init_simplex_scale=LOCAL_DELTA)
+            search.setup(problem, seed=seed + restarts)
+            search.converged = False
+        else:
+            search = GridPatternSearch(problem.space, init_delta=LOCAL_DELTA, x0=x0)
+            search.setup(problem, termination=NoTermination(), seed=seed + restarts)
+        asks = 0
+        while len(problem.results) < evaluations and not search.converged:
+            if LOCAL_METHOD == "nelder" and search.termination.has_terminated():
+                search.converged = True
+                break
+            infills = search.infill()
+            if infills is None:
+                search.advance()
+                continue
+            asks += 1
+            if asks > ASKS_PER_EVALUATION * evaluations:
+                raise OptimiseError(f"the local search asked {asks} times without converging")
+            if problem.new_designs(infills) > evaluations - len(problem.results):
+                break
+            first = len(problem.results)
+            search.evaluator.eval(problem, infills)
+            search.advance(infills=infills)
+            if len(problem.results) > first and history is not None:
+                write_history(history, problem.results[first:], generation, append=generation > 0, mode=mode,
+                              phase="local")
+                generation += 1
+        best = best_so_far(problem.results)
+        echo(local_line(restarts, problem.results, best, search.converged))
+        if best.index == before:
+            return
+        restarts += 1
+
+
+def best_so_far(results):
+    """The feasible result of least area, or with none feasible the one of least violation; None with no result."""
+    feasible = [result for result in results if result.feasible]
+    if feasible:
+        return least(feasible, "area")
+    ran = [result for result in results if not result.reason]
+    if not ran:
+        return None
+    return min(ran, key=lambda result: (sum(max(0.0, -value) for value in result.margins.values()), result.index))
+
+
+def local_line(restart, results, best, converged):
+    state = "converged" if converged else "stopped at the budget"
+    text = f"local search {restart}: {state} after {len(results)} evaluations"
+    if best is None or not best.feasible:
+        return text + ", no feasible candidate yet"
+    return text + f", best area {best.area:.1f} um2 (evaluation {best.index})"
 
 
 # OPTUNA
@@ -527,7 +750,6 @@ def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo):
 # between the bounds that snap gives, the start population is enqueued first, and each batch of the population's
 # size is asked, run through the same evaluation and told in order, so that a seed gives one run whatever the
 # number of workers. A candidate that repeats an earlier one is told the earlier figures and does not count.
-ASKS_PER_EVALUATION = 20  # a run that asks this many times its budget without reaching it fails
 
 
 def trial_params(x):
@@ -568,7 +790,7 @@ def optuna_loop(problem, evaluations, seed, sampling, pareto, history, echo):
         first = len(problem.results)
         if fresh:
             out = {}
-            problem._evaluate(np.array(fresh), out)
+            problem._evaluate(np.array([problem.space.internal(x) for x in fresh]), out)
             for key, f, g in zip(keys, out["F"], out["G"]):
                 seen[key] = (float(f[0]), [float(value) for value in g])
         for trial, x in zip(trials, vectors):
@@ -606,17 +828,17 @@ def front(results):
     return sorted(kept, key=lambda result: (result.area, result.index))
 
 
-def write_history(path, results, generation, append=False, mode="process"):
+def write_history(path, results, generation, append=False, mode="process", phase="global"):
     names = [corner.name for corner in kit.corners()]
     keys = [(row.name, corner) for row, corner in constraints(names, stepped_corners(), mode)]
     with open(path, "a" if append else "w", newline="") as handle:
         writer = csv.writer(handle)
         if not append:
-            writer.writerow(["evaluation", "generation", "feasible", "area_um2", "current_ua", "reason", *NAMES,
+            writer.writerow(["evaluation", "generation", "phase", "feasible", "area_um2", "current_ua", "fallbacks", "reason", *NAMES,
                              *[f"margin:{name}@{corner}" for name, corner in keys]])
         for result in results:
-            writer.writerow([result.index, generation, int(result.feasible), f"{result.area:.3f}", f"{result.current:.4f}",
-                             result.reason, *[f"{value:g}" for value in result.x],
+            writer.writerow([result.index, generation, phase, int(result.feasible), f"{result.area:.3f}",
+                             f"{result.current:.4f}", result.fallbacks, result.reason, *[f"{value:g}" for value in result.x],
                              *[f"{result.margins[key]:.5g}" if key in result.margins else "" for key in keys]])
 
 
@@ -661,14 +883,40 @@ def best_by_count(path, counts):
     return found
 
 
-def write_design(path, result, run):
-    command = f"make optimise EVALS={run.evaluations} SEED={run.seed}"
+def command_line(run):
+    """The command that repeats a run, with every option that differs from its default."""
+    command = f"contra-mode optimise --evals {run.budget or run.evaluations} --seed {run.seed}"
+    if run.start and Path(run.start).resolve() != (ROOT / "design/bbamp_hand.toml").resolve():
+        shown = Path(run.start).resolve()
+        command += f" --start {shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown}"
+    if run.population != POPULATION:
+        command += f" --population {run.population}"
     if run.mode != "process":
-        command += f" MODE={run.mode}"
+        command += f" --mode {run.mode}"
     if run.engine != "pymoo":
-        command += f" ENGINE={run.engine}"
-    header = (f"# Sizing of bbamp, generated by contra_mode.optimise ({command}), "
-              f"evaluation {result.index} of that run, do not edit. Lengths and widths in um, w over all fingers.")
+        command += f" --engine {run.engine}"
+    if run.local is not None:
+        command += f" --local {run.local:g}"
+    return command
+
+
+def commit():
+    """The checkout's commit, marked where files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return head + (" with changes" if dirty else "")
+
+
+def write_design(path, result, run):
+    label = f"run {run.label}" if run.label else "a run"
+    header = (f"# Sizing of bbamp, generated by contra_mode.optimise in {label} at commit {commit()} "
+              f"({command_line(run)}), evaluation {result.index} of that run, do not edit. "
+              "Lengths and widths in um, w over all fingers.")
     if run.mode == "worstcase":
         header += ("\n# The baseline: its CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the "
                    "adverse direction), not the process CMRR. The signed-off cell is design/bbamp.toml.")
