@@ -30,7 +30,8 @@ WIRED_NETS = ("stage1", "mirror", "OUT")
 POPULATION = 40
 LOCAL_SHARE = 0.3  # of the budget, for the local search after the GA
 LOCAL_DELTA = 0.1  # the local search's first step, a share of each coordinate's range
-LOCAL_METHOD = "nelder"  # pymoo NelderMead, or "pattern" for its Hooke and Jeeves on the grid
+LOCAL_METHODS = ("nelder", "pattern")  # pymoo's NelderMead, or its Hooke and Jeeves with grid steps
+LOCAL_METHOD = "nelder"
 ASKS_PER_EVALUATION = 20  # a run that asks this many times its budget without reaching it fails
 
 
@@ -642,7 +643,7 @@ def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=
     return run
 
 
-def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, local=None):
+def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, local=None, method=None):
     """pymoo's GA (or NSGA-II) in the search's coordinates, then for a single objective the local search from its best
     with the share of the budget that local gives (LOCAL_SHARE by default)."""
     local = (0 if pareto else LOCAL_SHARE) if local is None else local
@@ -670,28 +671,30 @@ def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, loca
         echo(generation_line(generation, problem.results, problem.results[first:]))
         generation += 1
     if len(problem.results) < evaluations:
-        refine(problem, evaluations, seed, history, echo, generation)
+        refine(problem, evaluations, seed, history, echo, generation, method or LOCAL_METHOD)
 
 
-def refine(problem, evaluations, seed, history, echo, generation=0):
+def refine(problem, evaluations, seed, history, echo, generation=0, method=LOCAL_METHOD):
     """Hooke and Jeeves from the best design so far, one design at a time with its corners at once, started again
     from the best while the budget lasts and a restart still finds a better design."""
     mode, restarts = problem.evaluation.mode, 0
     problem.corner_map = problem.local_map
     try:
-        _refine(problem, evaluations, seed, history, echo, generation, mode, restarts)
+        _refine(problem, evaluations, seed, history, echo, generation, mode, restarts, method)
     finally:
         problem.corner_map = None
 
 
-def _refine(problem, evaluations, seed, history, echo, generation, mode, restarts):
+def _refine(problem, evaluations, seed, history, echo, generation, mode, restarts, method):
+    if method not in LOCAL_METHODS:
+        raise OptimiseError(f"no local search named {method!r}; the local searches are {', '.join(LOCAL_METHODS)}")
     while len(problem.results) < evaluations:
         start = best_so_far(problem.results)
         if start is None:
             return
         before = start.index
         x0 = np.array([problem.space.internal(start.x)])
-        if LOCAL_METHOD == "nelder":
+        if method == "nelder":
             search = NelderMead(x0=x0, init_simplex_scale=LOCAL_DELTA)
             search.setup(problem, seed=seed + restarts)
             search.converged = False
@@ -700,7 +703,7 @@ def _refine(problem, evaluations, seed, history, echo, generation, mode, restart
             search.setup(problem, termination=NoTermination(), seed=seed + restarts)
         asks = 0
         while len(problem.results) < evaluations and not search.converged:
-            if LOCAL_METHOD == "nelder" and search.termination.has_terminated():
+            if method == "nelder" and search.termination.has_terminated():
                 search.converged = True
                 break
             infills = search.infill()

@@ -1,11 +1,12 @@
 import csv
 import math
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
-from contra_mode import batch, bench, cli, kit, netlist, optimise, process, runner, sizing
+from contra_mode import batch, bench, cli, kit, netlist, operating, optimise, process, runner, sizing
 from contra_mode.layout import bbamp as layout
 from contra_mode.layout import tech
 from conftest import CASES, ROOT
@@ -413,6 +414,75 @@ def test_batched_figures_against_the_benches(needs_ngspice, batched, tmp_path):
     assert (figures["gain_db"], figures["ugb_mhz"], figures["pm_deg"]) == pytest.approx(
         (loop["gain_db"], loop["ugb_mhz"], loop["pm_deg"]), rel=1e-4)
     assert figures["psrr_db"] == pytest.approx(psrr["psrr_db"], abs=1e-3)
+
+
+ROW_FIGURES = ("idd", "gain", "ugb_mhz", "pm_deg", "psrr", "d", "sigma_x", "offset_3sigma_mv")
+
+
+def row_figures(figures):
+    """The figures that the rows hold, gains as ratios so that 1e-3 relative is 0.009 dB."""
+    return {"idd": figures["idd"], "gain": 10 ** (figures["gain_db"] / 20), "ugb_mhz": figures["ugb_mhz"],
+            "pm_deg": figures["pm_deg"], "psrr": 10 ** (figures["psrr_db"] / 20), "d": figures.report.d,
+            "sigma_x": figures.report.sigma_x, "offset_3sigma_mv": figures.offset_3sigma_mv}
+
+
+def test_batched_figures_hold_at_a_tenfold_tighter_tolerance(needs_ngspice, batched, tmp_path):
+    tight = batch.run(kit.corner("slow"), tmp_path, CELL.read_text(), tolerance=0.1)
+    assert "reltol=1e-07" in (tmp_path / "deck.sp").read_text()
+    found, reference = row_figures(batched["slow"]), row_figures(tight)
+    for name in ROW_FIGURES:
+        assert found[name] == pytest.approx(reference[name], rel=1e-3), name
+
+
+@pytest.mark.parametrize("corner", LOCKED)
+def test_batched_deck_solves_every_operating_point_directly(needs_ngspice, batched, corner):
+    assert batched[corner].fallbacks == 0
+
+
+def test_fallbacks_are_counted_from_the_log():
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "Note: Starting true gmin stepping\nNote: Starting source stepping\nidd = 1\n")
+    assert batch.fallbacks(log) == 3
+    assert batch.fallbacks("idd = 1\nNote: No compatibility mode selected!\n") == 0
+
+
+def test_gate_voltage_against_a_hand_calculation():
+    # a device of slope n Ut = 40 mV a e-fold and 1 nA a um at 0 V, the longer one 100 mV higher
+    voltage = np.linspace(0.0, 1.2, 241)
+    lengths = len(batch.SWEEP_LENGTHS)
+    shift = np.array([0.0 if length < 1.0 else 0.1 for length in batch.SWEEP_LENGTHS])
+    logs = math.log(1e-9) + (voltage[:, None] - shift[None, :]) / 0.04
+    table = {"n": (voltage, logs)}
+    assert logs.shape == (241, lengths)
+    assert batch.gate_voltage(table, "n", 2e-7, 2.0, 0.6) == pytest.approx(0.04 * math.log(100), abs=1e-3)
+    assert batch.gate_voltage(table, "n", 2e-7, 2.0, 2.0) == pytest.approx(0.04 * math.log(100) + 0.1, abs=1e-3)
+    assert batch.gate_voltage(table, "n", 4e-7, 2.0, 0.6) > batch.gate_voltage(table, "n", 2e-7, 2.0, 0.6)
+
+
+def test_node_guesses_against_the_solved_operating_point(needs_ngspice, tmp_path):
+    corner = kit.corner("tt")
+    text = CELL.read_text()
+    line = batch.nodesets(corner, process.devices(text))
+    guess = {name: float(value) for name, value in re.findall(r"v\(([\w.]+)\)=([-\d.]+)", line)}
+    figures, _ = operating.table(corner, tmp_path, CELL)
+    solved = {"ibias": figures["xm8_vgs"], "xdut.tail": figures["node_tail"], "xdut.mirror": figures["node_mirror"],
+              "xdut.stage1": figures["node_stage1"], "out": figures["node_out"]}
+    for node, value in solved.items():
+        assert guess[node] == pytest.approx(value, abs=0.06), node
+    assert guess["xdut.tail"] < guess["out"] < guess["xdut.mirror"] < corner.vdd
+
+
+def test_node_guesses_need_the_bias_device():
+    text = "\n".join(line for line in CELL.read_text().splitlines() if not line.startswith("XM8"))
+    with pytest.raises(runner.SimulationError, match="no bias device"):
+        batch.nodesets(kit.corner("tt"), process.devices(text))
+
+
+def test_device_sweep_without_its_output_fails(monkeypatch):
+    corner = kit.Corner("nosweep", "tt", 1.2, 27.0, params=(("ibias", 1e-6), ("vcm", 0.6)))
+    monkeypatch.setattr(runner, "run", lambda deck, folder, minutes=None: "")
+    with pytest.raises(runner.SimulationError, match="wrote no sweep.txt"):
+        batch.vgs_table(corner)
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow"])

@@ -56,21 +56,38 @@ class Synthetic:
         return result
 
 
-def search(mode, seed=1, evaluations=1500, local=0.4, fail=None):
+def search(mode, seed=1, evaluations=1500, local=0.4, fail=None, method="nelder"):
     problem = optimise.SizingProblem(Synthetic(mode, fail), lambda function, jobs: [function(job) for job in jobs],
                                      space=SPACE)
     problem.local_map = map
     start = np.array([5.0, 5.0, 5.0, 5.0, 4])
     sampling = optimise.initial(start, 20, seed, SPACE)
-    optimise.pymoo_loop(problem, evaluations, seed, sampling, False, None, lambda line: None, local)
+    optimise.pymoo_loop(problem, evaluations, seed, sampling, False, None, lambda line: None, local, method)
     return problem
 
 
+@pytest.mark.parametrize("seed", [1, 2, 3])
 @pytest.mark.parametrize("mode, optimum", [("process", process_optimum()), ("worstcase", worst_case_optimum())])
-def test_search_finds_the_known_optimum(mode, optimum):
-    best = optimise.best_so_far(search(mode).results)
+def test_search_finds_the_known_optimum(mode, optimum, seed):
+    best = optimise.best_so_far(search(mode, seed).results)
     assert best.feasible
     assert optimum * (1 - 1e-6) <= best.area <= optimum * 1.01
+
+
+def test_refinement_methods_compared(capsys):
+    # pymoo's NelderMead against its Hooke and Jeeves on the grid, after the same GA: the least area over optimum,
+    # worst of three seeds; the figures are printed for doc/optimiser.rst
+    lines, worst = [], {}
+    for method in ("nelder", "pattern"):
+        for mode, optimum in (("process", process_optimum()), ("worstcase", worst_case_optimum())):
+            excess = [optimise.best_so_far(search(mode, seed, 1500, 0.3, method=method).results).area / optimum - 1
+                      for seed in (1, 2, 3)]
+            worst[(method, mode)] = max(excess)
+            lines.append(f"{method} {mode}: " + " ".join(f"{100 * value:.2f} %" for value in excess))
+    with capsys.disabled():
+        print("\n" + "\n".join(lines))
+    assert worst[("nelder", "worstcase")] <= worst[("pattern", "worstcase")]
+    assert max(worst.values()) < 0.05
 
 
 def test_process_optimum_not_above_the_worst_case_one():
