@@ -5,6 +5,7 @@ import subprocess
 import time
 import tomllib
 from dataclasses import dataclass, field
+from fractions import Fraction
 from multiprocessing.pool import ThreadPool
 from pathlib import Path
 
@@ -28,8 +29,11 @@ FAILED = 1e3  # every constraint of a candidate whose run failed, in units of th
 WIRING_FLOOR = 20.0  # fF on stage1, mirror and OUT until an extraction gives more
 WIRED_NETS = ("stage1", "mirror", "OUT")
 POPULATION = 40
-LOCAL_SHARE = 0.3  # of the budget, for the local search after the GA
-LOCAL_DELTA = 0.1  # the local search's first step, a share of each coordinate's range
+START_SPREAD = 3.0  # the first generation's draws lie within this factor of the start design
+LOCAL_SHARE = 0.4  # of the budget, for the local search after the GA
+LOCAL_DELTA = 0.1  # Hooke and Jeeves' first step, a share of each coordinate's range
+FAMILY_REACH = 0.3  # a family's best within this share of the best area gets its own local search
+FAMILY_STARTS = 3
 LOCAL_METHODS = ("nelder", "pattern")  # pymoo's NelderMead, or its Hooke and Jeeves with grid steps
 LOCAL_METHOD = "nelder"
 ASKS_PER_EVALUATION = 20  # a run that asks this many times its budget without reaching it fails
@@ -90,8 +94,9 @@ def snap(x):
 # The search moves widths, lengths and the passives' sides on a log scale, because the sizes span two decades, and
 # the trim and the counts as they are. A count stays whole: the repair snaps every vector before it is run.
 class Space:
-    def __init__(self, variables):
+    def __init__(self, variables, family=None):
         self.variables = list(variables)
+        self.family = family  # x -> a key of the design's family, whose whole counts the local search keeps
         self.log = np.array([variable.scale == "log" for variable in self.variables])
         self.step = np.array([variable.step for variable in self.variables])
         self.low = np.array([variable.low for variable in self.variables])
@@ -125,7 +130,13 @@ class Space:
         return np.where(self.log, np.log1p(self.step / np.maximum(x, self.step)), self.step)
 
 
-SPACE = Space(VARIABLES)
+def current_ratio(x):
+    """The tail's current over IBIAS, as a fraction of the two counts."""
+    value = dict(zip(NAMES, x))
+    return Fraction(int(round(value["tail.ng"])), int(round(value["bias.ng"])))
+
+
+SPACE = Space(VARIABLES, current_ratio)
 
 
 def check_vector(x):
@@ -537,12 +548,11 @@ class GridPatternSearch(PatternSearch):
         self.pop = Population.create(self._center, self._explr)
 
 
-def initial(start, population, seed, space=None):
-    """The start design and draws around it: each size and count within a factor of two (log-uniform), the trim
-    within 10 %."""
+def initial(start, population, seed, space=None, factor=START_SPREAD):
+    """The start design and draws around it: each size and count within a factor (log-uniform), the trim within 10 %."""
     space = space or SPACE
     rng = np.random.default_rng(seed)
-    spread = np.array([math.log(1.1) if variable.scale == "linear" else math.log(2) for variable in space.variables])
+    spread = np.array([math.log(1.1) if variable.scale == "linear" else math.log(factor) for variable in space.variables])
     rows = [space.snap(start)]
     while len(rows) < population:
         draw = space.snap(np.clip(start * np.exp(rng.uniform(-spread, spread)), space.low, space.high))
@@ -675,58 +685,77 @@ def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, loca
 
 
 def refine(problem, evaluations, seed, history, echo, generation=0, method=LOCAL_METHOD):
-    """Hooke and Jeeves from the best design so far, one design at a time with its corners at once, started again
-    from the best while the budget lasts and a restart still finds a better design."""
-    mode, restarts = problem.evaluation.mode, 0
+    """The local search, one design at a time with its corners at once. The simplex can't change a whole count, so it
+    starts first from the best feasible design of each family (bbamp's tail-to-bias ratio) within FAMILY_REACH of the
+    best, each with an equal share of what is left, then again from the best while a restart still gains."""
+    if method not in LOCAL_METHODS:
+        raise OptimiseError(f"no local search named {method!r}; the local searches are {', '.join(LOCAL_METHODS)}")
     problem.corner_map = problem.local_map
     try:
-        _refine(problem, evaluations, seed, history, echo, generation, mode, restarts, method)
+        state = {"generation": generation, "restart": 0}
+        starts = family_starts(problem.results, problem.space)
+        if len(starts) > 1:
+            share = (evaluations - len(problem.results)) // (len(starts) + 1)
+            for start in starts:
+                limit = min(evaluations, len(problem.results) + share)
+                local_run(problem, start, limit, evaluations, seed, method, history, echo, state)
+        while len(problem.results) < evaluations:
+            start = best_so_far(problem.results)
+            if start is None:
+                return
+            local_run(problem, start, evaluations, evaluations, seed, method, history, echo, state)
+            if best_so_far(problem.results).index == start.index:
+                return
     finally:
         problem.corner_map = None
 
 
-def _refine(problem, evaluations, seed, history, echo, generation, mode, restarts, method):
-    if method not in LOCAL_METHODS:
-        raise OptimiseError(f"no local search named {method!r}; the local searches are {', '.join(LOCAL_METHODS)}")
-    while len(problem.results) < evaluations:
-        start = best_so_far(problem.results)
-        if start is None:
-            return
-        before = start.index
-        x0 = np.array([problem.space.internal(start.x)])
-        if method == "nelder":
-            search = NelderMead(x0=x0, init_simplex_scale=LOCAL_DELTA)
-            search.setup(problem, seed=seed + restarts)
-            search.converged = False
-        else:
-            search = GridPatternSearch(problem.space, init_delta=LOCAL_DELTA, x0=x0)
-            search.setup(problem, termination=NoTermination(), seed=seed + restarts)
-        asks = 0
-        while len(problem.results) < evaluations and not search.converged:
-            if method == "nelder" and search.termination.has_terminated():
-                search.converged = True
-                break
-            infills = search.infill()
-            if infills is None:
-                search.advance()
-                continue
-            asks += 1
-            if asks > ASKS_PER_EVALUATION * evaluations:
-                raise OptimiseError(f"the local search asked {asks} times without converging")
-            if problem.new_designs(infills) > evaluations - len(problem.results):
-                break
-            first = len(problem.results)
-            search.evaluator.eval(problem, infills)
-            search.advance(infills=infills)
-            if len(problem.results) > first and history is not None:
-                write_history(history, problem.results[first:], generation, append=generation > 0, mode=mode,
-                              phase="local")
-                generation += 1
-        best = best_so_far(problem.results)
-        echo(local_line(restarts, problem.results, best, search.converged))
-        if best.index == before:
-            return
-        restarts += 1
+def family_starts(results, space):
+    """The best feasible result of each family, least area first, for families within FAMILY_REACH of the best."""
+    feasible = [result for result in results if result.feasible]
+    if not feasible or space.family is None:
+        return []
+    best = {}
+    for result in sorted(feasible, key=lambda result: (result.area, result.index)):
+        best.setdefault(space.family(result.x), result)
+    found = sorted(best.values(), key=lambda result: (result.area, result.index))
+    return [result for result in found if result.area <= found[0].area * (1 + FAMILY_REACH)][:FAMILY_STARTS]
+
+
+def local_run(problem, start, limit, evaluations, seed, method, history, echo, state):
+    """One local search from a result until it converges or the results reach limit."""
+    mode = problem.evaluation.mode
+    x0 = np.array([problem.space.internal(start.x)])
+    if method == "nelder":
+        search = NelderMead(x0=x0)
+        search.setup(problem, seed=seed + state["restart"])
+        search.converged = False
+    else:
+        search = GridPatternSearch(problem.space, init_delta=LOCAL_DELTA, x0=x0)
+        search.setup(problem, termination=NoTermination(), seed=seed + state["restart"])
+    asks = 0
+    while len(problem.results) < limit and not search.converged:
+        if method == "nelder" and search.termination.has_terminated():
+            search.converged = True
+            break
+        infills = search.infill()
+        if infills is None:
+            search.advance()
+            continue
+        asks += 1
+        if asks > ASKS_PER_EVALUATION * evaluations:
+            raise OptimiseError(f"the local search asked {asks} times without converging")
+        if problem.new_designs(infills) > limit - len(problem.results):
+            break
+        first = len(problem.results)
+        search.evaluator.eval(problem, infills)
+        search.advance(infills=infills)
+        if len(problem.results) > first and history is not None:
+            write_history(history, problem.results[first:], state["generation"], append=state["generation"] > 0,
+                          mode=mode, phase="local")
+            state["generation"] += 1
+    echo(local_line(state["restart"], start, problem.results, best_so_far(problem.results), search.converged))
+    state["restart"] += 1
 
 
 def best_so_far(results):
@@ -740,9 +769,9 @@ def best_so_far(results):
     return min(ran, key=lambda result: (sum(max(0.0, -value) for value in result.margins.values()), result.index))
 
 
-def local_line(restart, results, best, converged):
-    state = "converged" if converged else "stopped at the budget"
-    text = f"local search {restart}: {state} after {len(results)} evaluations"
+def local_line(restart, start, results, best, converged):
+    state = "converged" if converged else "stopped at its budget"
+    text = f"local search {restart} from evaluation {start.index} ({start.area:.1f} um2): {state} after {len(results)} evaluations"
     if best is None or not best.feasible:
         return text + ", no feasible candidate yet"
     return text + f", best area {best.area:.1f} um2 (evaluation {best.index})"

@@ -103,9 +103,35 @@ def test_local_search_improves_on_the_ga_alone():
     assert refined.area < alone.area
 
 
-def test_local_search_converges_before_a_large_budget():
-    problem = search("process", evaluations=20000, local=0.95)
+@pytest.mark.parametrize("method", ["nelder", "pattern"])
+def test_local_search_converges_before_a_large_budget(method):
+    problem = search("process", evaluations=20000, local=0.95, method=method)
     assert len(problem.results) < 20000
+    assert optimise.best_so_far(problem.results).area <= process_optimum() * 1.05
+
+
+def test_pattern_search_ends_after_an_exploration_at_the_least_steps():
+    problem = optimise.SizingProblem(Synthetic("process"), lambda function, jobs: [function(job) for job in jobs],
+                                     space=SPACE)
+    start = np.array([5.0, 5.0, 5.0, 5.0, 4])
+    problem._evaluate(np.array([SPACE.internal(start)]), {})
+    search = optimise.GridPatternSearch(SPACE, init_delta=0.1, x0=np.array([SPACE.internal(start)]))
+    search.setup(problem, termination=optimise.NoTermination(), seed=1)
+    while not search.converged and len(problem.results) < 2000:
+        infills = search.infill()
+        if infills is None:
+            search.advance()
+            continue
+        search.evaluator.eval(problem, infills)
+        search.advance(infills=infills)
+    assert search.converged and len(problem.results) < 2000
+    center = SPACE.external(search._center.X)
+    assert np.all(search._rho * search._delta <= SPACE.least_steps(center) * (1 + 1e-9))
+
+
+def test_unknown_local_search_fails():
+    with pytest.raises(optimise.OptimiseError, match="no local search named 'simplex'"):
+        search("process", evaluations=60, local=0.5, method="simplex")
 
 
 def test_a_failed_run_is_infeasible_and_never_the_best():
@@ -154,6 +180,13 @@ def test_best_so_far_prefers_feasible_then_least_area_in_both_orders():
     assert optimise.best_so_far([larger, large, small]) is large
 
 
+def test_a_design_just_past_its_limit_is_never_the_best():
+    past = optimise.Result(0, [], 10.0, margins={("a", "tt"): -1e-9})
+    inside = optimise.Result(1, [], 10.5, margins={("a", "tt"): 0.0})
+    assert optimise.best_so_far([past, inside]) is inside
+    assert optimise.best_so_far([inside, past]) is inside
+
+
 def test_best_so_far_without_a_feasible_design_takes_least_violation_in_both_orders():
     near = optimise.Result(0, [], 50.0, margins={("a", "tt"): -0.1})
     far = optimise.Result(1, [], 10.0, margins={("a", "tt"): -0.3})
@@ -171,3 +204,26 @@ def test_cache_answers_a_repeated_design_without_a_new_evaluation():
     problem._evaluate(np.array([u, u + 1e-4, u]), out)
     assert len(problem.results) == 1
     assert out["F"].shape == (3, 1) and out["F"][0][0] == out["F"][2][0]
+
+
+def family_result(index, area, tail, bias, feasible=True):
+    x = dict.fromkeys(optimise.NAMES, 1.0)
+    x.update({"tail.ng": tail, "bias.ng": bias})
+    margin = 0.1 if feasible else -0.1
+    return optimise.Result(index, [x[name] for name in optimise.NAMES], area, margins={("a", "tt"): margin})
+
+
+def test_family_starts_take_the_best_of_each_ratio_in_both_orders():
+    results = [family_result(0, 500.0, 2, 1), family_result(1, 450.0, 3, 1), family_result(2, 470.0, 4, 2),
+               family_result(3, 560.0, 1, 1), family_result(4, 700.0, 5, 1), family_result(5, 300.0, 1, 1, False)]
+    for order in (results, results[::-1]):
+        starts = optimise.family_starts(order, optimise.SPACE)
+        # 4:2 is the family of 2:1, and 5:1 lies past the reach; the infeasible 1:1 is never a start
+        assert [start.index for start in starts] == [1, 2, 3]
+
+
+def test_family_reach_is_a_share_of_the_best_area():
+    just = family_result(1, 100.0 * (1 + optimise.FAMILY_REACH), 2, 1)
+    past = family_result(2, 100.0 * (1 + optimise.FAMILY_REACH) + 0.01, 1, 1)
+    starts = optimise.family_starts([family_result(0, 100.0, 3, 1), just, past], optimise.SPACE)
+    assert [start.index for start in starts] == [0, 1]

@@ -31,12 +31,13 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
 | `contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
 | `make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice` | the same Monte Carlo on the netlist that `signoff run` extracted, with the tool's figures taken from the schematic `cells/bbamp.spice` (`--schematic` names another) |
-| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. It writes `design/bbamp.toml` and its history to `build/optimise/area/history.csv` |
+| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. pymoo's GA takes 60 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes `design/bbamp.toml` and its history to `build/optimise/area/history.csv` |
 | `make optimise MODE=worstcase` | the baseline: the CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the adverse direction) at 60 dB, every other row as above. It writes `design/bbamp_worstcase.toml`; `make baseline` builds its netlist and GDS |
 | `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` and leaves the sizing files alone |
 | `contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
 | `make wiring` | reads the wiring capacitance of stage1, mirror and OUT from the last extraction into `design/wiring.toml`, which the optimiser uses (20 fF where it is less) |
+| `PYTHONPATH=. .venv/bin/python scripts/candidate_cost.py 14 7 build/cost` | the CPU time of one optimiser candidate (the first 14 designs of the seed-1 start population at seven corners on 7 workers); run from two checkouts to compare commits |
 | `contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
 | `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
 
@@ -52,4 +53,5 @@ Outside sign-off the runner loads the kit's models for the corner itself, copies
 | `benches/` | ngspice decks `dc`, `loop`, `cm`, `psrr`, `noise` |
 | `signoff/` | sign-off configuration, the copied specification table, the pending list |
 | `tests/` | pytest; `tests/cases` holds own inputs, `tests/faults` the planted faults |
+| `scripts/` | measurements outside the tests (the cost of a candidate) |
 | `doc/` | optimiser, area study (process against pseudo worst case, pymoo against Optuna), hand sizing, equation core study, process CMRR against Monte Carlo, design review table |
