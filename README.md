@@ -31,7 +31,7 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
 | `contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
 | `make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice` | the same Monte Carlo on the netlist that `signoff run` extracted, with the tool's figures taken from the schematic `cells/bbamp.spice` (`--schematic` names another) |
-| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. pymoo's GA takes 60 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes `design/bbamp.toml` and its history to `build/optimise/area/history.csv` |
+| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. pymoo's GA takes 40 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes `design/bbamp.toml` and its history to `build/optimise/area/history.csv` |
 | `make optimise MODE=worstcase` | the baseline: the CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the adverse direction) at 60 dB, every other row as above. It writes `design/bbamp_worstcase.toml`; `make baseline` builds its netlist and GDS |
 | `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` and leaves the sizing files alone |
 | `contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
