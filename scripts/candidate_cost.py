@@ -1,21 +1,37 @@
-"""Cost of one optimiser candidate: the first designs of the seed-1 start population at every corner.
+"""Cost of one optimiser candidate: designs drawn around the hand sizing, each at every corner.
 
 Run it from a checkout with that checkout's package first on the path, so that two commits can be measured side by
 side on the same cores:  PYTHONPATH=. python scripts/candidate_cost.py 14 7 build/cost
 """
+import math
 import resource
 import sys
 import time
 from multiprocessing.pool import ThreadPool
 
+import numpy as np
+
 from contra_mode import kit, optimise, sizing
+
+
+def draws(start, count, seed=1):
+    """The start and draws within a factor of two of it, the trim within 10 %, the same in every checkout."""
+    rng = np.random.default_rng(seed)
+    names = [variable.name for variable in optimise.VARIABLES]
+    spread = np.array([math.log(1.1) if name == "second.trim" else math.log(2) for name in names])
+    low = np.array([variable.low for variable in optimise.VARIABLES])
+    high = np.array([variable.high for variable in optimise.VARIABLES])
+    found = [optimise.snap(start)]
+    while len(found) < count:
+        found.append(optimise.snap(np.clip(start * np.exp(rng.uniform(-spread, spread)), low, high)))
+    return found
 
 
 def main(count, workers, folder):
     start = sizing.load(optimise.ROOT / "design/bbamp_hand.toml")
-    designs = optimise.initial(optimise.vector_of(start), 40, 1)[:count]
-    evaluation = optimise.Evaluation(folder, optimise.wiring(), tuple(kit.corners()), optimise.stepped_corners(),
-                                     start.rz.w)
+    designs = draws(optimise.vector_of(start), count)
+    wiring = dict.fromkeys(optimise.WIRED_NETS, 20.0)  # fF, the floor, so that two checkouts run the same circuits
+    evaluation = optimise.Evaluation(folder, wiring, tuple(kit.corners()), optimise.stepped_corners(), start.rz.w)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = time.monotonic()
     with ThreadPool(workers) as pool:

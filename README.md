@@ -37,7 +37,7 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
 | `make wiring` | reads the wiring capacitance of stage1, mirror and OUT from the last extraction into `design/wiring.toml`, which the optimiser uses (20 fF where it is less) |
-| `PYTHONPATH=. .venv/bin/python scripts/candidate_cost.py 14 7 build/cost` | the CPU time of one optimiser candidate (the first 14 designs of the seed-1 start population at seven corners on 7 workers); run from two checkouts to compare commits |
+| `PYTHONPATH=. .venv/bin/python scripts/candidate_cost.py 14 7 build/cost` | the CPU time of one optimiser candidate (the hand sizing and 13 draws around it, each at seven corners, on 7 workers); run from two checkouts to compare commits |
 | `contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
 | `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
 
