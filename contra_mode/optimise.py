@@ -662,7 +662,7 @@ def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, loca
     algorithm = kind(pop_size=len(sampling), sampling=np.array([space.internal(x) for x in sampling]), repair=Snap(),
                      eliminate_duplicates=True)
     algorithm.setup(problem, termination=NoTermination(), seed=seed)
-    global_budget = evaluations - int(round(local * evaluations))
+    global_budget = max(min(len(sampling), evaluations), evaluations - int(round(local * evaluations)))  # the first generation whole
     generation, asks = 0, 0
     while len(problem.results) < global_budget:
         offspring = algorithm.ask()

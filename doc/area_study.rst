@@ -1,9 +1,11 @@
 Area study
 ==========
 
-The plan's claim is that sizing by worst-case mismatch wastes area, and that the process CMRR of "Analysis of Random Common-Mode Rejection Ratio in Op-Amps" (Sec. IV) saves it. We sized ``bbamp`` twice with the same optimiser to measure this: once against the process CMRR, as the signed-off cell was sized, and once against the pseudo worst case of the paper's Sec. II, the client's present method. We also solved the process problem a second time with Optuna in place of pymoo.
+The plan's claim is that sizing by worst-case mismatch wastes area, and that the process CMRR of "Analysis of Random Common-Mode Rejection Ratio in Op-Amps" (Sec. IV) saves it. We sized ``bbamp`` twice with the same optimiser to measure this: once against the process CMRR, as the signed-off cell of the time was sized (run O1), and once against the pseudo worst case of the paper's Sec. II, the client's present method. We also solved the process problem a second time with Optuna in place of pymoo.
 
 The result goes against the plan. With the optimiser's other rows in place, neither CMRR row decides the area. The 3-sigma offset and the phase margin bind in both runs, and the worst-case run ended with the smaller design. Its sizing holds every row of the process mode too. The difference between the two runs is therefore the spread of the genetic algorithm at 1600 evaluations, not the definition.
+
+Every run of this study used the optimiser before its repair (pymoo's GA alone on linear sizes, the offset held at 5 mV, commits up to 6e8d01f). The repaired search of ``doc/optimiser.rst`` reached 491.4 um2 to 579.6 um2 in the process mode with the offset held at 4.4 mV (its runs R1 to R9), and the signed-off cell is now its run R7 (505.1 um2), no longer O1. The comparison of the two definitions has not been repeated with the repaired search.
 
 The two definitions
 -------------------
