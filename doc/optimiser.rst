@@ -1,7 +1,7 @@
 Optimiser
 =========
 
-The optimiser (``contra_mode/optimise.py``, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area. It runs a genetic algorithm from pymoo on the schematic with estimated wiring, holds every binding row with a margin at seven corners, and writes ``design/bbamp.toml``. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
+The optimiser (``contra_mode/optimise.py``, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area. It runs pymoo's genetic algorithm on the schematic with estimated wiring, then refines the best designs with pymoo's NelderMead, holds every binding row with a margin at seven corners, and writes ``design/bbamp.toml``. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
 
 The problem
 -----------
@@ -16,34 +16,43 @@ The sink and the bias diode are counts of the tail's unit device, and the second
    * - variable
      - range
      - step
+     - searched on
    * - finger width of the pair, the mirror and the tail's unit
      - 0.15 um to 10 um
      - 0.01 um
+     - log scale
    * - length of the pair, the mirror and the tail's unit
      - 0.13 um to 10 um
      - 0.01 um
+     - log scale
    * - fingers of the pair, the mirror and the tail
      - 1 to 16
      - 1
+     - whole counts
    * - fingers of the sink
      - 1 to 32
      - 1
+     - whole counts
    * - fingers of the bias diode
      - 1 to 8
      - 1
+     - whole counts
    * - trim of the second stage's fingers
      - 0.80 to 1.25
      - 0.01
+     - linear scale
    * - capacitor sides
      - 5 um to 50 um
      - 0.1 um
+     - log scale
    * - resistor length (width 0.5 um, as in the start design)
      - 2 um to 80 um
      - 0.1 um
+     - log scale
 
 The steps are multiples of the layout's 5 nm grid and of the 10 nm that a finger under 0.3 um needs. The least finger (0.15 um) and the least capacitor side (5 um, where the comp tap and the output feed still fit beside each other) are the generator's own, and ``tests/test_optimise.py`` holds them equal to the sizing file's limits.
 
-Each candidate is written as a netlist with 20 fF or the last extraction's capacitance, whichever is larger, from each of stage1, mirror and OUT to VSS. ``make wiring`` reads those three nets from the netlist that ``signoff run`` extracted into ``design/wiring.toml``. The values used here (stage1 21.98 fF, mirror 10.54 fF, OUT 28.43 fF) come from the extraction of the hand sizing's layout, so the optimiser used 21.98 fF, 20 fF and 28.43 fF.
+Each candidate is written as a netlist with 20 fF or the last extraction's capacitance, whichever is larger, from each of stage1, mirror and OUT to VSS. ``make wiring`` reads those three nets from the netlist that ``signoff run`` extracted into ``design/wiring.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -81,112 +90,225 @@ Each candidate is written as a netlist with 20 fF or the last extraction's capac
      - at least 60 dB over 40 samples
      - tt, slow, fast
    * - 3-sigma offset (stretch), \|vos\| + 3 sigma from the same steps
-     - within 5 mV
+     - at most 4.4 mV
      - within 5 mV over 40 samples
      - tt, slow, fast
 
-The seven corners are the three of the specification table and the four crossings of ``signoff/bbamp.toml``. A constraint is the margin divided by the row's limit, so that pymoo's sum of violations weighs the rows alike. A candidate whose run fails, or whose run prints no figure that a row needs, gets a violation of 1000 on every constraint and its reason in the history. Its area is still known and recorded.
+The offset is held at 4.4 mV for two reasons. The linear estimate reads low against the samples, by 5 % at slow for the sizing of run O1 (4.71 mV against 4.94 mV over 400 samples, run M1 below). A 400-sample 3-sigma figure also scatters by 3.5 % (one sigma). 5 mV / (1.05 x 1.07) is 4.45 mV, rounded down to 4.4 mV.
 
-One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. This is 7 ngspice processes a candidate instead of 33 a corner. In a trial of 8 candidates on the earlier variables (``contra-mode optimise --evals 8 --seed 1 --population 4``) a candidate took about 13 s of CPU, and one batched run at tt with its steps took 3.8 s when timed alone.
+The seven corners are the three of the specification table and the four crossings of ``signoff/bbamp.toml``. A constraint is the margin divided by the row's scale (its specification limit), so that pymoo's sum of violations weighs the rows alike. A candidate whose run fails, or whose run prints no figure that a row needs, gets a violation of 1000 on every constraint and its reason in the history. Its area is still known and recorded.
 
-``tests/test_optimise.py`` holds the batched run to ``contra-mode cmrr`` on the committed netlist (d and sigma_x within 0.1 % at tt, slow and fast) and to the ``dc``, ``loop`` and ``psrr`` benches at slow. Its offset sigma is compared with 40 Monte Carlo samples inside the 99 % chi-square band.
+One candidate
+-------------
 
-The run that made the sizing
-----------------------------
+One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. A candidate is seven ngspice processes.
 
-Run O1 made the committed sizing. It was ``contra-mode optimise --evals 1600 --seed 1 --workers 7`` at commit cc774a8, which is ``make optimise EVALS=1600 SEED=1`` with one of the eight cores left for other work. The worker count does not change the result, because every candidate keeps its place in the order of evaluation (``tests/test_optimise.py`` compares a short run on 1 and on 4 workers). A run with ``--corner`` is a study and does not write the sizing file. The run took 3943 s on 7 workers, about 17 s of worker time a candidate while test runs shared the machine. The algorithm is pymoo's GA with a population of 40, its default crossover and mutation, duplicates removed, and every offspring snapped to the steps above. The first generation is the hand sizing and 39 draws around it, each size within a factor of two and the trim within 10 %.
+Every ``op`` and every ``ac`` of such a deck solves an operating point, 102 in a deck with steps. Before this change ngspice fell back to gmin stepping on nearly all of them. In trial G1 (the stepped decks of O1's sizing at tt, slow and fast, run from a Python session at 6e8d01f with lines added by hand) every one of the 102 operating points at tt used it, and the deck took 3.98 s against 0.57 s with node guesses. The figures also depended on the path that the solver took: at ngspice's default tolerance the deck with guesses gave a process CMRR 0.27 dB lower at tt than the deck without.
 
-Of the 1600 candidates 1037 were feasible and none failed to simulate. Among the infeasible ones the phase margin failed in 301, the balance in 159, the bandwidth in 131, the offset in 119, the process CMRR in 74 and the gain in 16 (a candidate may fail several).
+Each batched deck now carries two lines before its control section:
+
+- ``.nodeset`` guesses for both copies. OUT, INN and the follower's output start at the common-mode input. IBIAS starts at the gate-source voltage of the bias diode at IBIAS, the tail at the input less that of a pair device at half the tail current (with 0.3 V of source-to-bulk voltage), and the mirror, stage1 and comp nodes at VDD less that of a mirror device at the same current. Each voltage is read off a sweep of diode-connected 1 um devices of the kit at eight lengths, run once a corner and process (``batch.vgs_table``) and interpolated in log current and log length.
+- ``.option reltol=1e-06 vntol=1e-10 abstol=1e-12``.
+
+``tests/test_optimise.py`` holds the figures that the rows use (supply current, gain, bandwidth, phase margin, PSRR, d, sigma_x and the 3-sigma offset) at slow to the same deck at a tenfold tighter tolerance within 1e-3 relative, with gains and PSRR compared as ratios, and counts the gmin and source stepping notes of the three stepped decks (none). It also holds the guesses to the solved operating point within 60 mV. The history file gives each candidate's count of operating points that still needed stepping, in the column ``fallbacks``.
+
+Run K1 measured the cost on the free machine, both commits side by side in one session: ``scripts/candidate_cost.py 14 7``, the hand sizing and 13 draws around it at seven corners on 7 workers, with 20 fF of wiring on each net, from a checkout of 6e8d01f (before) and of 436d624 (after).
 
 .. list-table::
    :header-rows: 1
 
-   * - generation
-     - evaluations
-     - feasible so far
-     - least feasible active area (um2)
-   * - 0
-     - 40
-     - 1
-     - 1571.0 (the hand sizing)
+   * - commit
+     - ngspice CPU a candidate
+     - wall time, 14 candidates
+     - decks with an operating point by stepping
+   * - 6e8d01f, before
+     - 10.72 s
+     - 27.8 s
+     - 78 of 98 (3588 operating points)
+   * - 436d624, after
+     - 2.24 s
+     - 6.4 s
+     - 0 of 98
+
+The search
+----------
+
+The search works in its own coordinates: the log of every width, length and capacitor or resistor side, the trim as it is, and the counts as whole numbers. The sizes span two decades, and on a linear scale pymoo's crossover and mutation had moved the small ones in steps far larger than themselves. A repair snaps every vector to the grid of the table above before it is run, so a count stays whole, and a design that was run once is answered from a cache and does not count against the budget.
+
+pymoo's GA spends the first 40 % of the budget, with a population of 40, its default crossover and mutation and duplicates removed. The first generation is the start design and 39 draws around it, each size and count within a factor of three (log-uniform) and the trim within 10 %.
+
+pymoo's NelderMead spends the rest, one design at a time with its seven corners run at once. A simplex moves the continuous sizes well, but it rarely changes a whole count, and the tail's current over IBIAS (the ratio of the tail's and the bias diode's fingers) sets the pair's gm and with it the capacitor that the phase margin needs. The local search therefore starts from the best feasible design of each such ratio that the GA found, for up to four ratios whose best lies within 50 % of the best area, each with an equal share of the local budget. Then it starts again from the best design while a restart still finds a better one or the budget lasts.
+
+``tests/test_search.py`` checks the search on a synthetic problem of two devices whose mismatch terms fall as one over the root of their gate areas (four log-scaled sizes and one count). The process definition holds 3 sqrt(sum s^2) and the pseudo worst case 3 sum \|s\|, and both least areas are known in closed form, 81.0 and 155.9. With a budget of 1500 and seeds 1 to 3, the search must come within 1 % of each and the process optimum must not lie above the pseudo worst case's. The same test compares NelderMead with pymoo's Hooke and Jeeves search (``PatternSearch``, here with every move at least one grid step and an end when an exploration at the least steps fails) after the same GA, with 30 % of the budget each (``pytest tests/test_search.py -k compared -s`` at commit 436d624):
+
+.. list-table::
+   :header-rows: 1
+
+   * - least area over the optimum, seeds 1, 2, 3
+     - process definition
+     - pseudo worst case
+   * - NelderMead
+     - 0.00 %, 0.01 %, 0.00 %
+     - 0.01 %, 0.03 %, 0.00 %
+   * - Hooke and Jeeves
+     - 0.00 %, 0.12 %, 0.02 %
+     - 0.45 %, 0.03 %, 0.02 %
+
+Both close on the synthetic problem, where the GA alone already comes near. NelderMead was chosen on the same comparison with the first generation within a factor of two (commit 3e5a70e). There Hooke and Jeeves ended 1.68 % above the pseudo worst case's optimum on seed 1, stuck on the boundary of the constraint, where every move of one coordinate either breaks the constraint or adds area, while NelderMead came within 0.06 % on every seed. ``contra-mode optimise`` uses NelderMead. Hooke and Jeeves stays in ``optimise.py`` as the comparison, and no ``bbamp`` run used it.
+
+The runs
+--------
+
+A seed's run is ``contra-mode optimise --evals N --seed S`` from the hand sizing. Three attempts were made, each with seeds 1, 2 and 3 side by side on the eight cores, three workers each. The goal was a least area within 3 % of the least of the three seeds. A candidate costs about 2.2 s of ngspice CPU (run K1 above). With Python's share and the local search's single candidates, the three runs of attempt 3 kept the eight cores busy for 42 minutes, and 2500 evaluations a seed were chosen to fill about an hour of the machine with the three runs and the work beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - commit
+     - search
+     - runs (seeds 1, 2, 3)
+     - wall time, 3 workers each
    * - 1
-     - 80
-     - 4
-     - 1273.2
-   * - 5
-     - 240
-     - 56
-     - 1202.0
-   * - 10
-     - 440
-     - 190
-     - 1006.9
-   * - 15
-     - 640
-     - 331
-     - 892.6
-   * - 20
-     - 840
-     - 482
-     - 816.6
-   * - 25
-     - 1040
-     - 624
-     - 769.7
-   * - 30
-     - 1240
-     - 775
-     - 679.5
-   * - 35
-     - 1440
-     - 924
-     - 664.6
-   * - 39
-     - 1600
-     - 1037
-     - 615.5
+     - 3e5a70e
+     - GA 70 %, then NelderMead from the best; first generation within a factor of two
+     - R1, R2, R3, 2000 evaluations
+     - 2059 s, 2054 s, 2057 s
+   * - 2
+     - 0361eed
+     - GA 60 %, NelderMead from the best of each tail-to-bias ratio within 30 %, up to three; factor of three
+     - R4, R5, R6, 2000 evaluations
+     - 2003 s, 2004 s, 1992 s
+   * - 3
+     - e5c7135
+     - GA 40 %, NelderMead from up to four ratios within 50 % (today's defaults)
+     - R7, R8, R9, 2500 evaluations
+     - 2500 s, 2494 s, 2488 s
 
-The area was still falling in the last generations, so a run of 2000 evaluations would likely find less. We kept 1600 so that the run, the layout and the sign-off fit in one working session.
+Least feasible active area in um2 within the first N evaluations (``contra-mode history FILE --counts ...``). Runs R4 to R6 and R7 to R9 share their first 1000 evaluations, because the GA, its seed and its population are the same and only the local search's share differs. R3 and R6 ended three evaluations short of 2000, when the next simplex needed more new designs than were left.
 
-An earlier attempt (commit 33572ba) gave each of the six roles its own width, length and finger count, 21 variables. It was stopped after 120 evaluations. Only the hand sizing was feasible, and the balance failed in 117 of the 120 candidates, because independent draws of the sink, the tail, the mirror and the second stage rarely keep the two current densities within the 10 % that 5 mV allows. The tied variables above replaced it.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 200
+     - 400
+     - 1000
+     - 2000
+     - 2500
+   * - R1
+     - 1125.3
+     - 928.0
+     - 726.6
+     - 579.6
+     -
+   * - R2
+     - 1119.7
+     - 890.1
+     - 601.0
+     - 491.4
+     -
+   * - R3
+     - 1026.8
+     - 923.8
+     - 673.9
+     - 567.9 (1997)
+     -
+   * - R4
+     - 1169.8
+     - 1030.6
+     - 626.1
+     - 518.9
+     -
+   * - R5
+     - 1255.4
+     - 1004.6
+     - 661.7
+     - 564.9
+     -
+   * - R6
+     - 1010.5
+     - 881.0
+     - 564.0
+     - 520.4 (1997)
+     -
+   * - R7
+     - 1169.8
+     - 1030.6
+     - 626.1
+     - 539.0
+     - 505.1
+   * - R8
+     - 1255.4
+     - 1004.6
+     - 661.7
+     - 564.7
+     - 549.1
+   * - R9
+     - 1010.5
+     - 881.0
+     - 564.0
+     - 525.2
+     - 515.3
+
+The old search (pymoo's GA alone on linear sizes, the offset held at 5 mV, 21.98 fF and 28.43 fF of wiring on stage1 and OUT) gave 1202.0 um2 at 250 evaluations, 992.8 at 500, 769.7 at 1000 and 615.5 at 1600 in run O1, and 545.3 at 2000 when the same run was carried on (run P2 of ``doc/area_study.rst``). Its problem was a little easier, with a looser offset row, so the new runs' lead is if anything understated.
+
+None of the three attempts met the goal. In attempt 3, R9 ends 2.0 % above R7, within 3 %, but R8 ends 8.7 % above it. All three were still falling at the end of the budget, each with its least design among the last 10 evaluations. The least design of all nine runs is R2's, 491.4 um2, from attempt 1. Every run ended on the offset at slow (within 1 % of the optimiser's 4.4 mV), and all but R3 also on the phase margin at ss_bcs or the process CMRR at slow.
+
+What separates the seeds is mostly the whole counts of the tail, the sink and the bias diode. R7 ended with a tail of 2 fingers, a sink of 9 and a bias diode of 1. R8 ended with 4, 12 and 2, the same tail-to-bias ratio of 2 but a sink-to-bias ratio of 6 instead of 9, and a capacitor of 329 um2 against R7's 298 um2. The simplex can't reach R7's counts from R8's, because three counts would have to change at once. The starts from the best design of each ratio (attempts 2 and 3) let a worse start of another ratio win (R5's third start went from 733.6 um2 to 587.4 um2, past the first start's 622.0 um2), but they do not reach every combination of counts. A search of the counts themselves around the final design, or a GA that keeps several count families alive, is the next thing to try.
+
+Every one of the 19494 candidates of the nine runs was solved with no operating point by gmin or source stepping (the history's ``fallbacks`` column), and none failed to simulate. Two candidates of R5, and the same two in R8, were refused before simulation, because their second stage came out wider than the sizing file's 1000 um; they count as infeasible.
 
 The chosen design
 -----------------
 
-Evaluation 1583 of run O1 has the least active area, 615.5 um2. Its variables gave a trim of 1.04, so the second stage has 2 x 1 x 10 / 2 = 10 fingers. Beside it is the hand sizing, the start design.
+Evaluation 2494 of run R7 has the least active area of attempt 3, 505.1 um2, and is ``design/bbamp.toml``. Its trim is 1.06, so the second stage has round(1.06 x 2 x 2 x 9 / 2) = 19 fingers. Beside it are the hand sizing, the start design, and run O1's design, the cell before this one.
 
 .. list-table::
    :header-rows: 1
 
    * - role
      - hand sizing, W / L (um), fingers
-     - optimiser, W / L (um), fingers
+     - run O1
+     - run R7
    * - pair (XM1, XM2)
      - 16 / 8, 2
      - 10.66 / 6.05, 2
+     - 14.64 / 2.35, 2
    * - mirror (XM3, XM4)
      - 10 / 1, 2
      - 5.59 / 0.9, 1
+     - 9.74 / 0.7, 2
    * - tail (XM5)
      - 16 / 8, 4
      - 0.66 / 6.67, 2
+     - 2.02 / 2.98, 2
    * - second stage (XM6)
      - 60 / 1, 12
      - 55.9 / 0.9, 10
+     - 92.53 / 0.7, 19
    * - sink (XM7)
      - 48 / 8, 12
      - 3.3 / 6.67, 10
+     - 9.09 / 2.98, 9
    * - bias diode (XM8)
      - 4 / 8, 1
      - 0.33 / 6.67, 1
+     - 1.01 / 2.98, 1
    * - Miller capacitor (XC1)
      - 26 x 26
      - 27.1 x 14.0
+     - 22.6 x 13.2
    * - nulling resistor (XR1)
      - 0.5 x 30
      - 0.5 x 36.2
+     - 0.5 x 46.8
+   * - active area
+     - 1571.0 um2
+     - 615.5 um2
+     - 505.1 um2
 
-The tail's unit shrank to a 0.33 um finger, because the unit's current is set by IBIAS and its ratio alone, and a narrow unit costs little gate area at 6.67 um. The tail carries 2 uA and the sink 10 uA, against 4 uA and 12 uA in the hand sizing. The capacitor is 0.57 pF instead of 1.0 pF, which the pair's lower gm at half the tail current allows at about the same bandwidth (5.58 MHz at tt after extraction, against 6.07 MHz for the hand sizing on the schematic).
+Against O1 the pair and the tail are shorter and wider. The capacitor is 298 um2 instead of 379 um2, and it carries most of the saving. The tail still carries 2 uA and the sink 9 uA.
 
 The run's margins on the schematic with wiring (figure less limit, in the row's unit; the limits are the optimiser's):
 
@@ -202,264 +324,210 @@ The run's margins on the schematic with wiring (figure less limit, in the row's 
      - ss_cold
      - ff_hot_low
    * - supply current (at most 40 uA)
-     - +27
-     - +29.6
-     - +24.3
-     - +29.6
-     - +24.3
-     - +29.6
-     - +24.4
+     - +27.3
+     - +29.8
+     - +24.6
+     - +29.8
+     - +24.6
+     - +29.9
+     - +24.6
    * - DC gain (at least 61 dB)
-     - +12.2
-     - +9.55
-     - +14.5
-     - +9.55
-     - +14.5
-     - +12
-     - +8.78
-   * - unity-gain bandwidth (at least 2.3 MHz)
-     - +3.29
-     - +1.2
-     - +7.07
-     - +1.83
-     - +6.2
+     - +6.43
+     - +3.17
+     - +9.78
+     - +3.17
+     - +9.78
+     - +6.82
      - +3.52
-     - +3.12
+   * - unity-gain bandwidth (at least 2.3 MHz)
+     - +7.03
+     - +3.27
+     - +14.6
+     - +3.97
+     - +17.3
+     - +6.95
+     - +7.03
    * - phase margin (at least 65 deg)
-     - +7.16
-     - +9.27
-     - +2.78
-     - +0.743
-     - +15.1
-     - +7.71
-     - +6.34
+     - +9.29
+     - +11.4
+     - +1.47
+     - +1.29
+     - +3.87
+     - +10.3
+     - +8.57
    * - balance (within 5 mV)
-     - +4.49
-     - +3.87
-     - +4.77
-     - +3.87
-     - +4.77
-     - +3.46
-     - +4.61
+     - +4.46
+     - +4.7
+     - +4.16
+     - +4.7
+     - +4.16
+     - +3.43
+     - +3.06
    * - PSRR (at least 50 dB)
-     - +29
-     - +25.1
-     - +32.7
-     - +25.1
-     - +32.7
-     - +26
-     - +25.1
+     - +31.3
+     - +27.3
+     - +35
+     - +27.3
+     - +35
+     - +25.3
+     - +30.8
    * - process CMRR (at least 62.5 dB)
-     - +7.76
-     - +3.68
-     - +10.7
+     - +2.93
+     - +0.0972
+     - +6.07
      -
      -
      -
      -
-   * - 3-sigma offset (within 5 mV)
-     - +0.45
-     - +0.286
-     - +0.668
+   * - 3-sigma offset (at most 4.4 mV)
+     - +0.0964
+     - +0.0243
+     - +0.213
      -
      -
      -
      -
 
-The phase margin at ss_bcs and the offset at slow bind. The balance is far from its limit, within 1.54 mV at every corner.
+The process CMRR and the offset bind at slow.
 
 After extraction
 ----------------
 
-The layout of commit 22deaf9 is 55.88 um x 30.35 um (1696 um2). ``signoff run signoff/bbamp.toml`` on it (run S1) gave SIGNOFF PASS with 103.7 fF and 156 resistors of wiring, and caught all eight planted faults. Its extraction has 18.59 fF on stage1, 6.58 fF on mirror and 18.14 fF on OUT (``contra-mode wiring`` read on it), less than the 21.98 fF, 20 fF and 28.43 fF that the optimiser assumed. ``design/wiring.toml`` still holds the values that run O1 used.
-
-Run X1 is ``contra-mode bench dc loop cm psrr --netlist`` on that extracted netlist at the seven corners.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - supply current (uA)
-     - DC gain (dB)
-     - UGB (MHz)
-     - phase margin (deg)
-     - balance (mV)
-     - Acm/Adm
-     - PSRR (dB)
-   * - tt
-     - 12.98
-     - 73.12
-     - 5.58
-     - 73.72
-     - -0.91
-     - +1.946e-4
-     - 78.32
-   * - slow
-     - 10.36
-     - 70.52
-     - 3.49
-     - 75.55
-     - -1.44
-     - +2.961e-4
-     - 74.64
-   * - fast
-     - 15.64
-     - 75.52
-     - 9.39
-     - 69.70
-     - -0.23
-     - +1.296e-4
-     - 81.85
-   * - ss_bcs
-     - 10.36
-     - 70.52
-     - 4.11
-     - 67.25
-     - -1.44
-     - +2.961e-4
-     - 74.64
-   * - ff_wcs
-     - 15.64
-     - 75.52
-     - 8.52
-     - 81.87
-     - -0.23
-     - +1.296e-4
-     - 81.85
-   * - ss_cold
-     - 10.36
-     - 72.95
-     - 5.81
-     - 74.29
-     - -1.85
-     - +1.201e-4
-     - 75.59
-   * - ff_hot_low
-     - 15.58
-     - 69.77
-     - 5.41
-     - 72.86
-     - -0.87
-     - +3.663e-4
-     - 74.45
-
-The phase margin at ss_bcs is 67.25 degrees after extraction, 1.5 degrees above the optimiser's 65.74 degrees with estimated wiring, because the real wiring is lighter.
-
-The sign-off run S1 reports the least figure of each row over the corners that the row runs at, on the extracted netlist:
+The layout of commit 3c83d1a is 55.08 um x 27.61 um (1520.8 um2). ``signoff run signoff/bbamp.toml`` on it (run S3) gave SIGNOFF PASS with 86.29 fF and 172 resistors of wiring, and caught all eight planted faults. It reports the least figure of each row over the corners that the row runs at, on the extracted netlist:
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - hand sizing (``signoff run`` at d44c5c9 on the layout of 4b87908; the binding rows as in ``doc/hand_sizing.rst``)
-     - optimiser (run S1, commit 22deaf9)
+     - hand sizing (``signoff run`` at d44c5c9 on the layout of 4b87908)
+     - run O1 (run S1, commit 22deaf9)
+     - run R7 (run S3, commit 3c83d1a)
    * - supply current
      - at most 40 uA
      - 21.81 uA at ff_hot_low
      - 15.64 uA at fast
+     - 15.36 uA at ff_hot_low
    * - DC gain
      - at least 60 dB
      - 65.40 dB at ff_hot_low
      - 69.77 dB at ff_hot_low
+     - 64.13 dB at slow
    * - unity-gain bandwidth
      - at least 2 MHz
      - 3.69 MHz at slow
      - 3.49 MHz at slow
+     - 5.56 MHz at slow
    * - phase margin
      - at least 60 deg
      - 67.87 deg at ss_bcs
      - 67.25 deg at ss_bcs
+     - 68.08 deg at ss_bcs
    * - process CMRR, 40 samples
      - within +/-1e-3
      - 4.35e-4 (67.2 dB) at slow
      - 5.12e-4 (65.8 dB) at slow
+     - 7.57e-4 (62.4 dB) at slow
    * - area, bounding box
      - at most 6000 um2 (stretch 4000 um2)
-     - 3259.6 um2 (66.09 um x 49.32 um)
-     - 1696.0 um2 (55.88 um x 30.35 um)
+     - 3259.6 um2
+     - 1696.0 um2
+     - 1520.8 um2
    * - 3-sigma offset, 40 samples (stretch)
      - within +/-5 mV
      - -4.35 mV at tt
      - +4.21 mV at tt
+     - -4.60 mV at tt
    * - PSRR (stretch)
      - at least 50 dB
      - 72.21 dB at slow
      - 74.45 dB at ff_hot_low
+     - 74.86 dB at ss_cold
    * - first-stage balance (goal)
      - within +/-5 mV
      - -4.57 mV at ss_cold
      - -1.85 mV at ss_cold
+     - -1.81 mV at ss_cold
+   * - input noise at 1 kHz, tt (stretch, no limit)
+     -
+     - 356.7 nV/rtHz
+     - 454.6 nV/rtHz
+     - 365.6 nV/rtHz
 
-The active area fell from 1571.0 um2 to 615.5 um2 (61 %) and the bounding box from 3259.6 um2 to 1696.0 um2 (48 %). The supply current fell by 28 %. The process CMRR lost 1.4 dB and stays 5.8 dB above the limit. The input noise at 1 kHz rose from 356.7 nV/rtHz to 454.6 nV/rtHz at tt (the stretch row's figure in the same two sign-off runs), since the pair's area and current fell, and it gates nothing.
+The active area fell by 18 % from O1's and the bounding box by 10 %. The process CMRR over 40 samples is 62.4 dB at slow, 2.4 dB above the specification. The optimiser holds the tool's figure at 62.5 dB (62.60 dB at slow on the schematic). The 400-sample runs below give 62.56 dB on the schematic and 62.71 dB on the extracted netlist at slow, and a 40-sample figure scatters by about 0.3 dB at one sigma.
 
 400-sample Monte Carlo
 ----------------------
 
-Run M1 is ``make mc SAMPLES=400`` on the committed schematic netlist at the seven corners, seeds 1 to 400. Run M2 is the same Monte Carlo on the netlist that run S1 extracted, at tt, slow, fast and ff_hot_low (``contra-mode mc --samples 400 --netlist ...``).
+Run M4 is ``contra-mode mc --samples 400`` on the committed schematic netlist at the seven corners, seeds 1 to 400 (``make mc SAMPLES=400`` with its own run folder). Run M5 is the same Monte Carlo on the netlist that run S3 extracted, at tt, slow and fast (``contra-mode mc --samples 400 --netlist ... --corner tt --corner slow --corner fast``). The tool's column is ``contra-mode cmrr`` on the schematic, as M4 printed it.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - process CMRR, M1 schematic
+     - process CMRR, M4 schematic
      - tool, schematic
-     - process CMRR, M2 extracted
-     - 3-sigma offset, M1 (mV)
-     - 3-sigma offset, M2 (mV)
+     - process CMRR, M5 extracted
+     - 3-sigma offset, M4 (mV)
+     - 3-sigma offset, M5 (mV)
    * - tt
-     - 70.22 dB
-     - 70.26 dB
-     - 70.20 dB
-     - 4.76
-     - 4.83
+     - 65.37 dB
+     - 65.43 dB
+     - 65.59 dB
+     - 4.43
+     - 4.50
    * - slow
-     - 66.10 dB
-     - 66.18 dB
-     - 66.06 dB
-     - 4.94
-     - 5.003
-   * - fast
-     - 73.27 dB
-     - 73.23 dB
-     - 73.23 dB
+     - 62.56 dB
+     - 62.60 dB
+     - 62.71 dB
      - 4.52
-     - 4.59
+     - 4.57
+   * - fast
+     - 68.48 dB
+     - 68.57 dB
+     - 68.77 dB
+     - 4.30
+     - 4.38
    * - ss_bcs
-     - 66.10 dB
-     - 66.18 dB
+     - 62.56 dB
+     - 62.60 dB
      -
-     - 4.94
+     - 4.52
      -
    * - ff_wcs
-     - 73.27 dB
-     - 73.23 dB
+     - 68.48 dB
+     - 68.57 dB
+     -
+     - 4.30
+     -
+   * - ss_cold
+     - 66.88 dB
+     - 66.95 dB
      -
      - 4.52
      -
-   * - ss_cold
-     - 73.01 dB
-     - 73.06 dB
-     -
-     - 4.71
-     -
    * - ff_hot_low
-     - 65.26 dB
-     - 65.27 dB
-     - 65.26 dB
-     - 4.89
-     - 4.96
+     - 62.81 dB
+     - 62.85 dB
+     -
+     - 4.39
+     -
 
-Every corner holds 62.5 dB or more in 400 samples, so the sizing was landed. The least is ff_hot_low, where the optimiser did not hold the process CMRR (it holds it at the specification's corners only). Its 65.26 dB is 2.76 dB above the optimiser's margin.
+Every corner holds 62.5 dB or more in 400 samples, on the schematic and after extraction, so the sizing was landed. The margin at slow is thin (0.06 dB on the schematic), because the process CMRR binds there. ff_hot_low, where the optimiser does not hold the process CMRR, reads 62.81 dB.
 
-The offset has less room. The optimiser's linear estimate at slow was 4.71 mV, the schematic's 400 samples give 4.94 mV and the extracted netlist's 5.003 mV, 0.003 mV over the stretch row's 5 mV. The specification's row is judged at tt, where run S1 gives 4.21 mV over 40 samples and run M2 4.83 mV over 400. The sensitivity estimate of the offset sigma is 5 % under the samples at slow, and the optimiser holds the offset with no margin for that or for the 40-sample scatter, unlike the process CMRR. ``signoff/pending`` carries this as ``contra_mode:offset_margin``.
+The offset now has room. Its 400-sample figure is at most 4.57 mV (slow, extracted), against 5.003 mV for O1's sizing, where the optimiser held the linear estimate at 5 mV. The linear estimate at slow was 4.376 mV here (4.4 mV less the run's margin of 0.024 mV), 3.2 % under M4's 4.52 mV and 4.3 % under M5's 4.57 mV, the same shortfall as before, which the 4.4 mV now covers. ``contra_mode:offset_margin`` is gone from ``signoff/pending``.
+
+Wiring
+------
+
+Runs R1 to R9 used ``design/wiring.toml`` from the extraction of O1's layout (run S1): 18.59 fF on stage1, 6.58 fF on mirror and 18.14 fF on OUT, so 20 fF on each after the floor. The extraction of R7's layout (run S3, ``make wiring``) gives 22.63 fF, 6.64 fF and 21.32 fF. stage1 moved by 22 % and OUT by 18 %, 13 % and 7 % after the floor, so ``design/wiring.toml`` now holds the new values and seed 1 was run again with them.
+
+Run R10 is ``contra-mode optimise --evals 2500 --seed 1 --workers 6`` at commit 3c83d1a, R7's command with the new wiring. The result changed. The first generation is the same, but the figures move with the wiring, so the GA took another path from the second generation on. R10 ended at 560.7 um2 (1527 s on 6 workers), in the family of a tail of 3 fingers, 11 % above R7, a spread like that between the seeds. R7's design itself still meets every row of the optimiser with the new wiring (run X3, one evaluation at the seven corners): its phase margin at ss_bcs falls from +1.29 to +1.17 degrees over the 65-degree limit and no other margin moves by more than 0.16. R7's design stays the cell.
 
 Planted faults
 --------------
 
-Two faults patch ``design/bbamp.toml`` in a copy, where ``make build`` rebuilds the netlist and the layout and ``signoff run`` judges the copy. Each patch says in its first lines that it is a deliberate test bug, and each must be renewed when the sizing changes.
-
-The lengths come from short sweeps on the schematic without wiring, one sizing file a point (``contra-mode cmrr`` and ``contra-mode bench dc`` at tt, slow and fast for the tail, ``contra-mode bench loop`` at seven corners for the capacitor).
+Two faults patch ``design/bbamp.toml`` in a copy, where ``make build`` rebuilds the netlist and the layout and ``signoff run`` judges the copy. Each patch says in its first lines that it is a deliberate test bug, and each must be renewed when the sizing changes. Both were renewed for run R7's sizing from short sweeps on the schematic without wiring, one sizing at a point (the batched corner run of ``contra_mode/batch.py``, with steps at slow for the tail, without steps at the seven corners for the capacitor).
 
 .. list-table::
    :header-rows: 1
@@ -467,53 +535,54 @@ The lengths come from short sweeps on the schematic without wiring, one sizing f
    * - tail length (um)
      - tool's process CMRR at slow
      - balance at slow (mV)
-   * - 6.67 (the sizing)
-     - 66.18 dB
-     - -1.13
-   * - 5.5
-     - 61.18 dB
-     - +7.60
-   * - 5.0
-     - 59.46 dB
-     - +12.00
-   * - 4.5
-     - 57.85 dB
-     - +16.94
-   * - 4.0
-     - 56.32 dB
-     - +22.55
-   * - 3.0
-     - 53.32 dB
-     - +36.64
+   * - 2.98 (the sizing)
+     - 62.60 dB
+     - +0.30
+   * - 2.5
+     - 59.27 dB
+     - +5.56
+   * - 2.2
+     - 57.47 dB
+     - +9.31
+   * - 2.0
+     - 56.34 dB
+     - +12.04
+   * - 1.5
+     - 53.66 dB
+     - +19.86
 
-A shorter tail carries more current at the same width, which unbalances the first stage as well as raising the tail's output conductance. ``tests/faults/tail_length.patch`` sets 4.5 um, 2.1 dB under 60 dB on the schematic, so that the 40-sample scatter cannot hide it. Run S1 caught it with 1.294e-3 (57.8 dB) at slow.
+``tests/faults/tail_length.patch`` sets 2.2 um, 2.5 dB under 60 dB on the schematic, so that the 40-sample scatter cannot hide it. Run S3 caught it with 1.344e-3 (57.4 dB) at slow.
 
 .. list-table::
    :header-rows: 1
 
-   * - capacitor length (um, width 27.1 um)
+   * - capacitor length (um, width 22.6 um)
      - least phase margin on the schematic
-   * - 14.0 (the sizing)
-     - 67.6 deg at ss_bcs
-   * - 12.0
-     - 62.4 deg at ss_bcs
+   * - 13.2 (the sizing)
+     - 68.4 deg at ss_bcs
+   * - 11.0
+     - 60.0 deg at fast
    * - 10.0
-     - 53.6 deg at fast
+     - 55.6 deg at fast
+   * - 9.0
+     - 50.8 deg at fast
    * - 8.0
-     - 42.0 deg at fast
+     - 45.7 deg at fast
 
-``tests/faults/miller_cap.patch`` sets 10.0 um. Run S1 caught it with 53.39 degrees at fast, three corners under 60 degrees.
+``tests/faults/miller_cap.patch`` sets 9.0 um. Run S3 caught it with 50.86 degrees at fast, five corners under 60 degrees.
 
 Other modes
 -----------
 
-``contra-mode optimise --pareto`` (``make pareto``) adds the greatest supply current over the corners as a second objective and runs NSGA-II from the same start. It writes the feasible non-dominated designs to ``build/optimise/pareto/front.csv`` and prints the least-area and least-current ones. Run P1, ``make pareto EVALS=200 SEED=1`` at commit 22deaf9, took 538 s on 8 workers and found 55 feasible candidates. Its front holds 3 designs, from 1100.9 um2 at 16.39 uA to 1352.7 um2 at 11.76 uA (the greatest current over the seven corners). 200 evaluations are far too few to compare with run O1, and no sizing was taken from it.
+``contra-mode optimise --pareto`` (``make pareto``) adds the greatest supply current over the corners as a second objective and runs NSGA-II, in the same coordinates, from the same start, without the local search. It writes the feasible non-dominated designs to ``build/optimise/pareto/front.csv`` and prints the least-area and least-current ones. Run P1 (``make pareto EVALS=200 SEED=1`` at commit 22deaf9, the old search) found 55 feasible candidates and a front of 3 designs, from 1100.9 um2 at 16.39 uA to 1352.7 um2 at 11.76 uA. It has not been run with the repaired search.
 
-``make optimise MODE=worstcase`` is the baseline, with the pseudo worst case of the paper's Sec. II (60 dB) in place of the process CMRR row, and ``make optimise ENGINE=optuna`` solves the same problem with Optuna's TPE sampler. ``doc/area_study.rst`` compares them with run O1. Its run W1 found a design of 481.6 um2 that also meets every row of the process mode, so O1's 615.5 um2 is not the least area of this problem. The signed-off cell stays O1's.
+``make optimise MODE=worstcase`` is the baseline, with the pseudo worst case of the paper's Sec. II (60 dB) in place of the process CMRR row, and ``make optimise ENGINE=optuna`` solves the same problem with Optuna's TPE sampler. ``doc/area_study.rst`` compares them with run O1 of the old search. Since the repaired search runs the GA and the local search in the worst-case mode as well, the baseline should be sized again with it before the two definitions are compared; that study was not repeated here.
 
-The evaluation function is the same on a Dask cluster: ``pymoo.parallelization.dask.DaskParallelization`` with a ``dask.distributed`` client takes the place of the local thread pool. ``tests/test_optimise.py`` starts a ``LocalCluster`` of two single-thread workers and gets the same margins, areas and reasons for four candidates as the local pool.
+The evaluation function is the same on a Dask cluster: ``pymoo.parallelization.dask.DaskParallelization`` with a ``dask.distributed`` client takes the place of the local thread pool for the GA. The local search runs one candidate's corners at once on the local pool. On a cluster it sends one candidate at a time to one worker, which runs its corners one after another. ``tests/test_optimise.py`` starts a ``LocalCluster`` of two single-thread workers and gets the same margins, areas and reasons for four candidates as the local pool.
 
 Tests
 -----
 
-``tests/test_optimise.py`` holds the margins (a candidate 0.1 uA, 0.1 dB, 0.01 MHz, 0.1 degree or 0.1 mV past each limit is infeasible and one just inside feasible, at a corner of each kind), the choice of the worst margin, the least area, the least current and the front in both orders, the objective of the hand sizing against its area by hand (1571 um2), the refusal of a garbled vector, a zero budget and an unknown option, a failed run and a missing figure as reasons, two runs with the same seed giving the same candidates, the history file, the wiring file and its sum by hand, and the batched run against the benches and the one-run-a-step sensitivity.
+``tests/test_optimise.py`` holds the margins (a candidate 0.1 uA, 0.1 dB, 0.01 MHz, 0.1 degree or 0.1 mV past each limit is infeasible and one just inside feasible, at a corner of each kind), the choice of the worst margin, the least area, the least current and the front in both orders, the objective of the hand sizing against its area by hand (1571 um2), the refusal of a garbled vector, a zero budget and an unknown option, a failed run and a missing figure as reasons, two runs with the same seed giving the same candidates, the history file with its global and local rows, the wiring file and its sum by hand, the batched run against the benches, the one-run-a-step sensitivity and a tenfold tighter tolerance, the count of operating points by stepping, the node guesses against the solved operating point and a hand-drawn sweep, and a device sweep that writes no output.
+
+``tests/test_search.py`` holds the search on the synthetic problem: the known optima within 1 % for seeds 1 to 3 in both definitions, the process optimum not above the pseudo worst case's, the two local searches compared, convergence before a large budget, a failed run that is infeasible and never the best, the grid steps of the log coordinates and the counts, the cache, the best design in both orders (a design 1e-9 past its limit is never chosen), and the starts of the ratio families in both orders and at the edge of their reach.
