@@ -251,7 +251,7 @@ Least feasible active area in um2 within the first N evaluations (``contra-mode 
      - 525.2
      - 515.3
 
-The old search (pymoo's GA alone on linear sizes, the offset held at 5 mV, 21.98 fF and 28.43 fF of wiring on stage1 and OUT) gave 1202.0 um2 at 250 evaluations, 992.8 at 500, 769.7 at 1000 and 615.5 at 1600 in run O1, and 545.3 at 2000 when the same run was carried on (run P2 of ``doc/area_study.rst``). Its problem was a little easier, with a looser offset row, so the new runs' lead is if anything understated.
+The old search (pymoo's GA alone on linear sizes, the offset held at 5 mV, 21.98 fF and 28.43 fF of wiring on stage1 and OUT) gave 1202.0 um2 at 250 evaluations, 992.8 at 500, 769.7 at 1000 and 615.5 at 1600 in run O1, and 545.3 at 2000 when the same run was carried on (run P2 of ``doc/area_study.rst``). Its problem was not quite the same, with a looser offset row but heavier wiring, so the two searches are compared on nearly, not exactly, the same problem.
 
 None of the three attempts met the goal. In attempt 3, R9 ends 2.0 % above R7, within 3 %, but R8 ends 8.7 % above it. All three were still falling at the end of the budget, each with its least design among the last 10 evaluations. The least design of all nine runs is R2's, 491.4 um2, from attempt 1. Every run ended on the offset at slow (within 1 % of the optimiser's 4.4 mV), and all but R3 also on the phase margin at ss_bcs or the process CMRR at slow.
 
