@@ -14,7 +14,7 @@ NOMINAL = ("idd", "vos_mv", "balance_mv", "gain_db", "ugb_mhz", "pm_deg", "cmrr_
 COPIES = ("xfol", "xdut")  # the follower and the open-loop amplifier of benches/corner.sp
 # Every operating point of a batched deck starts from node guesses and is solved to this tolerance. Without the
 # guesses ngspice fell back to gmin stepping on most decks, and at its default tolerance the figures moved with the
-# path that the solver took (0.3 dB of process CMRR at tt on the sizing of run O1).
+# path that the solver took (0.27 dB of process CMRR at tt on the sizing of run O1, trial G1 of doc/optimiser.rst).
 FALLBACK = re.compile(r"^Note: Starting (?:dynamic gmin|true gmin|source) stepping", re.M)
 TOLERANCE = {"reltol": 1e-6, "vntol": 1e-10, "abstol": 1e-12}
 

@@ -273,7 +273,7 @@ def main(argv=None):
                          "whose CMRR row is the pseudo worst case")
     command.add_argument("--engine", default="pymoo", help="pymoo (its GA) or optuna (TPE with constraints)")
     command.add_argument("--population", type=int, default=40)
-    command.add_argument("--local", type=float, help="the local search's share of the budget (default 0.3; 0 for the GA alone)")
+    command.add_argument("--local", type=float, help="the local search's share of the budget (default 0.6; 0 for the GA alone)")
     command.add_argument("--label", help="the run's label, written into the sizing file's first line")
     command.add_argument("--workers", type=int, help="candidates at once (default: every core)")
     command.add_argument("--corner", action="append", help="only these corners (a study; the sizing file needs all seven)")

@@ -439,6 +439,15 @@ def test_batched_deck_solves_every_operating_point_directly(needs_ngspice, batch
     assert batched[corner].fallbacks == 0
 
 
+def test_deck_without_guesses_counts_its_fallbacks(needs_ngspice, tmp_path, monkeypatch):
+    # the same deck without the .nodeset and .option lines falls back to stepping on ngspice's own notes, so the
+    # count of none above is a count of real notes
+    monkeypatch.setattr(batch, "preamble", lambda corner, shapes, tolerance=1.0: "\n")
+    figures = batch.run(kit.corner("tt"), tmp_path, CELL.read_text())
+    assert ".nodeset" not in (tmp_path / "deck.sp").read_text()
+    assert figures.fallbacks > 0
+
+
 def test_fallbacks_are_counted_from_the_log():
     log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
            "Note: Starting true gmin stepping\nNote: Starting source stepping\nidd = 1\n")
