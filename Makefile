@@ -9,7 +9,12 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: all build baseline netlist cmrr mc optimise pareto wiring test test-core test-process paper signoff clean
+SIZING_process := design/bbamp.toml
+SIZING_worstcase := design/bbamp_worstcase.toml
+CELL_process := cells/bbamp.spice
+CELL_worstcase := cells/bbamp_worstcase.spice
+
+.PHONY: all build baseline netlist cmrr mc optimise size pareto wiring test test-core test-process paper signoff clean
 
 all: build baseline cmrr
 
@@ -36,6 +41,11 @@ mc: $(STAMP)
 
 optimise: $(STAMP)
 	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --mode $(MODE) --engine $(ENGINE)
+
+# The one target that replaces a committed sizing, and only by one of less area.
+size: $(STAMP)
+	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --mode $(MODE) --engine $(ENGINE) --out $(SIZING_$(MODE))
+	$(PY) -m contra_mode build --no-layout --sizing $(SIZING_$(MODE)) --netlist $(CELL_$(MODE))
 
 pareto: $(STAMP)
 	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --pareto

@@ -1,10 +1,72 @@
 import argparse
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 from . import cmrr, kit, netlist, runner, sizing
 
 ROOT = kit.ROOT
+SIZINGS = {"design/bbamp.toml": "make netlist", "design/bbamp_worstcase.toml": "make baseline"}
+
+
+class UsageError(ValueError):
+    pass
+
+
+# ARGUMENT TYPES
+
+def count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} is below 1")
+    return value
+
+
+def terms(text):
+    value = int(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{value} is below 0")
+    return value
+
+
+def share(text):
+    value = float(text)
+    if not 0 <= value <= 1:
+        raise argparse.ArgumentTypeError(f"{value:g} lies outside 0 to 1")
+    return value
+
+
+count.__name__, terms.__name__, share.__name__ = "count", "count", "share"
+
+
+# PATHS
+# Every path is checked before the first run, so that a long run never fails at its end on a folder it cannot write.
+
+def needed(path, what):
+    if not Path(path).is_file():
+        raise UsageError(f"{what} missing: {path}")
+
+
+def writable(path, folder=False):
+    """Refuses a path that can't be written, without making anything."""
+    path = Path(path)
+    if folder and path.exists() and not path.is_dir():
+        raise UsageError(f"{path}: is a file, not a folder")
+    if not folder and path.is_dir():
+        raise UsageError(f"{path}: is a folder, not a file")
+    existing = path if folder and path.is_dir() else path.parent
+    while not existing.exists():
+        existing = existing.parent
+    if not existing.is_dir():
+        raise UsageError(f"{path}: can't be made, because {existing} is a file")
+    try:
+        with tempfile.TemporaryFile(dir=existing):
+            pass
+    except OSError as error:
+        raise UsageError(f"{path}: can't be written ({error.strerror or error})") from None
+    if path.is_file() and not os.access(path, os.W_OK):
+        raise UsageError(f"{path}: can't be written (no write permission)")
 
 
 def device_table(design):
@@ -18,37 +80,57 @@ def device_table(design):
 
 
 def build(arguments):
+    design = sizing.load(arguments.sizing)
+    writable(arguments.netlist)
+    if not arguments.no_layout:
+        from .layout import bbamp as layout
+        kit.corners()
+        writable(arguments.gds)
+        try:
+            layout.refuse_undrawable(design)
+        except layout.LayoutError as error:
+            raise UsageError(f"{arguments.sizing}: {error}, so it can't be laid out") from None
     design = netlist.write(arguments.sizing, arguments.netlist)
     print(f"netlist: {arguments.netlist}")
     print(device_table(design))
     print(f"active area (gates, capacitor, resistor): {design.active_area:.0f} um2")
     if arguments.no_layout:
         return 0
-    from .layout import bbamp as layout
-    width, height = layout.build(arguments.sizing, arguments.gds)
+    try:
+        width, height = layout.build(arguments.sizing, arguments.gds)
+    except layout.LayoutError as error:
+        raise UsageError(f"{arguments.sizing}: no layout is drawn ({error})") from None
     print(f"layout: {arguments.gds}, {width:.2f} um x {height:.2f} um = {width * height:.0f} um2")
     return 0
 
 
+def _corners(arguments, mismatch=False):
+    """The corners asked for, each name checked and the kit made ready before any run."""
+    corners = kit.pick(arguments.corner) if arguments.corner else kit.corners()
+    runner.ready(corners, mismatch)
+    writable(arguments.runs, folder=True)
+    return corners
+
+
 def bench(arguments):
     from . import bench as benches
-    for name in arguments.corner or [corner.name for corner in kit.corners()]:
-        corner = kit.corner(name)
+    for deck in arguments.bench:
+        benches.text(deck)
+    benches.cell_text(arguments.netlist)
+    for corner in _corners(arguments):
         for deck in arguments.bench:
-            figures = benches.run(deck, corner, Path(arguments.runs, name, deck), cell=arguments.netlist)
-            print(f"{deck} {name}: " + ", ".join(f"{key}={value:.6g}" for key, value in figures.items()))
+            figures = benches.run(deck, corner, Path(arguments.runs, corner.name, deck), cell=arguments.netlist)
+            print(f"{deck} {corner.name}: " + ", ".join(f"{key}={value:.6g}" for key, value in figures.items()))
     return 0
 
 
 def operating_point(arguments):
+    from . import bench as benches
     from . import operating
-    for name in arguments.corner or [corner.name for corner in kit.corners()]:
-        print(operating.report(kit.corner(name), Path(arguments.runs, name, "op"), arguments.netlist))
+    benches.cell_text(arguments.netlist)
+    for corner in _corners(arguments):
+        print(operating.report(corner, Path(arguments.runs, corner.name, "op"), arguments.netlist))
     return 0
-
-
-def _corners(arguments):
-    return [kit.corner(name) for name in arguments.corner] if arguments.corner else kit.corners()
 
 
 def process_cmrr(arguments):
@@ -56,6 +138,7 @@ def process_cmrr(arguments):
     from . import bench as benches
     cell_text = benches.cell_text(arguments.netlist)
     variables = process.variables(process.devices(cell_text, arguments.netlist), kit.mismatch())
+    corners = _corners(arguments)
     print(f"process CMRR of {arguments.netlist}: d from the nominal cm bench, sigma_x from one run for each "
           "mismatch parameter of each transistor at +1 sigma")
     print("pseudo worst case (Sec. II): (|Acm/Adm| + 3 sum |s|)^-1 from the same steps, and Acm/Adm simulated with "
@@ -64,7 +147,7 @@ def process_cmrr(arguments):
           "| pseudo worst case | sum abs(s) / sigma_x | all at 3 sigma, simulated |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     reports = []
-    for corner in _corners(arguments):
+    for corner in corners:
         report = process.sensitivity(corner, Path(arguments.runs, corner.name, "sensitivity"), arguments.netlist)
         closed = process.closed_forms(corner, Path(arguments.runs, corner.name, "op"), arguments.netlist)
         moved = batch.adverse(corner, Path(arguments.runs, corner.name, "adverse"), cell_text, report.directions())
@@ -92,11 +175,15 @@ def monte_carlo(arguments):
     if schematic is None:
         extracted = process.extracted_transistors(benches.cell_text(arguments.netlist))
         schematic = str(ROOT / "cells/bbamp.spice") if extracted else arguments.netlist
+    needed(schematic, "schematic netlist")
+    process.devices(benches.cell_text(schematic), schematic)
+    kit.mismatch()
+    corners = _corners(arguments, mismatch=True)
     print(f"Monte Carlo of {arguments.netlist}: {arguments.samples} samples a corner, seeds {arguments.seed} to "
           f"{arguments.seed + arguments.samples - 1}, the kit's mismatch models")
     print(f"tool's d and sigma_x from the schematic {schematic}")
     rows = []
-    for corner in _corners(arguments):
+    for corner in corners:
         folder = Path(arguments.runs, corner.name)
         samples = process.monte_carlo(corner, folder / "mc", arguments.samples, arguments.netlist, arguments.seed)
         report = process.sensitivity(corner, folder / "sensitivity", schematic)
@@ -131,11 +218,23 @@ def optimise(arguments):
 
 
 def _optimise(arguments, optimiser):
+    optimiser.check(arguments.evals, arguments.seed, arguments.corner, arguments.mode, arguments.engine,
+                    arguments.pareto, arguments.local)
+    folder = Path(arguments.runs, optimiser.folder_name(arguments.mode, arguments.engine, arguments.pareto))
+    writable(folder, folder=True)
+    out = Path(arguments.out or folder / "best.toml")
+    writable(out)
+    previous = None
+    if arguments.out and out.exists():
+        try:
+            previous = sizing.load(out)
+        except sizing.SizingError as error:
+            raise UsageError(f"{out} is there and is not a sizing file, so it is not replaced ({error})") from None
+
     run = optimiser.optimise(arguments.evals, arguments.seed, arguments.start, arguments.runs, arguments.workers,
                              population=arguments.population, pareto=arguments.pareto, corners=arguments.corner,
                              mode=arguments.mode, engine=arguments.engine, local=arguments.local)
     run.label = arguments.label or ""
-    out = arguments.out or sizing_out(arguments, run)
     print(f"{run.evaluations} evaluations in {run.seconds:.0f} s on {run.workers} workers, history in {run.history}")
     failed = [result for result in run.results if result.reason]
     if failed:
@@ -143,7 +242,7 @@ def _optimise(arguments, optimiser):
               f"{failed[0].reason}")
     best = run.best()
     if best is None:
-        print("contra-mode: no feasible candidate; the sizing file is left as it was", file=sys.stderr)
+        print(f"contra-mode: no feasible candidate; {out} is not written", file=sys.stderr)
         return 1
     if arguments.pareto:
         print(f"front of {len(run.front)} designs in {Path(run.history).with_name('front.csv')}")
@@ -158,16 +257,25 @@ def _optimise(arguments, optimiser):
     if arguments.corner:
         print(f"{out} not written: the run held {', '.join(arguments.corner)} only, and a sizing must hold all seven corners")
         return 0
-    optimiser.write_design(out, best, run)
+
+    # A committed sizing is replaced only when named with --out, and never by a larger one unless asked.
+    text = optimiser.design_text(best, run)
+    found = sizing.parse(text, str(out))
+    kept = folder / "best.toml"
+    if out.resolve() != kept.resolve():
+        kept.write_text(text)
+        print(f"wrote {kept}")
+    if previous is not None and found.active_area > previous.active_area and not arguments.allow_larger:
+        print(f"contra-mode: {out} is not replaced: its active area {previous.active_area:.1f} um2 is less than the "
+              f"run's {found.active_area:.1f} um2 (--allow-larger replaces it)", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
     print(f"wrote {out}")
+    shown = out.resolve().relative_to(ROOT).as_posix() if out.resolve().is_relative_to(ROOT) else None
+    if shown in SIZINGS:
+        print(f"its netlist is now stale: {SIZINGS[shown]} writes it")
     return 0
-
-
-def sizing_out(arguments, run):
-    """The sizing file of a run: the cell's for pymoo, the baseline's for the worst-case mode, the run folder's for Optuna."""
-    if run.engine == "optuna":
-        return str(Path(run.history).with_name("best.toml"))
-    return str(ROOT / ("design/bbamp.toml" if run.mode == "process" else f"design/bbamp_{run.mode}.toml"))
 
 
 def history(arguments):
@@ -196,6 +304,7 @@ def history(arguments):
 
 def wiring(arguments):
     from . import optimise as optimiser
+    writable(arguments.out)
     try:
         totals = optimiser.extracted_wiring(arguments.netlist)
     except optimiser.OptimiseError as error:
@@ -250,12 +359,12 @@ def main(argv=None):
     command.add_argument("--corner", action="append")
     command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"))
     command.add_argument("--runs", default=str(ROOT / "build/runs"))
-    command.add_argument("--terms", type=int, default=0, help="print the N largest mismatch terms of each corner")
+    command.add_argument("--terms", type=terms, default=0, help="print the N largest mismatch terms of each corner")
     command.set_defaults(run=process_cmrr)
 
     command = commands.add_parser("mc", help="Monte Carlo of the netlist with the kit's mismatch models")
-    command.add_argument("--samples", type=int, default=40)
-    command.add_argument("--seed", type=int, default=1, help="seed of the first sample")
+    command.add_argument("--samples", type=count, default=40)
+    command.add_argument("--seed", type=count, default=1, help="seed of the first sample")
     command.add_argument("--corner", action="append")
     command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"), help="any netlist of the cell, extracted too")
     command.add_argument("--schematic", help="the schematic for the tool's figures (default: the netlist itself, "
@@ -263,19 +372,20 @@ def main(argv=None):
     command.add_argument("--runs", default=str(ROOT / "build/runs"))
     command.set_defaults(run=monte_carlo)
 
-    command = commands.add_parser("optimise", help="least-area sizing at seven corners, written to the sizing file")
-    command.add_argument("--evals", type=int, required=True, help="evaluation budget")
+    command = commands.add_parser("optimise", help="least-area sizing at seven corners, written under the run folder")
+    command.add_argument("--evals", type=count, required=True, help="evaluation budget")
     command.add_argument("--seed", type=int, required=True)
     command.add_argument("--start", default=str(ROOT / "design/bbamp_hand.toml"), help="the design the first generation is drawn around")
-    command.add_argument("--out", help="the sizing file written (default: design/bbamp.toml, design/bbamp_worstcase.toml "
-                         "in the worst-case mode, best.toml in the run folder for Optuna)")
+    command.add_argument("--out", help="the sizing file written, besides best.toml in the run folder (default: that file "
+                         "only); an existing sizing of less area is kept")
+    command.add_argument("--allow-larger", action="store_true", help="replace the --out sizing even where its area is less")
     command.add_argument("--mode", default="process", help="process: the process CMRR row; worstcase: the baseline, "
                          "whose CMRR row is the pseudo worst case")
     command.add_argument("--engine", default="pymoo", help="pymoo (its GA) or optuna (TPE with constraints)")
-    command.add_argument("--population", type=int, default=40)
-    command.add_argument("--local", type=float, help="the local search's share of the budget (default 0.6; 0 for the GA alone)")
+    command.add_argument("--population", type=count, default=40)
+    command.add_argument("--local", type=share, help="the local search's share of the budget (default 0.6; 0 for the GA alone)")
     command.add_argument("--label", help="the run's label, written into the sizing file's first line")
-    command.add_argument("--workers", type=int, help="candidates at once (default: every core)")
+    command.add_argument("--workers", type=count, help="candidates at once (default: every core)")
     command.add_argument("--corner", action="append", help="only these corners (a study; the sizing file needs all seven)")
     command.add_argument("--pareto", action="store_true", help="area and supply current, the front written to build/optimise")
     command.add_argument("--runs", default=str(ROOT / "build/optimise"))
@@ -283,7 +393,7 @@ def main(argv=None):
 
     command = commands.add_parser("history", help="least feasible area after given counts of evaluations")
     command.add_argument("history", nargs="+", help="history.csv of an optimiser run")
-    command.add_argument("--counts", type=int, nargs="+", default=[250, 500, 1000, 2000])
+    command.add_argument("--counts", type=count, nargs="+", default=[250, 500, 1000, 2000])
     command.set_defaults(run=history)
 
     command = commands.add_parser("wiring", help="wiring capacitance of stage1, mirror and OUT from an extraction")
@@ -301,7 +411,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (sizing.SizingError, kit.KitError, cmrr.CmrrError, runner.SimulationError) as error:
+    except (UsageError, sizing.SizingError, kit.KitError, cmrr.CmrrError, runner.SimulationError) as error:
         print(f"contra-mode: {error}", file=sys.stderr)
         return 2
 

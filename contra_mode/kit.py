@@ -6,6 +6,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff/bbamp.toml"
 
 
 class KitError(RuntimeError):
@@ -70,14 +71,26 @@ def _corners(table, where):
     return found
 
 
+def _kit(table, where):
+    name = table.get("kit")
+    if name is not None and name != KIT:
+        raise KitError(f"{where} names the kit {name!r}, and contra-mode serves {KIT} only")
+    return name
+
+
 def corners(config=None):
-    """The corners of the sign-off configuration: the specification table's, then the project's crossings."""
-    config = Path(config or ROOT / "signoff/bbamp.toml")
+    """The corners of the sign-off configuration: the specification table's, then the project's crossings.
+
+    The configuration or one of its includes must name the kit, and only ihp-sg13g2 is served."""
+    config = Path(config or CONFIG)
     table = _read(config)
     include = table.get("include", [])
     found = []
+    named = [_kit(table, config)]
     for path in [include] if isinstance(include, str) else include:
-        found += _corners(_read(ROOT / path), path)
+        included = _read(ROOT / path)
+        named.append(_kit(included, path))
+        found += _corners(included, path)
     found += _corners(table, config)
     if not found:
         raise KitError(f"{config} and its includes have no [[corner]]")
@@ -85,14 +98,23 @@ def corners(config=None):
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise KitError(f"{config}: corner {twice[0]!r} is given twice")
+    if not any(named):
+        raise KitError(f"{config} and its includes name no kit")
     return found
 
 
 def corner(name, config=None):
-    for each in corners(config):
-        if each.name == name:
-            return each
-    raise KitError(f"no corner named {name!r}")
+    return pick([name], config)[0]
+
+
+def pick(names, config=None):
+    """The named corners, every name checked before any is used."""
+    known = corners(config)
+    by_name = {each.name: each for each in known}
+    unknown = [name for name in names if name not in by_name]
+    if unknown:
+        raise KitError(f"no corner named {unknown[0]!r}; the corners are {', '.join(each.name for each in known)}")
+    return [by_name[name] for name in names]
 
 
 def model_lines(corner, mismatch=False):

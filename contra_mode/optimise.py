@@ -600,8 +600,8 @@ def folder_name(mode, engine, pareto):
     return ("area" if mode == "process" else mode) + ("" if engine == "pymoo" else f"_{engine}")
 
 
-def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=None, population=POPULATION,
-             pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo", local=None):
+def check(evaluations, seed, corners=None, mode="process", engine="pymoo", pareto=False, local=None):
+    """The run's settings and the kit, checked before anything is made; returns the corners the run holds."""
     if local is not None and (isinstance(local, bool) or not isinstance(local, (int, float)) or not 0 <= local <= 1):
         raise OptimiseError(f"the local search's share of the budget must lie from 0 to 1, got {local!r}")
     if local and (engine != "pymoo" or pareto):
@@ -615,15 +615,29 @@ def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=
         raise OptimiseError(f"no engine named {engine!r}; the engines are {', '.join(ENGINES)}")
     if pareto and (engine != "pymoo" or mode != "process"):
         raise OptimiseError("the Pareto run is pymoo's NSGA-II in the process mode only")
+    try:
+        named = set(kit.pick(list(corners))) if corners else None
+    except kit.KitError as error:
+        raise OptimiseError(str(error)) from None
+    chosen = tuple(each for each in kit.corners() if named is None or each in named)
+    runner.ready(chosen)
+    kit.mismatch()
+    stepped_corners()
+    return chosen
+
+
+def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=None, population=POPULATION,
+             pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo", local=None):
+    if isinstance(population, bool) or not isinstance(population, int) or population < 1:
+        raise OptimiseError(f"the population must be a whole number of 1 or more, got {population!r}")
+    if workers is not None and (isinstance(workers, bool) or not isinstance(workers, int) or workers < 1):
+        raise OptimiseError(f"the count of workers must be a whole number of 1 or more, got {workers!r}")
+    chosen = check(evaluations, seed, corners, mode, engine, pareto, local)
     start_design = sizing.load(start or ROOT / "design/bbamp_hand.toml")
+    capacitance = capacitance or wiring()
     folder = Path(folder or ROOT / "build/optimise") / folder_name(mode, engine, pareto)
     folder.mkdir(parents=True, exist_ok=True)
-    all_corners = tuple(kit.corners())
-    unknown = sorted(set(corners or ()) - {each.name for each in all_corners})
-    if unknown:
-        raise OptimiseError(f"no corner named {unknown[0]!r} in the sign-off configuration")
-    chosen = tuple(each for each in all_corners if corners is None or each.name in corners)
-    evaluation = Evaluation(str(folder / "runs"), capacitance or wiring(), chosen, stepped_corners(), start_design.rz.w, mode)
+    evaluation = Evaluation(str(folder / "runs"), capacitance, chosen, stepped_corners(), start_design.rz.w, mode)
     owned = None
     if parallel is None:
         parallel, owned = local_pool(workers)
@@ -874,22 +888,44 @@ def write_history(path, results, generation, append=False, mode="process", phase
                              *[f"{result.margins[key]:.5g}" if key in result.margins else "" for key in keys]])
 
 
+def _history_field(name, value):
+    """A field of a history row as its number; margins may be empty, where the candidate failed to run."""
+    if name in ("evaluation", "feasible", "fallbacks"):
+        return int(value)
+    if name.startswith("margin:") and value == "":
+        return None
+    if name in ("area_um2", "current_ua") or name in NAMES or name.startswith("margin:"):
+        return float(value)
+    return value
+
+
 def read_history(path):
-    """(evaluation, feasible, area) of each row of a history file, which must hold evaluations 0 to n - 1 in order."""
+    """(evaluation, feasible, area) of each row of a history file, which must hold evaluations 0 to n - 1 in order.
+
+    Every row must have the header's count of fields and every numeric field must parse, so that a cut row fails
+    with its line number rather than giving a figure."""
     path = Path(path)
     if not path.is_file():
         raise OptimiseError(f"history file missing: {path}")
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = sorted({"evaluation", "feasible", "area_um2"} - set(reader.fieldnames or ()))
+        reader = csv.reader(handle)
+        header = next(reader, None) or []
+        missing = [name for name in ("evaluation", "feasible", "area_um2") if name not in header]
         if missing:
             raise OptimiseError(f"{path}: no column {missing[0]}")
         found = []
-        for line, row in enumerate(reader, 2):
-            try:
-                index, feasible, area = int(row["evaluation"]), int(row["feasible"]), float(row["area_um2"])
-            except (TypeError, ValueError):
-                raise OptimiseError(f"{path}, line {line}: can't be read") from None
+        for fields in reader:
+            line = reader.line_num
+            if len(fields) != len(header):
+                raise OptimiseError(f"{path}, line {line}: {len(fields)} fields where the header has {len(header)}, "
+                                    "so the row is cut or garbled")
+            row = {}
+            for name, value in zip(header, fields):
+                try:
+                    row[name] = _history_field(name, value)
+                except ValueError:
+                    raise OptimiseError(f"{path}, line {line}: {name} = {value!r} can't be read") from None
+            index, feasible, area = row["evaluation"], row["feasible"], row["area_um2"]
             if index != len(found) or feasible not in (0, 1) or (feasible and not (math.isfinite(area) and area > 0)):
                 raise OptimiseError(f"{path}, line {line}: evaluation {len(found)} with 0 or 1 for feasible and, "
                                     "if feasible, an area above zero is expected")
@@ -921,8 +957,7 @@ def command_line(run):
     if run.start and Path(run.start).resolve() != (ROOT / "design/bbamp_hand.toml").resolve():
         shown = Path(run.start).resolve()
         command += f" --start {shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown}"
-    if run.population != POPULATION:
-        command += f" --population {run.population}"
+    command += f" --population {run.population}"
     if run.mode != "process":
         command += f" --mode {run.mode}"
     if run.engine != "pymoo":
@@ -944,7 +979,7 @@ def commit():
     return head + (" with changes" if dirty else "")
 
 
-def write_design(path, result, run):
+def design_text(result, run):
     label = f"run {run.label}" if run.label else "a run"
     header = (f"# Sizing of bbamp, generated by contra_mode.optimise in {label} at commit {commit()} "
               f"({command_line(run)}), evaluation {result.index} of that run, do not edit. "
@@ -952,7 +987,11 @@ def write_design(path, result, run):
     if run.mode == "worstcase":
         header += ("\n# The baseline: its CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the "
                    "adverse direction), not the process CMRR. The signed-off cell is design/bbamp.toml.")
-    text = sizing_text(result.x, run.rz_width, header + "\n")
+    return sizing_text(result.x, run.rz_width, header + "\n")
+
+
+def write_design(path, result, run):
+    text = design_text(result, run)
     sizing.parse(text, str(path))
     Path(path).write_text(text)
 

@@ -34,6 +34,18 @@ def spiceinit():
     return path.read_text().rstrip("\n") + "\n\n* contra-mode\n" + "\n".join(OWN_SETTINGS) + "\n"
 
 
+def ready(corners, mismatch=False):
+    """Stop before the first run where ngspice or a part of the kit that the corners need is missing."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    spiceinit()
+    for corner in corners:
+        kit.model_lines(corner)
+        if mismatch:
+            kit.model_lines(corner, mismatch=True)
+            kit.mismatch()
+
+
 def environment():
     """What every ngspice child is started with, besides the parent's environment."""
     return {"PDK": kit.KIT, "OMP_NUM_THREADS": "1"}

@@ -2,7 +2,7 @@
 
 contra-mode sizes the baseband amplifier of an always-on wake-up receiver on IHP SG13G2 at 1.2 V for least area. Its common-mode rejection is judged as a process figure, the CMRR that holds for a process rather than for one sample ("Analysis of Random Common-Mode Rejection Ratio in Op-Amps", Sec. IV).
 
-The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `design/bbamp.toml` drives the netlist `cells/bbamp.spice` and the layout. The optimiser writes that file (`make optimise`), starting from the hand sizing in `design/bbamp_hand.toml`. The baseline sizing `design/bbamp_worstcase.toml` (`cells/bbamp_worstcase.spice`) is the same optimiser holding the pseudo worst case CMRR instead of the process CMRR, and `doc/area_study.rst` compares the two.
+The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `design/bbamp.toml` drives the netlist `cells/bbamp.spice` and the layout. The optimiser made that file (`make size`), starting from the hand sizing in `design/bbamp_hand.toml`. The baseline sizing `design/bbamp_worstcase.toml` (`cells/bbamp_worstcase.spice`) is the same optimiser holding the pseudo worst case CMRR instead of the process CMRR, and `doc/area_study.rst` compares the two.
 
 ## Set-up on a fresh machine
 
@@ -23,22 +23,25 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 
 ## Commands
 
+`make` installs the command `contra-mode` into `.venv/bin`, so the commands below give its path (or run `. .venv/bin/activate` first and drop the path). Every command checks its inputs, its corners and the folders it writes before its first run, and refuses a bad one with a single line and exit 2.
+
 | command | what it does |
 |---|---|
-| `contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
-| `contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
-| `contra-mode op --corner slow` | prints every transistor's operating point in the follower |
-| `contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
-| `contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
+| `.venv/bin/contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
+| `.venv/bin/contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
+| `.venv/bin/contra-mode op --corner slow` | prints every transistor's operating point in the follower |
+| `.venv/bin/contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
+| `.venv/bin/contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
 | `make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice` | the same Monte Carlo on the netlist that `signoff run` extracted, with the tool's figures taken from the schematic `cells/bbamp.spice` (`--schematic` names another) |
-| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. pymoo's GA takes 40 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes `design/bbamp.toml` and its history to `build/optimise/area/history.csv` |
-| `make optimise MODE=worstcase` | the baseline: the CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the adverse direction) at 60 dB, every other row as above. It writes `design/bbamp_worstcase.toml`; `make baseline` builds its netlist and GDS |
-| `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` and leaves the sizing files alone |
-| `contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
+| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. pymoo's GA takes 40 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`.venv/bin/contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes the best design to `build/optimise/area/best.toml` and its history to `build/optimise/area/history.csv`, and leaves the committed sizing alone |
+| `make size EVALS=N SEED=S` | the same run, and then the new sizing is adopted: it replaces `design/bbamp.toml` and `cells/bbamp.spice` is written from it. A sizing of larger area than the committed one is not adopted (`.venv/bin/contra-mode optimise ... --out design/bbamp.toml --allow-larger` adopts it anyway). A finished run is adopted by copying its `best.toml` over `design/bbamp.toml` and running `make netlist` |
+| `make optimise MODE=worstcase` | the baseline: the CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the adverse direction) at 60 dB, every other row as above, in `build/optimise/worstcase/`. `make size MODE=worstcase` adopts it into `design/bbamp_worstcase.toml` and `cells/bbamp_worstcase.spice`, and `make baseline` builds its GDS |
+| `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` |
+| `.venv/bin/contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
 | `make wiring` | reads the wiring capacitance of stage1, mirror and OUT from the last extraction into `design/wiring.toml`, which the optimiser uses (20 fF where it is less) |
 | `PYTHONPATH=. .venv/bin/python scripts/candidate_cost.py 14 7 build/cost` | the CPU time of one optimiser candidate (the hand sizing and 13 draws around it, each at seven corners, on 7 workers); run from two checkouts to compare commits |
-| `contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
+| `.venv/bin/contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
 | `signoff sim signoff/bbamp.toml cm --schematic` | one bench with mismatch samples, through the sign-off command |
 
 Outside sign-off the runner loads the kit's models for the corner itself, copies the kit's `.spiceinit` into each run folder with one thread set after it, and starts every ngspice run through spicelib with `PDK=ihp-sg13g2`, since this machine exports another kit's name. Runs are spread over every core, one run folder each.
