@@ -52,14 +52,14 @@ Runs
    * - P2
      - ``contra-mode optimise --evals 2000 --seed 1 --workers 4 --out ...``, the process run of O1 carried on to 2000 evaluations, 8955 s
      - 559d647
-   * - X1, X2
+   * - Y1, X2
      - each final design evaluated once in the other mode (``contra-mode optimise --evals 1 --population 1 --start FILE --mode M``)
      - 559d647
    * - C1, C2
      - ``contra-mode cmrr --terms 3`` on ``cells/bbamp.spice`` and on ``cells/bbamp_worstcase.spice``
      - 559d647, 80d3a36
    * - M1, M3
-     - 400-sample Monte Carlo of each schematic, seeds 1 to 400 (M1 in ``doc/optimiser.rst``, M3 ``contra-mode mc --samples 400 --netlist cells/bbamp_worstcase.spice`` at tt, slow and fast)
+     - 400-sample Monte Carlo of each schematic, seeds 1 to 400 (M1 ``make mc SAMPLES=400`` on O1's schematic at the seven corners, M3 ``contra-mode mc --samples 400 --netlist cells/bbamp_worstcase.spice`` at tt, slow and fast)
      - 22deaf9, 80d3a36
    * - B1
      - ``make baseline``, the baseline's netlist and layout
@@ -100,14 +100,14 @@ Least area by each definition
      - process CMRR +3.68 dB
      - pseudo worst case +2.96 dB
      -
-   * - the other mode's CMRR, at slow (X1, X2)
+   * - the other mode's CMRR, at slow (Y1, X2)
      - pseudo worst case 61.55 dB, feasible
      - process CMRR 67.86 dB, feasible
      -
 
 The baseline's sizing (W / L in um, fingers) is pair 7.51 / 2.91, 1; mirror 8.48 / 0.9, 2; tail 0.84 / 4.34, 2; second 76.32 / 0.9, 18; sink 3.78 / 4.34, 9; bias 0.42 / 4.34, 1; Cc 29.8 um x 10.3 um; Rz 0.5 um x 50.3 um. Against O1 it has a shorter pair and tail, a smaller capacitor and a wider second stage. Its bounding box is 3 % larger although its active area is 22 % smaller. Neither run had the bounding box as its objective.
 
-Each final design meets the other mode's CMRR row. O1's design holds the pseudo worst case at 61.55 dB at slow (X1), and W1's holds the process CMRR at 67.86 dB at slow with every other row of the process mode met (X2). The pseudo worst case did cut candidates during the run. In W1 it failed in 138 of the 759 infeasible candidates, against 74 of 563 for the process CMRR in O1. Neither final design is bounded by it, though. Both end on the 3-sigma offset at slow and the phase margin at ss_bcs, rows that the two modes share.
+Each final design meets the other mode's CMRR row. O1's design holds the pseudo worst case at 61.55 dB at slow (Y1), and W1's holds the process CMRR at 67.86 dB at slow with every other row of the process mode met (X2). The pseudo worst case did cut candidates during the run. In W1 it failed in 138 of the 759 infeasible candidates, against 74 of 563 for the process CMRR in O1. Neither final design is bounded by it, though. Both end on the 3-sigma offset at slow and the phase margin at ss_bcs, rows that the two modes share.
 
 So on this specification the process definition saves no area over the pseudo worst case, and the area ratio of 0.78 measures how far a 1600-evaluation run is from the optimum. O1 stopped at 615.5 um2 while a process-feasible design of 481.6 um2 existed, and P2 reached 545.3 um2 by 2000 evaluations.
 

@@ -25,7 +25,7 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 3
      - The servo leaks into the measured ratio: a plain ratio of the two runs reads y + b.
      - high
-     - The ``cm`` bench records v(INP), v(INN) and v(OUT) in both runs and solves vout = Adm vd + Acm vc, with the servo corner at 1 mHz. We also found that the servo inductor loads the output: with 1e6 H the amplifier's 230 kOhm output resistance put -3.4e-5 into the imaginary part at tt (a cm bench run on an early trial sizing, made while writing the bench and not kept). The inductor is now 1e9 H, with the capacitor sized for the same corner, and the imaginary part is printed.
+     - The ``cm`` bench records v(INP), v(INN) and v(OUT) in both runs and solves vout = Adm vd + Acm vc, with the servo corner at 1 mHz. We also found that the servo inductor loads the output: with 1e6 H the amplifier's 230 kOhm output resistance put -3.4e-5 into the imaginary part at tt. That figure is from a cm bench run on an early trial sizing, made while the bench was written, before commit bbddf16 first held it. Neither the run nor the trial sizing was kept. The inductor is now 1e9 H, with the capacitor sized for the same corner, and the imaginary part is printed.
      - ``tests/test_benches.py``: Adm of 1e4 and 1e6 with Acm of 1 read 1e-4 and 1e-6 within 1 %, servo corners of 10 mHz and 1 mHz agree within 1e-6, and a 200 kOhm output resistance leaves the ratio and an imaginary part under 1e-6. The goal on ``cm.cmrr_inv_imag`` (within 1e-5) in ``signoff run``.
    * - 4
      - A 3 dB window on the process CMRR cannot catch a factor of 2 in d.
@@ -35,13 +35,13 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 5
      - Sizing to the limits on the schematic at the three locked corners fails at the crossings and after wiring is added.
      - high
-     - The optimiser (``contra_mode/optimise.py``) holds every binding row at the seven corners on the schematic with the wiring capacitance of ``design/wiring.toml`` (20 fF or the last extraction's value on stage1, mirror and OUT), with 65 degrees of phase margin and 2.3 MHz of bandwidth inside it. Its sizing (run O1 in ``doc/optimiser.rst``) had 65.74 degrees at ss_bcs with that wiring and 67.25 degrees after extraction.
-     - ``tests/test_optimise.py``: a candidate just past each margin is infeasible and one just inside is feasible, the constraints cover the seven corners, and the wiring goes into the netlist. The ``loop`` bench at seven corners in ``signoff run``, and the planted fault ``miller_cap``, which ``signoff run`` catches at 53.4 degrees at fast.
+     - The optimiser (``contra_mode/optimise.py``) holds every binding row at the seven corners on the schematic with the wiring capacitance of ``design/wiring.toml`` (20 fF or the last extraction's value on stage1, mirror and OUT), with 65 degrees of phase margin and 2.3 MHz of bandwidth inside it. Its first sizing (run O1, commit cc774a8) had 65.74 degrees at ss_bcs with that wiring and 67.25 degrees after extraction (run S1, commit 22deaf9).
+     - ``tests/test_optimise.py``: a candidate just past each margin is infeasible and one just inside is feasible, the constraints cover the seven corners, and the wiring goes into the netlist. The ``loop`` bench at seven corners in ``signoff run``, and the planted fault ``miller_cap``, which run S1 caught at 53.4 degrees at fast on O1's sizing. Renewed for run R7's sizing, it was caught at 50.86 degrees at fast in run S3 (commit 3c83d1a).
    * - 6
      - A 40-sample 3-sigma figure on the limit passes sign-off about half the time.
      - medium
-     - The optimiser holds the tool's process CMRR at 62.5 dB or more at tt, slow and fast. Its sizing went through ``make mc SAMPLES=400`` before it was landed: 65.26 dB or more at all seven corners, least at ff_hot_low (run M1 in ``doc/optimiser.rst``). The hand sizing's 400-sample figures are in ``doc/process_cmrr.rst`` (runs C and E).
-     - The process CMRR row in ``signoff run``, and the planted fault ``tail_length``, which ``signoff run`` catches at 1.294e-3 (57.8 dB) at slow. ``tests/test_optimise.py`` holds the batched d and sigma_x to the one-run-a-step figures within 0.1 %.
+     - The optimiser holds the tool's process CMRR at 62.5 dB or more at tt, slow and fast. Its first sizing (run O1) went through ``make mc SAMPLES=400`` before it was landed: 65.26 dB or more at all seven corners, least at ff_hot_low (run M1 at commit 22deaf9, listed in the Area study, section Runs). The hand sizing's 400-sample figures are in ``doc/process_cmrr.rst`` (runs C and E).
+     - The process CMRR row in ``signoff run``, and the planted fault ``tail_length``, which run S1 (commit 22deaf9) caught at 1.294e-3 (57.8 dB) at slow on O1's sizing. Renewed for run R7's sizing, it was caught at 1.344e-3 (57.4 dB) at slow in run S3 (commit 3c83d1a). ``tests/test_optimise.py`` holds the batched d and sigma_x to the one-run-a-step figures within 0.1 %.
    * - 7
      - This machine exports PDK=sky130A, and the kit's start-up file then loads nothing.
      - medium
@@ -56,4 +56,4 @@ This table follows the findings of the plan's design review, one row each. A row
      - The crossings ran only the shortest bench, the ``dc`` operating point, so a layout whose wiring drops the phase margin below 60 degrees at a crossing while the locked corners pass would be signed off. Gain, bandwidth and CMRR were not seen there either. The same case came from the second review of the plan.
      - high
      - The four crossings (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V) are ``[[corner]]`` entries of ``signoff/bbamp.toml``. Every binding row without corners of its own now runs ``dc``, ``loop`` and ``cm`` on the extracted netlist at seven corners in every ``signoff run``. The extraction now includes wire resistance. The Monte Carlo rows keep the specification's corners.
-     - ``signoff run signoff/bbamp.toml`` in CI. On the optimiser's layout (commit 22deaf9) the least phase margin is 67.25 degrees at ss_bcs. On the hand sizing's layout, a copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on that copy). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.
+     - ``signoff run signoff/bbamp.toml`` in CI. On O1's layout the least phase margin was 67.25 degrees at ss_bcs (run S1, commit 22deaf9), and on R7's layout it is 68.08 degrees at ss_bcs (run S3, commit 3c83d1a). On the hand sizing's layout, a copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on a scratch copy of the working tree that became commit e1f55bc, not kept). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.

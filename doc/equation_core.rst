@@ -118,4 +118,4 @@ The step per decade is 546, which is 2 f_y(0) ln 10 for the paper's d and sigma_
 What this means for bbamp
 -------------------------
 
-The closed forms describe the paper's stage with its bias held. In bbamp the servo holds the output, so the pair's threshold mismatch becomes offset, and the tail, the sink and the bias diode move Acm/Adm through the first-stage balance (design review finding 1). The tool's process CMRR will therefore take d from the nominal ``cm`` run and sigma_x from a sensitivity run over every device, with the closed forms kept as the paper's reproduction and a printed cross-check. That part is not built yet (pending ``contra_mode:process_cmrr``).
+The closed forms describe the paper's stage with its bias held. In bbamp the servo holds the output, so the pair's threshold mismatch becomes offset, and the tail, the sink and the bias diode move Acm/Adm through the first-stage balance (design review finding 1). The tool's process CMRR therefore takes d from the nominal ``cm`` run and sigma_x from a sensitivity run over every device (``contra_mode/process.py``), and keeps the closed forms as the paper's reproduction and a cross-check. ``contra-mode cmrr`` prints it at each corner, with eqs. 16 and 24 and their ratios to the tool's figures beside it. The note "The tool's process CMRR against Monte Carlo" compares it with Monte Carlo samples.

@@ -3,7 +3,13 @@ Hand sizing of bbamp
 
 The first sizing of ``bbamp`` (``design/bbamp_hand.toml``, until commit 33572ba ``design/bbamp.toml``) was made by hand before the optimiser existed. It is now the optimiser's start design. We chose the currents first, then the lengths for output conductance, and last the compensation for phase margin at the corners and the four crossings. The figures below are at the typical corner (tt, 1.2 V, 27 C, IBIAS = 1 uA) unless noted.
 
-Operating point figures come from ``contra-mode op --corner tt``, bench figures from ``contra-mode bench dc loop cm``, both on the schematic. Everything else is a hand calculation from those figures, written out beside it.
+Operating point figures come from ``contra-mode op --corner tt``, bench figures from ``contra-mode bench dc loop cm``, both on the schematic. Everything else is a hand calculation from those figures, written out beside it. The runs made when this note was written (commit a061cbd) were not kept. We repeated them, and the resistor trials of the next section, at commit fcc29ff on ``tests/cases/bbamp_hand.spice``:
+
+- H8: ``contra-mode op --corner tt``.
+- H9: ``contra-mode bench dc loop cm`` at the seven corners.
+- H10: ``contra-mode bench loop`` at the seven corners on three copies of the hand sizing with the nulling resistor at 20 um, 30 um and 40 um, each built by ``contra-mode build --sizing COPY --netlist FILE --no-layout``.
+
+H8 and H9 give every figure of this note that comes from those two commands on the hand sizing, to the digits shown.
 
 Currents
 --------
@@ -95,16 +101,16 @@ Gain and poles
      - 86.2 deg
      - 77.2 deg (``loop``)
 
-The phase margin by hand is 9 degrees above the bench. The second pole, the zero and the pole of Rz and C1 lie within a factor of 2.3 of each other, where the separate-pole estimate no longer holds, and the pair's drain capacitance on the first-stage output is left out. We sized Rz on the bench, not by this estimate. A resistor of 20 um gave 65.3 degrees at fast, 30 um gives 71.9 degrees, and 40 um moves the zero far below the second pole and drops to 19.6 degrees at ff with wcs passives (loop bench runs made while sizing, at the three corners and the four crossings; those trial sizing files were not kept).
+The phase margin by hand is 9 degrees above the bench. The second pole, the zero and the pole of Rz and C1 lie within a factor of 2.3 of each other, where the separate-pole estimate no longer holds, and the pair's drain capacitance on the first-stage output is left out. We sized Rz on the bench, not by this estimate. A resistor of 20 um gave 65.3 degrees at fast, 30 um gives 71.9 degrees, and 40 um moves the zero far below the second pole and drops to 19.6 degrees at ff with wcs passives (ff_wcs). These were loop bench runs made while sizing, before commit a061cbd, at the three corners and the four crossings, and their trial sizing files were not kept. Run H10 gives the same three figures.
 
 Common-mode rejection
 ---------------------
 
 The closed form d = -go (gdi + gdl) / (2 gmi gml) of the balanced first stage gives, with go = 1.3127 uS (tail), gdi = 0.7432 uS, gdl = 0.2254 uS, gmi = 37.77 uS and gml = 40.02 uS, d = -4.21e-4. The amplifier's Acm/Adm with vd = INP - INN is -d, so +4.21e-4 when balanced. The ``cm`` bench prints cmrr_inv = +3.01e-4 at tt with the first stage 2.78 mV out of balance, which at about 0.04 per volt of imbalance accounts for the rest.
 
-The lengths were chosen for this figure. The NMOS devices of this kit keep a gm/gds of only 40 to 60 even at 8 um, so the tail's go and the pair's gdi cannot be made small. The PMOS mirror was widened to 10 um / 1 um instead, which puts it in weak inversion (gm/Id of 19.7) and gives 2.3 times the gml of a 2 um / 2 um mirror (17.6 uS). Earlier trials on the same benches, with the pair at 4 um / 4 um, the tail at 4 um / 10 um and the mirror at 2 um / 2 um, gave cmrr_inv of 1.14e-3 at slow (a cm bench run made while sizing; that trial file was not kept).
+The lengths were chosen for this figure. The NMOS devices of this kit keep a gm/gds of only 40 to 60 even at 8 um, so the tail's go and the pair's gdi cannot be made small. The PMOS mirror was widened to 10 um / 1 um instead, which puts it in weak inversion (gm/Id of 19.7) and gives 2.3 times the gml of a 2 um / 2 um mirror (17.6 uS). Earlier trials on the same benches, with the pair at 4 um / 4 um, the tail at 4 um / 10 um and the mirror at 2 um / 2 um, gave cmrr_inv of 1.14e-3 at slow. That was a cm bench run made while sizing, before commit a061cbd. The trial file was not kept and its other devices are not recorded, so the run was not repeated.
 
-With 40 mismatch samples at each corner (``signoff sim signoff/bbamp.toml cm --schematic``) the largest \|mean\| + 3 sigma was 4.28e-4, at slow, a process CMRR of 67.4 dB on the schematic. The extracted figures are in the next section. Mismatch draws follow the extracted device order, so the schematic and layout figures come from different draws.
+With 40 mismatch samples at each corner (``signoff sim signoff/bbamp.toml cm --schematic``) the largest \|mean\| + 3 sigma was 4.28e-4, at slow, a process CMRR of 67.4 dB on the schematic. That run was made when this note was written (commit a061cbd) and was not kept. The extracted figures are in the next section. Mismatch draws follow the extracted device order, so the schematic and layout figures come from different draws.
 
 Sign-off
 --------
@@ -155,4 +161,4 @@ The mean -/+ 3 sigma of Acm/Adm spans 2.36e-4 to 3.40e-4 at tt, 2.45e-4 to 4.35e
 
 The balance has the least margin of all. It reads -4.31 mV at ss_cold on the schematic (``contra-mode bench dc --corner ss_cold``) and -4.57 mV after extraction. The wire resistance that this extraction adds moves it by 0.27 mV to 0.39 mV at the locked corners (at tt, -2.78 mV with capacitance alone in the run of the first layout, -3.11 mV now). Which wires carry that drop was not traced.
 
-The compensation is steep at ff_wcs. A copy of this design with the nulling resistor lengthened from 30 um to 34 um keeps 70.9 degrees or more at the three locked corners but falls to 59.8 degrees at ff_wcs, and 38 um gives 28.4 degrees there (``signoff run signoff/bbamp.toml --only spec`` on each copy). A longer or wcs resistor puts the left-half-plane zero lower, and the unity-gain crossing at ff_wcs moves from 11.5 MHz to 17.8 MHz between 30 um and 34 um. The optimiser must therefore keep the crossings among its constraints.
+The compensation is steep at ff_wcs. A copy of this design with the nulling resistor lengthened from 30 um to 34 um keeps 70.9 degrees or more at the three locked corners but falls to 59.8 degrees at ff_wcs, and 38 um gives 28.4 degrees there (``signoff run signoff/bbamp.toml --only spec`` on each copy). The copies were scratch copies of the working tree that became commit e1f55bc, and they were not kept. A longer or wcs resistor puts the left-half-plane zero lower, and the unity-gain crossing at ff_wcs moves from 11.5 MHz to 17.8 MHz between 30 um and 34 um. The optimiser must therefore keep the crossings among its constraints.

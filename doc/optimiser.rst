@@ -1,7 +1,7 @@
 Optimiser
 =========
 
-The optimiser (``contra_mode/optimise.py``, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area. It runs pymoo's genetic algorithm on the schematic with estimated wiring, then refines the best designs with pymoo's NelderMead, holds every binding row with a margin at seven corners, and writes ``design/bbamp.toml``. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
+The optimiser (``contra_mode/optimise.py``, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area. It runs pymoo's genetic algorithm on the schematic with estimated wiring, then refines the best designs with pymoo's NelderMead, holds every binding row with a margin at seven corners, and writes the best design to ``best.toml`` in its run folder. ``make size`` runs it and adopts that design as ``design/bbamp.toml`` with its netlist, unless the committed sizing has the smaller area. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
 
 The problem
 -----------
@@ -94,7 +94,7 @@ Each candidate is written as a netlist with 20 fF or the last extraction's capac
      - within 5 mV over 40 samples
      - tt, slow, fast
 
-The offset is held at 4.4 mV for two reasons. The linear estimate reads low against the samples, by 5 % at slow for the sizing of run O1 (4.71 mV against 4.94 mV over 400 samples, run M1 below). A 400-sample 3-sigma figure also scatters by 3.5 % (one sigma). 5 mV / (1.05 x 1.07) is 4.45 mV, rounded down to 4.4 mV.
+The offset is held at 4.4 mV for two reasons. The linear estimate reads low against the samples, by 5 % at slow for the sizing of run O1 (4.71 mV against 4.94 mV over 400 samples in run M1, ``make mc SAMPLES=400`` on O1's schematic at commit 22deaf9). A 400-sample 3-sigma figure also scatters by 3.5 % (one sigma). 5 mV / (1.05 x 1.07) is 4.45 mV, rounded down to 4.4 mV.
 
 The seven corners are the three of the specification table and the four crossings of ``signoff/bbamp.toml``. A constraint is the margin divided by the row's scale (its specification limit), so that pymoo's sum of violations weighs the rows alike. A candidate whose run fails, or whose run prints no figure that a row needs, gets a violation of 1000 on every constraint and its reason in the history. Its area is still known and recorded.
 
@@ -103,7 +103,7 @@ One candidate
 
 One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. A candidate is seven ngspice processes.
 
-Every ``op`` and every ``ac`` of such a deck solves an operating point, 102 in a deck with steps. Before this change ngspice fell back to gmin stepping on nearly all of them. In trial G1 (the stepped decks of O1's sizing at tt, slow and fast, run from a Python session at 6e8d01f with lines added by hand) every one of the 102 operating points at tt used it, and the deck took 3.98 s against 0.57 s with node guesses. The figures also depended on the path that the solver took: at ngspice's default tolerance the deck with guesses gave a process CMRR 0.27 dB lower at tt than the deck without.
+Every ``op`` and every ``ac`` of such a deck solves an operating point, 102 in a deck with steps. Before this change ngspice fell back to gmin stepping on nearly all of them. In trial G1 (the stepped decks of O1's sizing at tt, slow and fast, run from a Python session at 6e8d01f with lines added by hand, a session that was not kept) every one of the 102 operating points at tt used it, and the deck took 3.98 s against 0.57 s with node guesses. The figures also depended on the path that the solver took: at ngspice's default tolerance the deck with guesses gave a process CMRR 0.27 dB lower at tt than the deck without.
 
 Each batched deck now carries two lines before its control section:
 
@@ -459,7 +459,7 @@ The active area fell by 18 % from O1's and the bounding box by 10 %. The process
 400-sample Monte Carlo
 ----------------------
 
-Run M4 is ``contra-mode mc --samples 400`` on the committed schematic netlist at the seven corners, seeds 1 to 400 (``make mc SAMPLES=400`` with its own run folder). Run M5 is the same Monte Carlo on the netlist that run S3 extracted, at tt, slow and fast (``contra-mode mc --samples 400 --netlist ... --corner tt --corner slow --corner fast``). The tool's column is ``contra-mode cmrr`` on the schematic, as M4 printed it.
+Run M4 is ``contra-mode mc --samples 400`` on the schematic netlist of commit 3c83d1a at the seven corners, seeds 1 to 400 (``make mc SAMPLES=400`` with its own run folder). The commit of the tool that ran M4 and M5 was not recorded; their figures entered the notes at commit 7ccd780. Run M5 is the same Monte Carlo on the netlist that run S3 extracted, at tt, slow and fast (``contra-mode mc --samples 400 --netlist ... --corner tt --corner slow --corner fast``). The tool's column is ``contra-mode cmrr`` on the schematic, as M4 printed it.
 
 .. list-table::
    :header-rows: 1
@@ -515,19 +515,26 @@ Run M4 is ``contra-mode mc --samples 400`` on the committed schematic netlist at
 
 Every corner holds 62.5 dB or more in 400 samples, on the schematic and after extraction, so the sizing was landed. The margin at slow is thin (0.06 dB on the schematic), because the process CMRR binds there. ff_hot_low, where the optimiser does not hold the process CMRR, reads 62.81 dB.
 
-The offset now has room. Its 400-sample figure is at most 4.57 mV (slow, extracted), against 5.003 mV for O1's sizing, where the optimiser held the linear estimate at 5 mV. The linear estimate at slow was 4.376 mV here (4.4 mV less the run's margin of 0.024 mV), 3.2 % under M4's 4.52 mV and 4.3 % under M5's 4.57 mV, the same shortfall as before, which the 4.4 mV now covers. ``contra_mode:offset_margin`` is gone from ``signoff/pending``.
+The offset now has room. Its 400-sample figure is at most 4.57 mV (slow, extracted), against 5.003 mV for O1's sizing, where the optimiser held the linear estimate at 5 mV. That figure is from run M2, ``contra-mode mc --samples 400`` on the netlist that run S1 extracted from the layout of commit 22deaf9, at tt, slow, fast and ff_hot_low. The commit that M2 ran at was not recorded and its output was not kept. Its figures entered the notes at commit 1d1896b. The linear estimate at slow was 4.376 mV here (4.4 mV less the run's margin of 0.024 mV), 3.2 % under M4's 4.52 mV and 4.3 % under M5's 4.57 mV, the same shortfall as before, which the 4.4 mV now covers. ``contra_mode:offset_margin`` is gone from ``signoff/pending``.
 
 Wiring
 ------
 
 Runs R1 to R9 used ``design/wiring.toml`` from the extraction of O1's layout (run S1): 18.59 fF on stage1, 6.58 fF on mirror and 18.14 fF on OUT, so 20 fF on each after the floor. The extraction of R7's layout (run S3, ``make wiring``) gives 22.63 fF, 6.64 fF and 21.32 fF. stage1 moved by 22 % and OUT by 18 %, 13 % and 7 % after the floor, so ``design/wiring.toml`` now holds the new values and seed 1 was run again with them.
 
-Run R10 is ``contra-mode optimise --evals 2500 --seed 1 --workers 6`` at commit 3c83d1a, R7's command with the new wiring. The result changed. The first generation is the same, but the figures move with the wiring, so the GA took another path from the second generation on. R10 ended at 560.7 um2 (1527 s on 6 workers), in the family of a tail of 3 fingers, 11 % above R7, a spread like that between the seeds. R7's design itself still meets every row of the optimiser with the new wiring (run X3, one evaluation at the seven corners): its phase margin at ss_bcs falls from +1.29 to +1.17 degrees over the 65-degree limit and no other margin moves by more than 0.16. R7's design stays the cell.
+Run R10 is ``contra-mode optimise --evals 2500 --seed 1 --workers 6`` at commit 3c83d1a, R7's command with the new wiring. The result changed. The first generation is the same, but the figures move with the wiring, so the GA took another path from the second generation on. R10 ended at 560.7 um2 (1527 s on 6 workers), in the family of a tail of 3 fingers, 11 % above R7, a spread like that between the seeds. R7's design itself still meets every row of the optimiser with the new wiring (run X3, one evaluation at the seven corners with the wiring of commit 3c83d1a, at a commit that was not recorded): its phase margin at ss_bcs falls from +1.29 to +1.17 degrees over the 65-degree limit and no other margin moves by more than 0.16. R7's design stays the cell.
 
 Planted faults
 --------------
 
-Two faults patch ``design/bbamp.toml`` in a copy, where ``make build`` rebuilds the netlist and the layout and ``signoff run`` judges the copy. Each patch says in its first lines that it is a deliberate test bug, and each must be renewed when the sizing changes. Both were renewed for run R7's sizing from short sweeps on the schematic without wiring, one sizing at a point (the batched corner run of ``contra_mode/batch.py``, with steps at slow for the tail, without steps at the seven corners for the capacitor).
+Two faults patch ``design/bbamp.toml`` in a copy, where ``make build`` rebuilds the netlist and the layout and ``signoff run`` judges the copy. Each patch says in its first lines that it is a deliberate test bug, and each must be renewed when the sizing changes. Both were renewed for run R7's sizing from short sweeps on the schematic without wiring, one sizing at a point (the batched corner run of ``contra_mode/batch.py``, with steps at slow for the tail, without steps at the seven corners for the capacitor). Those sweeps were run before commit 3c83d1a, which renewed the patches, and were not kept.
+
+We ran both sweeps again at commit fcc29ff on 2 cores with the tool's commands, each point a copy of ``design/bbamp.toml`` with the one length changed and built by ``contra-mode build --sizing COPY --netlist FILE --no-layout``:
+
+- Q1: ``contra-mode cmrr --corner slow`` and ``contra-mode bench dc --corner slow`` on each tail length, 30 s for the five points.
+- Q2: ``contra-mode bench loop`` at the seven corners on each capacitor length, 11 s for the five points.
+
+Q1 and Q2 give every figure of the two tables below to the digits shown.
 
 .. list-table::
    :header-rows: 1

@@ -98,7 +98,8 @@ def test_make_size_is_the_target_that_adopts():
                            check=True).stdout.splitlines()
     assert any(line.endswith("optimise --evals 12 --seed 7 --mode process --engine pymoo --out design/bbamp.toml")
                for line in lines)
-    assert lines[-1].endswith("build --no-layout --sizing design/bbamp.toml --netlist cells/bbamp.spice")
+    commands = [line for line in lines if "contra_mode" in line]
+    assert commands[-1].endswith("build --no-layout --sizing design/bbamp.toml --netlist cells/bbamp.spice")
     lines = subprocess.run(["make", "-n", "optimise", "EVALS=12", "SEED=7"], cwd=ROOT, capture_output=True, text=True,
                            check=True).stdout.splitlines()
     assert not any("--out" in line for line in lines)
