@@ -8,7 +8,7 @@ The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `desig
 
 The project needs Python 3.11 or newer, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it), pymoo (the optimiser), optuna (its second engine, with alembic, SQLAlchemy, colorlog, tqdm and PyYAML, which optuna itself needs), distributed (Dask, for evaluating candidates on a cluster) and pytest.
 
-Any `python3` from 3.11 on serves. `make` builds `.venv` with the first `python3` on PATH, or with `make PYTHON=...`. The whole of `.ci/run` has passed with the distribution's Python 3.13 (PATH cut to the system folders) and with Python 3.11, on fresh clones of commit f3772f9 (about 7 minutes, the two runs side by side on 8 cores). Where the distribution's `python3` can't make a venv, `.ci/run` installs python3-venv first.
+Any `python3` from 3.11 on serves. `make` builds `.venv` with the first `python3` on PATH, or with `make PYTHON=...`. The whole of `.ci/run` has passed with the distribution's Python 3.13 (PATH cut to the system folders) and with Python 3.11, on fresh clones of commit 56e953c (about 6 minutes, the two runs side by side on 8 cores). Where the distribution's `python3` can't make a venv, `.ci/run` installs python3-venv first.
 
 ```
 make        # netlist and GDS from design/bbamp.toml and from the baseline's sizing, the device tables, the layout sizes and the process CMRR at seven corners
