@@ -37,9 +37,6 @@ def share(text):
     return value
 
 
-count.__name__, terms.__name__, share.__name__ = "count", "count", "share"
-
-
 # PATHS
 # Every path is checked before the first run, so that a long run never fails at its end on a folder it cannot write.
 
@@ -177,7 +174,6 @@ def monte_carlo(arguments):
         schematic = str(ROOT / "cells/bbamp.spice") if extracted else arguments.netlist
     needed(schematic, "schematic netlist")
     process.devices(benches.cell_text(schematic), schematic)
-    kit.mismatch()
     corners = _corners(arguments, mismatch=True)
     print(f"Monte Carlo of {arguments.netlist}: {arguments.samples} samples a corner, seeds {arguments.seed} to "
           f"{arguments.seed + arguments.samples - 1}, the kit's mismatch models")

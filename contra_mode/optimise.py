@@ -990,12 +990,6 @@ def design_text(result, run):
     return sizing_text(result.x, run.rz_width, header + "\n")
 
 
-def write_design(path, result, run):
-    text = design_text(result, run)
-    sizing.parse(text, str(path))
-    Path(path).write_text(text)
-
-
 def margin_table(result, mode="process"):
     """Each constraint's margin at each corner, as a table."""
     order = [corner.name for corner in kit.corners()]

@@ -43,7 +43,8 @@ def ready(corners, mismatch=False):
         kit.model_lines(corner)
         if mismatch:
             kit.model_lines(corner, mismatch=True)
-            kit.mismatch()
+    if mismatch:
+        kit.mismatch()
 
 
 def environment():
