@@ -14,7 +14,7 @@ SIZING_worstcase := design/bbamp_worstcase.toml
 CELL_process := cells/bbamp.spice
 CELL_worstcase := cells/bbamp_worstcase.spice
 
-.PHONY: all build baseline netlist cmrr mc optimise size pareto wiring test test-core test-process paper signoff clean
+.PHONY: all build baseline netlist check-layout cmrr mc optimise size pareto wiring test test-core test-process paper signoff clean
 
 all: build baseline cmrr
 
@@ -32,6 +32,10 @@ baseline: $(STAMP)
 
 netlist: $(STAMP)
 	$(PY) -m contra_mode build --no-layout
+
+# The project's own layout check on every built layout: the guard rings.
+check-layout: build baseline
+	$(PY) -m contra_mode.layout.rules build/gds/bbamp.gds build/gds/bbamp_worstcase.gds
 
 cmrr: $(STAMP)
 	$(PY) -m contra_mode cmrr --terms 3

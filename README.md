@@ -17,7 +17,9 @@ make test   # the tests
 
 `make signoff` runs `signoff run signoff/bbamp.toml`, the whole sign-off of the built layout. Only a last line of `SIGNOFF PASS` is signed off. What is not met yet is listed in `signoff/pending`, with its figure.
 
-The sign-off also plants each fault listed in `signoff/bbamp.toml` in a copy of the project and expects the named test to catch it. The first is the sign of |d| flipped in the process CMRR, which `make test-core` (the equation core's tests) must report. Five more double, halve and negate the tool's d and double and halve its sigma_x, and `make test-process` must report each against a second simulation or the Monte Carlo.
+The sign-off also plants each fault listed in `signoff/bbamp.toml` in a copy of the project and expects the named test to catch it. The first is the sign of |d| flipped in the process CMRR, which `make test-core` (the equation core's tests) must report. Five more double, halve and negate the tool's d and double and halve its sigma_x, and `make test-process` must report each against a second simulation or the Monte Carlo. Two shorten the tail and shrink the Miller capacitor in the sizing, and the extracted layout must fail the process CMRR and the phase margin rows. The last deletes the substrate guard ring from the layout generator, and `make check-layout` must report it.
+
+`make check-layout` builds both layouts and runs the project's own layout check on them. The kit's DRC deck does not ask for guard rings, so this check does: the substrate ring of p+ taps must be closed, on VSS and around every device, and the n-well ring of n+ taps closed, on VDD and around every PMOS device. It prints every gap, the ring's net and the least distance from a device to its ring. `doc/layout.rst` describes the floorplan.
 
 The layout is extracted with wire resistance and capacitance. Every binding row without corners of its own is held at seven corners: the three of the specification table and four crossings defined in `signoff/bbamp.toml` (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V). The Monte Carlo rows run at the corners that the specification names.
 
@@ -39,6 +41,7 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` |
 | `.venv/bin/contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
+| `make check-layout` | builds both layouts and checks their guard rings (`.venv/bin/python -m contra_mode.layout.rules GDS ...` for any other layout) |
 | `make wiring` | reads the wiring capacitance of stage1, mirror and OUT from the last extraction into `design/wiring.toml`, which the optimiser uses (20 fF where it is less) |
 | `PYTHONPATH=. .venv/bin/python scripts/candidate_cost.py 14 7 build/cost` | the CPU time of one optimiser candidate (the hand sizing and 13 draws around it, each at seven corners, on 7 workers); run from two checkouts to compare commits |
 | `.venv/bin/contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
@@ -57,4 +60,4 @@ Outside sign-off the runner loads the kit's models for the corner itself, copies
 | `signoff/` | sign-off configuration, the copied specification table, the pending list |
 | `tests/` | pytest; `tests/cases` holds own inputs, `tests/faults` the planted faults |
 | `scripts/` | measurements outside the tests (the cost of a candidate) |
-| `doc/` | optimiser, area study (process against pseudo worst case, pymoo against Optuna), hand sizing, equation core study, process CMRR against Monte Carlo, design review table |
+| `doc/` | layout, optimiser, area study (process against pseudo worst case, pymoo against Optuna), hand sizing, equation core study, process CMRR against Monte Carlo, design review table |
