@@ -56,4 +56,4 @@ This table follows the findings of the plan's design review, one row each. A row
      - The crossings ran only the shortest bench, the ``dc`` operating point, so a layout whose wiring drops the phase margin below 60 degrees at a crossing while the locked corners pass would be signed off. Gain, bandwidth and CMRR were not seen there either. The same case came from the second review of the plan.
      - high
      - The four crossings (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V) are ``[[corner]]`` entries of ``signoff/bbamp.toml``. Every binding row without corners of its own now runs ``dc``, ``loop`` and ``cm`` on the extracted netlist at seven corners in every ``signoff run``. The extraction now includes wire resistance. The Monte Carlo rows keep the specification's corners.
-     - ``signoff run signoff/bbamp.toml`` in CI. On O1's layout the least phase margin was 67.25 degrees at ss_bcs (run S1, commit 22deaf9), and on R7's layout it is 68.08 degrees at ss_bcs (run S3, commit 3c83d1a). On the hand sizing's layout, a copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on a scratch copy of the working tree that became commit e1f55bc, not kept). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.
+     - ``signoff run signoff/bbamp.toml`` in CI. On O1's layout the least phase margin was 67.25 degrees at ss_bcs (run S1, commit 22deaf9), and on R7's layout it was 68.08 degrees at ss_bcs (run S3, commit 3c83d1a). On the common-centroid layout with guard rings, whose wiring is 180.9 fF against 86.3 fF, it is 64.42 degrees at ss_bcs (run L1 of ``doc/layout.rst``, commit 4c68f22). On the hand sizing's layout, a copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on a scratch copy of the working tree that became commit e1f55bc, not kept). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.

@@ -393,7 +393,7 @@ The process CMRR and the offset bind at slow.
 After extraction
 ----------------
 
-The layout of commit 3c83d1a is 55.08 um x 27.61 um (1520.8 um2). ``signoff run signoff/bbamp.toml`` on it (run S3) gave SIGNOFF PASS with 86.29 fF and 172 resistors of wiring, and caught all eight planted faults. It reports the least figure of each row over the corners that the row runs at, on the extracted netlist:
+The layout of commit 3c83d1a, the first layout, is 55.08 um x 27.61 um (1520.8 um2). The common-centroid layout that replaced it is described in ``doc/layout.rst``. ``signoff run signoff/bbamp.toml`` on it (run S3) gave SIGNOFF PASS with 86.29 fF and 172 resistors of wiring, and caught all eight planted faults. It reports the least figure of each row over the corners that the row runs at, on the extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -523,6 +523,8 @@ Wiring
 Runs R1 to R9 used ``design/wiring.toml`` from the extraction of O1's layout (run S1): 18.59 fF on stage1, 6.58 fF on mirror and 18.14 fF on OUT, so 20 fF on each after the floor. The extraction of R7's layout (run S3, ``make wiring``) gives 22.63 fF, 6.64 fF and 21.32 fF. stage1 moved by 22 % and OUT by 18 %, 13 % and 7 % after the floor, so ``design/wiring.toml`` now holds the new values and seed 1 was run again with them.
 
 Run R10 is ``contra-mode optimise --evals 2500 --seed 1 --workers 6`` at commit 3c83d1a, R7's command with the new wiring. The result changed. The first generation is the same, but the figures move with the wiring, so the GA took another path from the second generation on. R10 ended at 560.7 um2 (1527 s on 6 workers), in the family of a tail of 3 fingers, 11 % above R7, a spread like that between the seeds. R7's design itself still meets every row of the optimiser with the new wiring (run X3, one evaluation at the seven corners with the wiring of commit 3c83d1a, at a commit that was not recorded): its phase margin at ss_bcs falls from +1.29 to +1.17 degrees over the 65-degree limit and no other margin moves by more than 0.16. R7's design stays the cell.
+
+The common-centroid layout of Release 3 (``doc/layout.rst``, run L1 at commit 4c68f22) gives 50.96 fF on stage1, 36.14 fF on mirror and 35.56 fF on OUT, and ``design/wiring.toml`` holds these since that commit. With them R7's design misses the optimiser's 65-degree internal margin by 1.05 degrees at fast and 0.88 degrees at ss_bcs, and meets every other row (run X4, ``contra-mode optimise --evals 1 --seed 1 --start design/bbamp.toml --population 1 --local 0`` at commit 4c68f22). The specification's 60 degrees holds on the extracted netlist, with 64.42 degrees at ss_bcs, so R7's design stays the cell. No optimiser run has used the new wiring yet.
 
 Planted faults
 --------------
