@@ -106,7 +106,7 @@ On commit 4c68f22 (run L1):
      - 7 of 7
      - 0.995 um
 
-The planted fault ``guard_ring`` deletes the substrate ring from the generator in a copy, and ``signoff run`` expects ``make check-layout`` to fail on it. The drawn cases of ``tests/test_rules.py`` cover a gap of one tap, a gap of 0.1 um, a ring on VDD, a device outside the ring, two unequal gaps in both orders, an empty GDS and a GDS without pSD. The least distance is compared with a hand calculation on the clean case.
+The planted fault ``guard_ring`` deletes the substrate ring from the generator in a copy, and ``signoff run`` expects ``make check-layout`` to fail on it. The drawn cases of ``tests/test_rules.py`` cover a gap of one tap, a gap of 0.1 um, a ring on VDD, a ring that reaches no label, a device outside the ring, two unequal gaps in both orders, an empty GDS and a GDS without pSD. The least distance is compared with a hand calculation on the clean case.
 
 After extraction
 ----------------

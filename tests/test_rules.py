@@ -45,7 +45,7 @@ def test_ring_with_a_gap_of_one_tap_fails_and_gives_its_size_and_place(drawn, ca
     assert [(gap.size, gap.x, gap.y) for gap in ring.gaps] == [pytest.approx((1.0, 4.5, 9.5), abs=1e-3)]
     assert rules.main([str(drawn["gap_one_tap"])]) == 1
     out = capsys.readouterr().out
-    assert "substrate ring (p+ tap, on VSS): FAIL open; gaps 1.000 um at (4.500, 9.500), largest 1.000 um" in out
+    assert "substrate ring (p+ tap, to be on VSS): FAIL open; gaps 1.000 um at (4.500, 9.500), largest 1.000 um" in out
     assert out.rstrip().endswith("layout check: FAIL (guard rings; LU.b and wide-metal spacing are not built)")
 
 
@@ -60,6 +60,13 @@ def test_ring_on_the_wrong_net_fails(drawn, capsys):
     assert ring.closed and ring.nets == ["VDD"] and not ring.passed
     assert rules.main([str(drawn["wrong_net"])]) == 1
     assert "net VDD;" in capsys.readouterr().out
+
+
+def test_ring_that_reaches_no_label_fails(drawn, capsys):
+    ring = substrate(drawn["no_label"])
+    assert ring.closed and ring.nets == [] and not ring.passed
+    assert rules.main([str(drawn["no_label"])]) == 1
+    assert "net no label;" in capsys.readouterr().out
 
 
 def test_device_outside_the_ring_fails(drawn):

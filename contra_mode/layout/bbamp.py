@@ -304,7 +304,7 @@ class Amplifier:
                 if (track.net in netlist.PORTS or track.net in LABELLED) and track.net not in named:
                     canvas.label("Metal2", track.net, track.left, track.y, port=track.net in netlist.PORTS)
                     named.add(track.net)
-        canvas.label("Metal1", "VDD", pmos_left + tap // 2, (ring_bottom + ring_top + tap) // 2, port=True)
+        canvas.label("Metal1", "VDD", pmos_left + tap // 2, (self.n_ring[1] + self.n_ring[3]) // 2, port=True)
         canvas.label("Metal1", "VSS", tap // 2, self.p_ring[3] // 2, port=True)
 
     def _ring(self, name, left, bottom, right, top):

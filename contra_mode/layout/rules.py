@@ -75,7 +75,7 @@ class Ring:
         return self.found and self.closed and self.nets == [self.net] and not self.problems
 
     def lines(self):
-        head = f"{self.name} ({self.kind}, on {self.net}):"
+        head = f"{self.name} ({self.kind}, to be on {self.net}):"
         if not self.found:
             return [f"{head} FAIL " + "; ".join(self.problems)]
         state = "closed" if self.closed else "open"

@@ -39,7 +39,7 @@ def draw(path, missing=(), trimmed=None, net="VSS", device_at=DEVICE, layers=(AC
             box(PSD, left - 30, bottom - 30, left + 1030, bottom + 1030)
             box(CONT, left + 420, bottom + 420, left + 580, bottom + 580)
             box(METAL1, left + 80, bottom + 80, left + 920, bottom + 920)
-            if number == 1 and TEXT in index:
+            if number == 1 and TEXT in index and net:
                 top.shapes(index[TEXT]).insert(db.Text(net, left + 500, bottom + 500))
         left, bottom, right, top_ = device_at
         box(ACTIV, left, bottom, right, top_)
@@ -54,6 +54,7 @@ CASES = {
     "gap_one_tap": {"missing": (23,)},  # the square at (4, 9) um, on the top side
     "gap_narrow": {"trimmed": {23: 100}},  # the same square's active 0.1 um short on its right
     "wrong_net": {"net": "VDD"},
+    "no_label": {"net": ""},
     "device_outside": {"device_at": (11500, 4500, 13500, 5500)},
     "gaps_small_then_large": {"missing": (4, 24, 25)},  # 1 um on the bottom, 2 um on the top
     "gaps_large_then_small": {"missing": (4, 5, 25)},  # 2 um on the bottom, 1 um on the top
