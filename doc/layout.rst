@@ -68,7 +68,7 @@ The bounding box is 68.62 um x 41.72 um, 2862.8 um2 (run L1), against the specif
 Ring check
 ----------
 
-``make check-layout`` runs ``contra_mode/layout/rules.py`` on both built layouts. The substrate ring must be closed, on VSS, and hold every device (transistor, capacitor and resistor body) in its hole. The n-well ring must be closed, on VDD, and hold every PMOS transistor. A ring's net is the set of labels that its taps reach through contacts, vias and metal. Where the taps do not close, the check closes them morphologically by the least size that makes a ring, and reports each patch that joins the ring's inside to its outside as a gap, with its size and place. Layer numbers are read from the kit's layer table at run time.
+``make check-layout`` runs ``contra_mode/layout/rules.py`` on both built layouts. The substrate ring must be closed, on VSS, and hold every device (transistor, capacitor and resistor body) in its hole. The n-well ring must be closed, on VDD, and hold every PMOS transistor. A ring's net is the set of labels that its taps reach through contacts, vias and metal. Where the taps do not close, the check closes them morphologically by the least size that makes a ring, and reports each patch that joins the ring's inside to its outside as a gap, with its size and place. Taps that touch at a corner only count as apart. A closing cannot fill a missing corner, so a ring open at a corner fails as no ring, without the size and place of its gap. Layer numbers are read from the kit's layer table at run time.
 
 On commit 4c68f22 (run L1):
 
@@ -106,7 +106,7 @@ On commit 4c68f22 (run L1):
      - 7 of 7
      - 0.995 um
 
-The planted fault ``guard_ring`` deletes the substrate ring from the generator in a copy, and ``signoff run`` expects ``make check-layout`` to fail on it. The drawn cases of ``tests/test_rules.py`` cover a gap of one tap, a gap of 0.1 um, a ring on VDD, a ring that reaches no label, a device outside the ring, two unequal gaps in both orders, an empty GDS and a GDS without pSD. The least distance is compared with a hand calculation on the clean case.
+The planted fault ``guard_ring`` deletes the substrate ring from the generator in a copy, and ``signoff run`` expects ``make check-layout`` to fail on it. The drawn cases of ``tests/test_rules.py`` cover a gap of one tap, a gap of 0.1 um, a gap at a corner, a ring on VDD, a ring that reaches no label, a device outside the ring, two unequal gaps in both orders, an empty GDS and a GDS without pSD. The least distance is compared with a hand calculation on the clean case.
 
 After extraction
 ----------------

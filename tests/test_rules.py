@@ -55,6 +55,17 @@ def test_gap_just_past_none_fails(drawn):
     assert [(gap.size, gap.x, gap.y) for gap in ring.gaps] == [pytest.approx((0.1, 4.95, 9.5), abs=1e-3)]
 
 
+def test_ring_open_at_a_corner_fails(drawn):
+    ring = substrate(drawn["gap_at_corner"])
+    assert not ring.passed
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a gap at a ring's corner fails as no ring, without its size and place")
+def test_ring_open_at_a_corner_gives_its_gap(drawn):
+    ring = substrate(drawn["gap_at_corner"])
+    assert [(gap.size, gap.x, gap.y) for gap in ring.gaps] == [pytest.approx((1.0, 0.5, 0.5), abs=1e-3)]
+
+
 def test_ring_on_the_wrong_net_fails(drawn, capsys):
     ring = substrate(drawn["wrong_net"])
     assert ring.closed and ring.nets == ["VDD"] and not ring.passed

@@ -125,8 +125,9 @@ class Checker:
         for name in OTHER_DEVICES:
             others += self.optional(name)
         everything = (transistors + others).merged()
-        p_taps = (activ & psd) - nwell
-        n_taps = (activ & nwell) - psd
+        # taps that touch at a corner only stay two pieces, so that a ring joined at a point is open there
+        p_taps = ((activ & psd) - nwell).merged(True, 0)
+        n_taps = ((activ & nwell) - psd).merged(True, 0)
         rings = [self.ring("substrate ring", "VSS", "p+ tap", p_taps, everything)]
         if not pmos.is_empty():
             rings.append(self.ring("well ring", "VDD", "n+ tap", n_taps, pmos))
@@ -148,7 +149,8 @@ class Checker:
         else:
             size = least_closing(taps, devices, self.layout.dbu)
             if size is None:
-                ring.problems.append(f"its {kind} holds no device, even across gaps of {LARGEST_GAP:g} um, so there is no ring")
+                ring.problems.append(f"its {kind} encloses no device, even with its gaps up to {LARGEST_GAP:g} um closed, so there "
+                                     "is no ring, or it is open at a corner, where this check finds no gap")
                 return ring
             ring.found = True
             piece, _ = enclosing(taps.sized(size).sized(-size), devices)

@@ -52,7 +52,8 @@ def draw(path, missing=(), trimmed=None, net="VSS", device_at=DEVICE, layers=(AC
 CASES = {
     "clean": {},
     "gap_one_tap": {"missing": (23,)},  # the square at (4, 9) um, on the top side
-    "gap_narrow": {"trimmed": {23: 100}},  # the same square's active 0.1 um short on its right
+    "gap_narrow": {"trimmed": {23: 100}},
+    "gap_at_corner": {"missing": (0,)},  # the lower left square; its neighbours touch at a point only  # the same square's active 0.1 um short on its right
     "wrong_net": {"net": "VDD"},
     "no_label": {"net": ""},
     "device_outside": {"device_at": (11500, 4500, 13500, 5500)},
