@@ -24,10 +24,11 @@ def substrate(path):
 
 # THE DRAWN CASES
 
-def test_clean_ring_passes(drawn):
+def test_clean_ring_passes(drawn, capsys):
     ring = substrate(drawn["clean"])
     assert ring.passed and ring.closed and ring.gaps == [] and ring.nets == ["VSS"]
     assert rules.main([str(drawn["clean"])]) == 0
+    assert "well ring: not checked, since the layout has no PMOS transistor" in capsys.readouterr().out
 
 
 def test_least_distance_against_a_hand_calculation(drawn):

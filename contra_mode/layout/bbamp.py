@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import netlist, sizing
 from . import tech
-from .mos import Block
+from .mos import Block, split
 from .tech import COLUMN, LANDING, nm, snap
 
 ROLES = {row[0]: row[1] for row in netlist.CONNECTIONS}
@@ -60,8 +60,8 @@ def pair_units(design):
     """(finger width in um, fingers a unit) of the input pair: four units a device, a finger split across
     rows where the device has fewer than four or a count that four does not divide."""
     pair = design.transistors["pair"]
-    split = 4 // math.gcd(pair.ng, 4)
-    fingers = pair.ng * split
+    parts = 4 // math.gcd(pair.ng, 4)
+    fingers = pair.ng * parts
     return finger_nm(pair.w / fingers) / 1000, fingers // 4
 
 
@@ -153,7 +153,7 @@ class Amplifier:
         pmos = self._with_dummies(pmos, "pmos")
         second = design.transistors["second"]
         pmos.append(("XM6", Block("XM6", "pmos", second.w / second.ng, second.l,
-                                  _split(second.ng, self.xm6_rows)).build(self.canvas)))
+                                  split(second.ng, self.xm6_rows)).build(self.canvas)))
         pair_finger, pair_fingers = pair_units(design)
         pair_length = design.transistors["pair"].l
         pairs = []
@@ -401,11 +401,6 @@ class Amplifier:
         canvas.cut("Metal4", plate_left + tech.MIM_MARGIN // 2, out_y)
         canvas.cut("Metal3", self.trunk, out_y)
         return out_y, device.bbox().transformed(transform)
-
-
-def _split(fingers, rows):
-    rows = max(1, min(rows, fingers))
-    return [fingers // rows + (1 if row < fingers % rows else 0) for row in range(rows)]
 
 
 def plans(design):

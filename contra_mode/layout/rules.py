@@ -324,6 +324,8 @@ def main(argv=None):
         for ring in rings:
             print("\n".join(ring.lines()))
             failed |= not ring.passed
+        if len(rings) == 1:
+            print("well ring: not checked, since the layout has no PMOS transistor")
     print("layout check: " + ("FAIL" if failed else "PASS") + " (guard rings; LU.b and wide-metal spacing are not built)")
     return 1 if failed else 0
 
