@@ -14,7 +14,7 @@ SIZING_worstcase := design/bbamp_worstcase.toml
 CELL_process := cells/bbamp.spice
 CELL_worstcase := cells/bbamp_worstcase.spice
 
-.PHONY: all build baseline netlist check-layout cmrr mc optimise size pareto wiring test test-core test-process paper signoff clean
+.PHONY: all build baseline hand netlist check-layout probe-layout cmrr mc optimise size pareto wiring test test-core test-process paper signoff clean
 
 all: build baseline cmrr
 
@@ -30,12 +30,19 @@ build: $(STAMP)
 baseline: $(STAMP)
 	$(PY) -m contra_mode build --sizing design/bbamp_worstcase.toml --netlist cells/bbamp_worstcase.spice --gds build/gds/bbamp_worstcase.gds
 
+hand: $(STAMP)
+	$(PY) -m contra_mode.layout.bbamp design/bbamp_hand.toml build/gds/bbamp_hand.gds
+
 netlist: $(STAMP)
 	$(PY) -m contra_mode build --no-layout
 
-# The project's own layout check on every built layout: the guard rings.
-check-layout: build baseline
-	$(PY) -m contra_mode.layout.rules build/gds/bbamp.gds build/gds/bbamp_worstcase.gds
+# The project's own layout check on every built layout: the guard rings, and each box.
+check-layout: build baseline hand
+	$(PY) -m contra_mode.layout.rules build/gds/bbamp.gds build/gds/bbamp_worstcase.gds build/gds/bbamp_hand.gds
+
+# Outside CI: twelve sizings drawn around the committed one, each through DRC, LVS and the ring check.
+probe-layout: $(STAMP)
+	$(PY) scripts/layout_probe.py build/probe --count 12 --seed 5
 
 cmrr: $(STAMP)
 	$(PY) -m contra_mode cmrr --terms 3

@@ -97,7 +97,7 @@ def build(arguments):
         width, height = layout.build(arguments.sizing, arguments.gds)
     except layout.LayoutError as error:
         raise UsageError(f"{arguments.sizing}: no layout is drawn ({error})") from None
-    print(f"layout: {arguments.gds}, {width:.2f} um x {height:.2f} um = {width * height:.0f} um2")
+    print(f"layout: {arguments.gds}, {width:.3f} um x {height:.3f} um = {width * height:.1f} um2")
     return 0
 
 

@@ -1,14 +1,16 @@
 import os
+import re
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
-from contra_mode import sizing
+from contra_mode import cli, optimise, sizing
 from contra_mode.layout import bbamp, tech
 from contra_mode.netlist import PORTS
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 GOOD = (ROOT / "design/bbamp_hand.toml").read_text()  # the hand sizing, a fixed input
 
@@ -126,37 +128,55 @@ def test_interdigitated_orders():
 def test_bias_rows_share_each_device():
     design = sizing.load(ROOT / "design/bbamp.toml")
     counts = {"XM5": design.transistors["tail"].ng, "XM7": design.transistors["sink"].ng, "XM8": design.transistors["bias"].ng}
-    for rows in (1, 2):
+    for rows in (1, 2, 3, 4):
         drawn = bbamp.bias_rows(design, rows)
         assert {name: sum(row.count(name) for row in drawn) for name in counts} == counts
     upper, lower = bbamp.bias_rows(design, 2)
     assert abs(len(upper) - len(lower)) <= 1
 
 
+R7 = CASES / "sizing_r7.toml"  # the sizing of run R7, a fixed input
+
+
 @pytest.fixture(scope="module")
 def amplifier():
-    tech.load_library()
     design = sizing.load(ROOT / "design/bbamp.toml")
-    return bbamp.draw(design, 1, 2, False)[2]
+    return bbamp.least(bbamp.boxes(design, every=False)[1])
 
 
 def instances(row):
     return [instance for instance, _ in row.blocks]
 
 
-def test_pair_is_common_centroid_with_a_dummy_at_each_row_end(amplifier):
-    upper, lower = amplifier.pair
-    assert instances(upper) == [None, "XM1", "XM2", "XM2", "XM1", None]
-    assert instances(lower) == [None, "XM2", "XM1", "XM1", "XM2", None]
+def centroids(amplifier):
     centres = {}
     for row in amplifier.pair:
         for instance, block in row.blocks:
             if instance:
                 centre = (block.x + (block.left + block.right) / 2, block.y + block.height / 2)
                 centres.setdefault(instance, []).append(centre)
-    mean = {name: tuple(sum(axis) / len(points) for axis in zip(*points)) for name, points in centres.items()}
+    return centres, {name: tuple(sum(axis) / len(points) for axis in zip(*points)) for name, points in centres.items()}
+
+
+def test_pair_is_common_centroid_with_a_dummy_at_each_row_end(amplifier):
+    upper, lower = amplifier.pair
+    assert instances(upper) == [None, "XM1", "XM2", "XM2", "XM1", None]
+    assert instances(lower) == [None, "XM2", "XM1", "XM1", "XM2", None]
+    centres, mean = centroids(amplifier)
     assert len(centres["XM1"]) == len(centres["XM2"]) == 4
     assert mean["XM1"] == pytest.approx(mean["XM2"], abs=1)  # nm
+
+
+@pytest.mark.parametrize("rows", [1, 2, 3])
+def test_pair_units_stacked_in_rows_stay_common_centroid(rows):
+    # Six fingers a device: twelve drawn fingers, three a unit, in one to three PCell rows.
+    tech.load_library()
+    design = sizing.parse(GOOD.replace("[pair]\nw = 16.0\nl = 8.0\nng = 2", "[pair]\nw = 18.0\nl = 2.0\nng = 6"))
+    assert bbamp.pair_units(design) == (1.5, 3)
+    *_, drawn = bbamp.draw(design, bbamp.Plan(1, 3, rows, False, True))
+    assert [len(block.units) for _, block in drawn.pair[0].blocks[1:-1]] == [rows] * 4
+    _, mean = centroids(drawn)
+    assert mean["XM1"] == pytest.approx(mean["XM2"], abs=1)
 
 
 def test_mirror_interdigitated_and_every_row_ends_in_dummies(amplifier):
@@ -177,3 +197,162 @@ def test_dummies_are_the_size_of_their_neighbours(amplifier):
             blocks = blocks[:-1]  # the second stage, after the mirror's right dummy
         for dummy, neighbour in ((blocks[0], blocks[1]), (blocks[-1], blocks[-2])):
             assert (dummy.finger_width, dummy.length) == (neighbour.finger_width, neighbour.length)
+
+
+# FLOORPLAN
+
+def test_tracks_run_over_their_rows(amplifier):
+    for row in amplifier.every:
+        assert row.tracks
+        for track in row.tracks:
+            assert row.y + tech.LANDING // 2 <= track.y <= row.y + row.slot - tech.LANDING // 2, (row.name, track.net)
+        heights = [track.y for track in row.tracks]
+        assert all(upper - lower >= bbamp.TRACK_PITCH - tech.GRID for lower, upper in zip(heights, heights[1:]))
+
+
+def test_well_between_the_bias_rows_and_the_pair(amplifier):
+    well_bottom, _, _, well_top = amplifier.well
+    assert all(row.y + row.slot < well_bottom for row in amplifier.bias)
+    assert all(row.y > well_top for row in amplifier.pair)
+
+
+def test_bias_gates_share_a_bus_and_one_column(amplifier):
+    # IBIAS reaches its track through the first unit's gate and the diode's drain only.
+    for row in amplifier.bias:
+        first = next(block for instance, block in row.blocks if instance)
+        ends = [first.x + first.gate_x] + [block.x + block.drain_x for instance, block in row.blocks if instance == "XM8"]
+        assert row.track("IBIAS").right == max(ends)
+
+
+def test_capacitor_lies_inside_the_ring_and_fed_from_an_output_track(built):
+    layout, *_ = built
+    top = layout.top_cell()
+    mim = db.Region(top.begin_shapes_rec(layout.layer(36, 0)))
+    via4 = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Via4"])))
+    metal5 = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal5"]))).merged()
+    inner, box = top.bbox().enlarged(-2000, -2000), mim.bbox()
+    assert mim.count() == 1 and inner.contains(box.p1) and inner.contains(box.p2)
+    assert not via4.is_empty() and (via4 - metal5).is_empty() and (via4 & mim).is_empty()
+
+
+def test_committed_sizing_of_run_r7_fits_in_2000_um2(tmp_path):
+    width, height = bbamp.build(R7, tmp_path / "r7.gds")
+    assert width * height <= 2000
+
+
+def test_every_plan_draws_no_smaller_than_its_bound_and_the_pruned_search_finds_the_least():
+    design = sizing.load(R7)
+    _, every = bbamp.boxes(design)
+    drawn = [row for row in every if row[1]]
+    assert len(drawn) > 100
+    for plan, box, _, amplifier in drawn:
+        assert amplifier.arrange_bound.area() <= amplifier.canvas.cell.bbox().area(), plan
+    _, pruned = bbamp.boxes(design, every=False)
+    assert len([row for row in pruned if row[1]]) < len(drawn)
+    assert bbamp.least(pruned).plan == bbamp.least(every).plan
+
+
+def fake(area, cost):
+    side = area ** 0.5
+    cell = SimpleNamespace(dbbox=lambda: db.DBox(0, 0, side, side))
+    return (None, True, "", SimpleNamespace(canvas=SimpleNamespace(cell=cell), plate_cost=cost, plan=(area, cost)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_box_first_then_least_plate_cover(order):
+    assert bbamp.least([fake(1600, 9.0), fake(1600, 4.0)][::order]).plan == (1600, 4.0)
+    assert bbamp.least([fake(1600, 9.0), fake(1700, 1.0)][::order]).plan == (1600, 9.0)
+
+
+def plate_problem(wire):
+    """A stand-in amplifier with one output track, one other track and a plate of 6.2 um a side (5 um of MIM)."""
+    out = bbamp.Track("OUT", 4000, 0, 100000)
+    other = bbamp.Track("IBIAS", 5000, *wire)
+    return SimpleNamespace(every=[SimpleNamespace(tracks=[out, other])], columns=[], rows_top=10000)
+
+
+@pytest.mark.parametrize("wire,placed", [((40000, 46000), "left"), ((2000, 8000), "rightmost")])
+def test_plate_placed_off_the_other_nets_wiring(wire, placed):
+    problem = plate_problem(wire)
+    x, y = bbamp.Amplifier._over(problem, 40000, 1600, 5000, 5000)
+    assert y == 2200
+    assert (x == 40000) == (placed == "rightmost")
+    assert problem.plate_cost == 0
+
+
+def test_plate_cover_against_a_hand_calculation():
+    # The other track crosses every place: 6.2 um of plate over a track 0.24 um wide is 1.488 um2.
+    problem = plate_problem((0, 100000))
+    bbamp.Amplifier._over(problem, 40000, 1600, 5000, 5000)
+    assert problem.plate_cost == pytest.approx(6.2 * 0.24, abs=1e-6)
+
+
+def test_plate_with_no_output_track_beneath_is_refused():
+    problem = plate_problem((0, 100000))
+    problem.every[0].tracks[0].y = 20000
+    with pytest.raises(bbamp.LayoutError, match="output track"):
+        bbamp.Amplifier._over(problem, 40000, 1600, 5000, 5000)
+
+
+def test_plan_with_an_empty_bias_row_is_refused():
+    tech.load_library()
+    design = sizing.load(R7)
+    empty = next(count for count in range(1, 13) if not all(bbamp.bias_rows(design, count)))
+    assert empty not in {plan.bias_rows for plan in bbamp.plans(design)}
+    with pytest.raises(bbamp.LayoutError, match="empty"):
+        bbamp.draw(design, bbamp.Plan(1, empty, 1, False, True))
+
+
+@pytest.mark.parametrize("text", ["1,3,1,flat,over", "2,4,2,turned,beside"])
+def test_plan_written_and_read(text):
+    assert str(bbamp.Plan.parse(text)) == text
+
+
+@pytest.mark.parametrize("text", ["1,3,flat,over", "0,3,1,flat,over", "1,3,1,round,over", "1,3,1,flat,under", "a,3,1,flat,over"])
+def test_plan_garbled_is_refused(text, tmp_path, capsys):
+    with pytest.raises(bbamp.LayoutError, match="SECOND,BIAS,PAIR"):
+        bbamp.Plan.parse(text)
+    assert bbamp.main([str(R7), str(tmp_path / "x.gds"), "--plan", text]) == 2
+    assert "SECOND,BIAS,PAIR" in capsys.readouterr().err
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_plan_given_is_drawn(tmp_path, capsys):
+    assert bbamp.main([str(R7), str(tmp_path / "beside.gds"), "--plan", "1,3,1,flat,beside"]) == 0
+    beside = read_box(tmp_path / "beside.gds")
+    assert f"{beside.width():.2f} um x {beside.height():.2f} um" in capsys.readouterr().out
+    width, height = bbamp.build(R7, tmp_path / "least.gds")
+    assert beside.area() > width * height
+
+
+def read_box(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    assert len(layout.top_cells()) == 1 and layout.top_cell().name == "bbamp"
+    return layout.top_cell().dbbox()
+
+
+@pytest.mark.parametrize("name", ["design/bbamp.toml", "design/bbamp_hand.toml"])
+def test_box_printed_by_build_equals_the_gds_read_back(name, tmp_path, capsys):
+    gds = tmp_path / "out.gds"
+    assert cli.main(["build", "--sizing", str(ROOT / name), "--netlist", str(tmp_path / "out.spice"), "--gds", str(gds)]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("layout:"))
+    width, height, area = (float(value) for value in re.findall(r"([0-9.]+) um2?", line.split(",", 1)[1]))
+    box = read_box(gds)
+    assert (width, height) == (pytest.approx(box.width(), abs=1e-3), pytest.approx(box.height(), abs=1e-3))
+    assert area == pytest.approx(box.area(), abs=0.05)
+
+
+def test_sizing_at_the_upper_counts_of_pair_and_sink_builds(tmp_path):
+    # The sizing of run R7 with the optimiser's greatest pair and sink counts, its second stage grown with the sink.
+    start = sizing.load(R7)
+    x = optimise.vector_of(start)
+    x[optimise.NAMES.index("pair.ng")] = 16
+    x[optimise.NAMES.index("sink.ng")] = 32
+    path = tmp_path / "upper.toml"
+    path.write_text(optimise.sizing_text(optimise.snap(x), start.rz.w))
+    design = sizing.load(path)
+    assert (design.transistors["pair"].ng, design.transistors["sink"].ng) == (16, 32)
+    width, height = bbamp.build(path, tmp_path / "upper.gds")
+    print(f"upper counts: {width:.2f} um x {height:.2f} um = {width * height:.1f} um2 for {design.active_area:.1f} um2 active")
+    assert width * height <= 6000

@@ -31,6 +31,12 @@ def test_clean_ring_passes(drawn, capsys):
     assert "well ring: not checked, since the layout has no PMOS transistor" in capsys.readouterr().out
 
 
+def test_box_printed_against_a_hand_calculation(drawn, capsys):
+    # Ten squares of 1 um a side, each with pSD 0.03 um beyond it: 10.06 um by 10.06 um.
+    assert rules.main([str(drawn["clean"])]) == 0
+    assert f"box: 10.060 um x 10.060 um = {10.06 * 10.06:.1f} um2" in capsys.readouterr().out.splitlines()
+
+
 def test_least_distance_against_a_hand_calculation(drawn):
     # The ring's inner edges lie at 1 um and 9 um, the device's active spans 3.5 um to 5.5 um by 4.5 um to 5.5 um:
     # min(3.5 - 1, 9 - 5.5, 4.5 - 1, 9 - 5.5) = 2.5 um, on the device's left edge, whose middle is (3.5, 5.0).

@@ -8,33 +8,65 @@ import klayout.db as db
 
 from .. import netlist, sizing
 from . import tech
-from .mos import Block, split
+from .mos import GATE_METAL_INSET, POLY_BAR, Block, split
 from .tech import COLUMN, LANDING, nm, snap
 
 ROLES = {row[0]: row[1] for row in netlist.CONNECTIONS}
 SUPPLIES = ("VDD", "VSS")
 LABELLED = ("stage1", "mirror")
 PAIR_ROWS = ("ABBA", "BAAB")  # XM1 is A, XM2 is B; the second row crosses the first
+TRACK_ORDER = ("mirror", "INN", "tail", "OUT", "IBIAS", "INP", "stage1")  # bottom up; stage1 and mirror kept apart
+LINK_ORDER = ("OUT", "INN", "IBIAS", "INP", "mirror", "tail", "stage1")  # from the left; neighbours share little height
 
 TRACK_PITCH = 520
-CHANNEL_MARGIN = 320
+LINK_PITCH = 500
 TAP = 1.0  # um, the width of every tap strip; an ntap1 narrower than this breaks NBL.a
 TAP_GAP = 450  # a row's landings to a tap strip
+ROW_GAP = 400  # two rows with no tap rail between them
 WELL_TAP = 240  # NWell beyond an ntap1's active, from the PCell
 WELL_GAP = 600  # NWell to an active outside it
-COLUMN_CLEARANCE = 500
 RESISTOR_GAP = 820  # rppd to rppd: SalBlock reaches 0.2 um beyond the body and needs 0.42 um space
 RESISTOR_HEAD = 280  # body end to head centre
+RESISTOR_CLEARANCE = 900  # a tap rail's end to the resistor column
 BLOCK_GAP = 600
 RAIL_GAP = 300  # a tap rail's active to the ring's, so that their contacts keep apart; Metal1 joins them
 RING_GAP = 600  # the resistor, the capacitor and the n-well ring to the substrate ring
+MIM_SPACE = 600  # MIM.e, TopMetal1 beside the capacitor to its MIM
+TOP_METAL_SPACE = 1640  # TM1.b
 LEAST_FINGER = 0.15  # um, the PCell's
-LEAST_CAPACITOR = 5.0  # um a side; under about 3.5 um the comp tap and the output feed no longer fit beside each other
+LEAST_CAPACITOR = 5.0  # um a side
 PAIR_ROUNDING = 0.005  # a split pair finger may round its total width by this share at most; LVS allows 1 %
+SECOND_ROWS = 8  # most PCell rows of the second stage
+BIAS_ROWS = 12  # most rows of the bias array
+PLATE_STEPS = 12  # places tried across and up for a capacitor over the rows
+PAIR_ROWS_MOST = 4  # most PCell rows of a pair unit
 
 
 class LayoutError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Plan:
+    second_rows: int  # PCell rows of the second stage's block
+    bias_rows: int  # rows of the tail, sink and diode array
+    pair_rows: int  # PCell rows of each unit of the input pair
+    turned: bool  # the capacitor's w runs up
+    over: bool  # the capacitor over the device rows, else right of every row
+
+    def __str__(self):
+        return (f"{self.second_rows},{self.bias_rows},{self.pair_rows},{'turned' if self.turned else 'flat'},"
+                f"{'over' if self.over else 'beside'}")
+
+    @classmethod
+    def parse(cls, text):
+        """A plan written as its string, such as 1,3,1,flat,over."""
+        fields = text.split(",")
+        if len(fields) != 5 or not all(field.isdigit() and int(field) > 0 for field in fields[:3]) \
+                or fields[3] not in ("flat", "turned") or fields[4] not in ("over", "beside"):
+            raise LayoutError("a plan is written as SECOND,BIAS,PAIR,flat|turned,over|beside (such as 1,3,1,flat,over), "
+                              f"not {text!r}")
+        return cls(int(fields[0]), int(fields[1]), int(fields[2]), fields[3] == "turned", fields[4] == "over")
 
 
 def fitted(length):
@@ -103,6 +135,8 @@ def bias_rows(design, rows):
 
 @dataclass
 class Track:
+    """A Metal4 line over its row."""
+
     net: str
     y: int = 0
     left: int = None
@@ -115,24 +149,42 @@ class Track:
 
 @dataclass
 class Row:
-    """Blocks side by side. Signal columns go to the row's own tracks, supply and dummy columns to its rail."""
+    """Blocks side by side with their tracks over them. Signal columns go to the row's tracks, supply and dummy
+    columns to its rail."""
 
     name: str
     blocks: list  # (instance or None for a dummy, Block)
     supply: str
     tracks: list = field(default_factory=list)
     y: int = 0
+    slot: int = 0  # the row's height with its tracks
     rail: int = 0  # y of the rail's middle
 
     @property
     def height(self):
         return max(block.height for _, block in self.blocks)
 
+    @property
+    def right(self):
+        return max(block.x + block.right for _, block in self.blocks)
+
+    def track(self, net):
+        return next(track for track in self.tracks if track.net == net)
+
+    def place(self, y):
+        """Sets the bottom at y and spreads the tracks evenly over the row, the outer two at its edges, since the
+        coupling between neighbours falls with their space."""
+        span = (len(self.tracks) - 1) * TRACK_PITCH + LANDING
+        self.y, self.slot = y, max(self.height, span)
+        room = self.slot - LANDING
+        for index, track in enumerate(self.tracks):
+            share = room * index // (len(self.tracks) - 1) if len(self.tracks) > 1 else room // 2
+            track.y = snap(y + LANDING // 2 + share, up=False)
+
 
 class Amplifier:
-    def __init__(self, design, canvas, xm6_rows, bias_row_count, turned=False):
-        self.design, self.canvas = design, canvas
-        self.xm6_rows, self.bias_row_count, self.turned = xm6_rows, bias_row_count, turned
+    def __init__(self, design, canvas, plan):
+        self.design, self.canvas, self.plan = design, canvas, plan
         self.connections = {row[0]: dict(zip("DGSB", row[2:])) for row in netlist.CONNECTIONS}
 
     # ROWS
@@ -153,159 +205,188 @@ class Amplifier:
         pmos = self._with_dummies(pmos, "pmos")
         second = design.transistors["second"]
         pmos.append(("XM6", Block("XM6", "pmos", second.w / second.ng, second.l,
-                                  split(second.ng, self.xm6_rows)).build(self.canvas)))
+                                  split(second.ng, self.plan.second_rows)).build(self.canvas)))
         pair_finger, pair_fingers = pair_units(design)
         pair_length = design.transistors["pair"].l
         pairs = []
         for pattern in PAIR_ROWS:
-            units = [({"A": "XM1", "B": "XM2"}[letter], self._unit(letter, "nmos", pair_finger, pair_length, pair_fingers))
+            units = [({"A": "XM1", "B": "XM2"}[letter], Block(letter, "nmos", pair_finger, pair_length,
+                                                              split(pair_fingers, self.plan.pair_rows)).build(self.canvas))
                      for letter in pattern]
             pairs.append(self._with_dummies(units, "nmos"))
-        biases = []
-        for names in bias_rows(design, self.bias_row_count):
+        self.pmos = Row("pmos", pmos, supply="VDD")
+        self.pair = [Row("pair upper", pairs[0], supply="VSS"), Row("pair lower", pairs[1], supply="VSS")]
+        self.bias = []
+        for index, names in enumerate(bias_rows(design, self.plan.bias_rows)):
+            if not names:
+                raise LayoutError(f"the bias array's {len(self.bias) + 1}th of {self.plan.bias_rows} rows is empty")
             units = []
             for name in names:
                 transistor = design.transistors[ROLES[name]]
                 units.append((name, self._unit(name, "nmos", finger_nm(transistor.w / transistor.ng) / 1000, transistor.l)))
-            biases.append(self._with_dummies(units, "nmos"))
-        self.pmos = Row("pmos", pmos, supply="VDD")
-        self.pair = [Row("pair upper", pairs[0], supply="VSS"), Row("pair lower", pairs[1], supply="VSS")]
-        self.bias = [Row("bias upper", biases[0], supply="VSS")]
-        if len(biases) > 1:
-            self.bias.append(Row("bias lower", biases[1], supply="VSS"))
-        for row in [self.pmos] + self.pair + self.bias:
+            self.bias.append(Row(f"bias {index + 1}", self._with_dummies(units, "nmos"), supply="VSS"))
+        for row in self.every:
             nets = {self.connections[instance][terminal] for instance, _ in row.blocks if instance for terminal in "GDS"}
-            row.tracks = [Track(net) for net in sorted(nets - set(SUPPLIES), key=lambda net: (net != "OUT", net))]
+            row.tracks = [Track(net) for net in sorted(nets - set(SUPPLIES), key=TRACK_ORDER.index)]
+
+    @property
+    def every(self):
+        return [self.pmos] + self.pair + self.bias
 
     # DRAWING
 
-    def draw(self):
+    def arrange(self):
+        """Builds the rows and sets every place that the plan fixes before drawing. Returns a box in nm that the
+        drawn layout can't be smaller than, so that a plan can be passed over unseen."""
         self.rows()
-        canvas = self.canvas
         tap = nm(TAP)
 
-        def channel(y, tracks):
-            y += CHANNEL_MARGIN
-            for track in tracks:
-                track.y = y + COLUMN // 2
-                y += TRACK_PITCH
-            return y + CHANNEL_MARGIN - (TRACK_PITCH - COLUMN)
-
-        # vertical plan, from the bottom
-        y = tap
-        lower_bias = self.bias[1] if len(self.bias) > 1 else None
-        if lower_bias:
-            y = max(channel(y, lower_bias.tracks), tap + TAP_GAP)
-            lower_bias.y = y
-            y += lower_bias.height + TAP_GAP
-            bias_rail = y
-            y += tap + TAP_GAP
-        else:
-            bias_rail = 0
-            y += TAP_GAP
-        for row in self.bias:
-            row.rail = bias_rail + tap // 2
-        upper_bias = self.bias[0]
-        upper_bias.y = y
-        y = channel(y + upper_bias.height, upper_bias.tracks + self.pair[1].tracks)
-        self.pair[1].y = y
-        y += self.pair[1].height + TAP_GAP
-        pair_rail = y
-        y += tap + TAP_GAP
-        for row in self.pair:
-            row.rail = pair_rail + tap // 2
-        self.pair[0].y = y
-        y = channel(y + self.pair[0].height, self.pair[0].tracks + self.pmos.tracks)
+        # vertical plan, from the bottom: the bias rows, the PMOS row in its well, the pair; two rows share a tap
+        # rail, and an odd lowest bias row takes the substrate ring for its rail. The well in the middle keeps the
+        # links of the output, stage1 and mirror short.
+        self.rails = []
+        rising = list(reversed(self.bias))
+        y, gap = tap, TAP_GAP
+        if len(rising) % 2:
+            lone = rising.pop(0)
+            lone.place(y + TAP_GAP)
+            lone.rail = tap // 2
+            y, gap = lone.y + lone.slot, ROW_GAP
+        for lower, upper in [rising[index:index + 2] for index in range(0, len(rising), 2)]:
+            y = self._tier(lower, upper, y + gap)
+            gap = ROW_GAP
         well_bottom = y + WELL_GAP
         ring_bottom = well_bottom + WELL_TAP
-        self.pmos.y = ring_bottom + tap + TAP_GAP
-        ring_top = self.pmos.y + self.pmos.height + TAP_GAP
+        self.pmos.place(ring_bottom + tap + TAP_GAP)
+        ring_top = ring_bottom + 2 * tap + fitted(self.pmos.y + self.pmos.slot + TAP_GAP - ring_bottom - tap)
+        well_top = ring_top + WELL_TAP
+        self.resistor_floor = well_top + WELL_GAP
+        y = self._tier(self.pair[1], self.pair[0], well_top + WELL_GAP)
+        self.rows_top = y + TAP_GAP
+        self.well = (well_bottom, ring_bottom, ring_top, well_top)
 
         # links at the left, then the rows
         linked = {}
-        for row in self.pair + self.bias + [self.pmos]:
+        for row in self.every:
             for track in row.tracks:
-                if track.net != "OUT":
-                    linked.setdefault(track.net, []).append(track)
-        linked = {net: tracks for net, tracks in sorted(linked.items()) if len(tracks) > 1}
-        link_x = {net: tap + COLUMN_CLEARANCE + index * COLUMN_CLEARANCE for index, net in enumerate(linked)}
-        start = snap(tap + COLUMN_CLEARANCE * (len(linked) + 1) + LANDING)
-        start = max(start, tap + RING_GAP + WELL_TAP + tap + TAP_GAP)
-        for row in [self.pmos] + self.pair + self.bias:
+                linked.setdefault(track.net, []).append(track)
+        self.linked = {net: linked[net] for net in LINK_ORDER if len(linked.get(net, [])) > 1}
+        self.start = snap(tap + LINK_PITCH * (len(self.linked) + 1) + LANDING)
+        self.start = max(self.start, tap + RING_GAP + WELL_TAP + tap + TAP_GAP)
+        widest = max(sum(block.width for _, block in row.blocks) + BLOCK_GAP * (len(row.blocks) - 1) for row in self.every)
+        self.arrange_bound = db.Box(0, 0, self.start + widest + RING_GAP + tap, self.rows_top + tap)
+        return self.arrange_bound
+
+    def draw(self):
+        canvas = self.canvas
+        tap = nm(TAP)
+        self.columns = []  # (net, Metal3 box)
+        start = self.start
+        well_bottom, ring_bottom, ring_top, well_top = self.well
+        for row in self.every:
             x = start
             for _, block in row.blocks:
                 block.draw(canvas, x, row.y)
                 x += block.width + BLOCK_GAP
-        rights = [block.x + block.right for row in [self.pmos] + self.pair + self.bias for _, block in row.blocks]
 
         # the n-well ring and its well; the PMOS row's supply columns go up to its top
         pmos_left = start - TAP_GAP - tap
-        pmos_right = snap(max(block.x + block.right for _, block in self.pmos.blocks) + TAP_GAP)
-        self.n_ring = self._ring("ntap1", pmos_left, ring_bottom, pmos_right + tap, ring_top + tap)
+        pmos_right = snap(self.pmos.right + TAP_GAP)
+        self.n_ring = self._ring("ntap1", pmos_left, ring_bottom, pmos_right + tap, ring_top)
         self.pmos.rail = self.n_ring[3] - tap // 2
-        well_top = self.n_ring[3] + WELL_TAP
         canvas.box("NWell", pmos_left - WELL_TAP, well_bottom, self.n_ring[2] + WELL_TAP, well_top)
-        rights.append(self.n_ring[2])
 
-        # columns
-        for row in [self.pmos] + self.pair + self.bias:
+        # columns to the tracks and rails, and the links
+        for row in self.every:
+            bussed = self._gate_bus(row)
             for instance, block in row.blocks:
                 for terminal in "GDS":
                     net = self.connections[instance][terminal] if instance else row.supply
                     x, ys = block.column(terminal)
                     if net in SUPPLIES:
-                        self._column(x, ys, row.rail)
+                        self._column(x, ys, row.rail, net)
                         canvas.stack("Metal1", "Metal3", x, row.rail)
                         continue
-                    track = next(track for track in row.tracks if track.net == net)
-                    self._column(x, ys, track.y)
-                    self._cut("Via2", x, track.y)
+                    if terminal == "G" and block in bussed[1:]:
+                        continue
+                    track = row.track(net)
+                    self._column(x, ys, track.y, net)
+                    self._cut("Via3", x, track.y)
                     track.reach(x)
-        for net, tracks in linked.items():
-            x = link_x[net]
-            self._column(x, [track.y for track in tracks], tracks[0].y)
+        for index, (net, tracks) in enumerate(self.linked.items()):
+            x = tap + LINK_PITCH * (index + 1)
+            self._column(x, [track.y for track in tracks], tracks[0].y, net)
             for track in tracks:
-                self._cut("Via2", x, track.y)
+                self._cut("Via3", x, track.y)
                 track.reach(x)
 
-        # the output trunk, the resistor and the capacitor
-        self.trunk = snap(max(rights) + COLUMN_CLEARANCE + COLUMN)
+        # the resistor in a column right of the pair, above the well; the capacitor on the floor, over the rows left
+        # of the resistor's comp end or right of every row
+        rail_end = snap(max(row.right for row in self.pair) + 400)
         floor = tap + RING_GAP
-        outs = [track for row in [self.pmos] + self.bias for track in row.tracks if track.net == "OUT"]
-        for track in outs:
-            track.reach(self.trunk)
-            self._cut("Via2", self.trunk, track.y)
-        stage1 = next(track for track in self.pmos.tracks if track.net == "stage1")
-        comp_y, resistor_right = self._resistor(self.trunk + COLUMN_CLEARANCE + 400, stage1, floor)
-        out_y, capacitor = self._capacitor(resistor_right, comp_y, floor)
-        self._column(self.trunk, [track.y for track in outs], out_y)
+        stage1 = self.pair[0].track("stage1")
+        bars, bar = self._bars(stage1, self.resistor_floor)
+        x = snap(rail_end + RESISTOR_CLEARANCE)
+        if self.plan.over:
+            # the capacitor's plate must not reach past the ring at the left
+            width, _ = self._capacitor_sides()
+            comp_offset = (bars - 1) * (nm(self.design.rz.w) + RESISTOR_GAP) + nm(self.design.rz.w) // 2
+            x = max(x, snap(floor + tech.MIM_MARGIN + width + TOP_METAL_SPACE + tech.TOP_METAL_WIDTH // 2 - comp_offset))
+        resistor = self._resistor(x, stage1, bars, bar)
+        plate = self._capacitor(floor)
 
-        # the substrate ring, and a tap rail inside each NMOS tier
-        right = snap(max(capacitor.right, resistor_right, self.trunk + LANDING) + RING_GAP)
-        top = snap(max(well_top + WELL_GAP, capacitor.top + RING_GAP, stage1.y + 2000))
-        if capacitor.bottom < floor:
-            raise LayoutError("the capacitor reaches below the substrate ring")
+        # the substrate ring, and the tap rails
+        rail_ends = [snap(max(row.right for row in rows) + 400) for _, rows in self.rails]
+        right = snap(max([self.n_ring[2], resistor.right, plate.right] + rail_ends + [row.right for row in self.bias]) + RING_GAP)
+        top = snap(max(self.rows_top, plate.top + RING_GAP, resistor.top + RING_GAP))
         self.p_ring = self._ring("ptap1", 0, 0, right + tap, top + tap)
-        rails = [pair_rail] + ([bias_rail] if lower_bias else [])
-        for rail, rows in zip(rails, (self.pair, self.bias)):
-            end = snap(max(block.x + block.right for row in rows for _, block in row.blocks) + 400)
-            end = min(end, self.trunk - COLUMN_CLEARANCE)
+        for (rail, rows), end in zip(self.rails, rail_ends):
             self._strip("ptap1", tap + RAIL_GAP, rail, end - tap - RAIL_GAP, horizontal=True)
             canvas.box("pSD", tap - 30, rail - 30, tap + RAIL_GAP + 30, rail + tap + 30)  # no pSD gap under pSD.b
             canvas.box("Metal1", 80, rail + 80, end - 80, rail + tap - 80)
 
         # tracks and their names
         named = set()
-        for row in [self.pmos] + self.pair + self.bias:
+        least = snap(tech.METAL_AREA / COLUMN) - LANDING
+        for row in self.every:
             for track in row.tracks:
                 if track.left is None:
                     continue
-                canvas.box("Metal2", track.left - LANDING // 2, track.y - COLUMN // 2, track.right + LANDING // 2, track.y + COLUMN // 2)
+                if track.right - track.left < least:
+                    track.reach(track.left + least)
+                canvas.box("Metal4", track.left - LANDING // 2, track.y - COLUMN // 2, track.right + LANDING // 2, track.y + COLUMN // 2)
                 if (track.net in netlist.PORTS or track.net in LABELLED) and track.net not in named:
-                    canvas.label("Metal2", track.net, track.left, track.y, port=track.net in netlist.PORTS)
+                    canvas.label("Metal4", track.net, track.left, track.y, port=track.net in netlist.PORTS)
                     named.add(track.net)
         canvas.label("Metal1", "VDD", pmos_left + tap // 2, (self.n_ring[1] + self.n_ring[3]) // 2, port=True)
         canvas.label("Metal1", "VSS", tap // 2, self.p_ring[3] // 2, port=True)
+
+    def _tier(self, lower, upper, y):
+        """Two rows about a tap rail, from y up; returns the top."""
+        tap = nm(TAP)
+        lower.place(y)
+        rail = lower.y + lower.slot + TAP_GAP
+        upper.place(rail + tap + TAP_GAP)
+        lower.rail = upper.rail = rail + tap // 2
+        self.rails.append((rail, (lower, upper)))
+        return upper.y + upper.slot
+
+    def _gate_bus(self, row):
+        """Where every unit of a row has its gate on one net at one height, a Metal1 bus along the gate bars joins
+        them and only the first goes up to the track, which keeps that net's track off the row. Returns the blocks
+        on the bus."""
+        blocks = [block for instance, block in row.blocks if instance]
+        nets = {self.connections[instance]["G"] for instance, _ in row.blocks if instance}
+        if len(blocks) < 2 or len(nets) > 1 or any(len(block.units) > 1 for block in blocks):
+            return []
+        heights = {block.y + block.units[0].y + block.units[0].gate_y for block in blocks}
+        if len(heights) > 1:
+            return []
+        bar = heights.pop()
+        first, last = blocks[0], blocks[-1]
+        self.canvas.box("Metal1", first.x + first.gate_x - LANDING // 2, bar + GATE_METAL_INSET,
+                        last.x + last.gate_x, bar + POLY_BAR - GATE_METAL_INSET)
+        return blocks
 
     def _ring(self, name, left, bottom, right, top):
         """A closed ring of tap strips one tap wide, its Metal1 drawn whole over the joints. The right and top
@@ -332,24 +413,34 @@ class Amplifier:
             self.canvas.place(device, x, y)
         return device
 
-    def _column(self, x, ys, target):
-        self.canvas.box("Metal3", x - COLUMN // 2, min(ys + [target]) - LANDING // 2, x + COLUMN // 2, max(ys + [target]) + LANDING // 2)
+    def _column(self, x, ys, target, net):
+        box = db.Box(x - COLUMN // 2, min(ys + [target]) - LANDING // 2, x + COLUMN // 2, max(ys + [target]) + LANDING // 2)
+        self.canvas.box("Metal3", box.left, box.bottom, box.right, box.top)
+        self.columns.append((net, box))
 
     def _cut(self, layer, x, y):
         self.canvas.centred(layer, x, y, tech.CUT, tech.CUT)
 
-    def _resistor(self, x, stage1, floor):
-        """The rppd as equal bars in series, hanging from the stage1 track. Returns the comp end's y and the right edge."""
-        resistor = self.design.rz
-        width, length = nm(resistor.w), nm(resistor.l)
+    # PASSIVES
+
+    def _bars(self, stage1, floor):
+        """(count, length in nm) of the resistor's equal bars, which hang from the stage1 track to the floor."""
+        length = nm(self.design.rz.l)
         room = stage1.y - RESISTOR_HEAD - floor - 1000
         fewest = max(1, math.ceil(length / max(room, 2000)))
         bars = next((count for count in range(fewest, fewest + 50) if length % (10 * count) == 0), 1)
         bar = length // bars
+        if stage1.y - 2 * RESISTOR_HEAD - bar - 300 < floor:
+            raise LayoutError(f"the resistor's bars of {bar / 1000:g} um reach below the substrate ring")
+        return bars, bar
+
+    def _resistor(self, x, stage1, bars, bar):
+        """The rppd as equal bars in series, hanging from the stage1 track. Returns the box of the bars with their
+        implants; the comp end's place is kept in self.comp."""
+        resistor = self.design.rz
+        width = nm(resistor.w)
         device = self.canvas.pcell("rppd", w=tech.microns(resistor.w), l=tech.microns(bar / 1000), b=0)
         origin_y = stage1.y - RESISTOR_HEAD - bar
-        if origin_y - RESISTOR_HEAD - 300 < floor:
-            raise LayoutError(f"the resistor's bars of {bar / 1000:g} um reach below the substrate ring")
         heads = (origin_y - RESISTOR_HEAD, origin_y + bar + RESISTOR_HEAD)
         pitch = width + RESISTOR_GAP
         for index in range(bars):
@@ -358,65 +449,118 @@ class Amplifier:
                 joint = heads[index % 2 == 0]
                 self.canvas.box("Metal1", x + (index - 1) * pitch + 20, joint - 150, x + index * pitch + width - 20, joint + 150)
         centre = x + width // 2
-        self._cut("Via1", centre, stage1.y)
+        self.canvas.stack("Metal1", "Metal4", centre, stage1.y)
         stage1.reach(centre)
-        end = heads[bars % 2 == 0]
-        end_x = x + (bars - 1) * pitch + width // 2
-        self._cut("Via1", end_x, end)
-        self.comp = (end_x, end)
-        return end, x + (bars - 1) * pitch + width + 200
+        self.comp = (x + (bars - 1) * pitch + width // 2, heads[bars % 2 == 0])
+        return device.bbox().moved(x, origin_y) + device.bbox().moved(x + (bars - 1) * pitch, origin_y)
 
-    def _capacitor(self, x, comp_y, floor):
-        """The cmim right of the resistor, its top plate tapped at comp_y. Returns the y of the output's Metal4
-        feed and the capacitor's box."""
-        canvas = self.canvas
+    def _capacitor_sides(self):
+        """(across, up) of the MIM in nm."""
         capacitor = self.design.cc
-        across, up = (capacitor.l, capacitor.w) if self.turned else (capacitor.w, capacitor.l)
-        device = canvas.pcell("cmim", w=tech.microns(across), l=tech.microns(up))
-        island = x + 1200
-        plate_left = snap(island + 310 + tech.METAL_SPACE + 100)
-        mim_x = plate_left + tech.MIM_MARGIN
-        height = nm(up)
+        across, up = (capacitor.l, capacitor.w) if self.plan.turned else (capacitor.w, capacitor.l)
+        return nm(across), nm(up)
+
+    def _capacitor(self, floor):
+        """The cmim on the floor, left of the comp end over the rows or right of it, its top plate strapped to the comp
+        end on TopMetal1 and its bottom plate fed from the output's tracks through Via4 in its margin. Returns the box
+        of its bottom plate."""
+        canvas = self.canvas
+        across, up = self._capacitor_sides()
+        device = canvas.pcell("cmim", w=tech.microns(across / 1000), l=tech.microns(up / 1000))
         half = tech.TOP_METAL_WIDTH // 2
-        top_metal = tech.shapes(canvas.layout, device, "TopMetal1")[0]
-        low = comp_y - top_metal.top + half + 200
-        high = comp_y - top_metal.bottom - half - 200
-        if high < low:
-            raise LayoutError(f"the capacitor is too small ({capacitor.w} x {capacitor.l} um) for a TopMetal1 tap")
-        mim_y = min(max(floor + tech.MIM_MARGIN, low), high)
+        comp_x, comp_y = self.comp
+        # The comp end's TopMetal1 keeps TM1.b's space from the top plate, so that the strap makes no notch.
+        inset = canvas.shapes(device, "TopMetal1")[0].left
+        space = max(MIM_SPACE, TOP_METAL_SPACE - inset)
+        if self.plan.over:
+            mim_x, mim_y = self._over(comp_x - half - space - across, floor, across, up)
+        else:
+            beyond = max(self.n_ring[2], max(row.right for row in self.every) + 400) + RING_GAP + tech.MIM_MARGIN
+            mim_x, mim_y = snap(max(comp_x + half + space, beyond)), floor + tech.MIM_MARGIN
+            self.plate_cost = 0
         transform = canvas.place(device, mim_x, mim_y)
+        plate = device.bbox().transformed(transform)
+        top_metal = canvas.shapes(device, "TopMetal1")[0].transformed(transform)
 
-        # comp: resistor end up to the top plate
-        end_x, end_y = self.comp
-        canvas.box("Metal2", end_x - LANDING // 2, end_y - COLUMN // 2, island + LANDING // 2, end_y + COLUMN // 2)
-        canvas.stack("Metal2", "TopMetal1", island, end_y)
-        canvas.box("TopMetal1", island - half, end_y - half, mim_x + top_metal.left + half, end_y + half)
+        # comp: the resistor's end up to TopMetal1, down or up to the top plate's height and into it
+        strap_y = min(max(comp_y, top_metal.bottom + half + 200), top_metal.top - half - 200)
+        canvas.stack("Metal1", "TopMetal1", comp_x, comp_y)
+        canvas.box("TopMetal1", comp_x - half, min(comp_y, strap_y) - half, comp_x + half, max(comp_y, strap_y) + half)
+        edge = top_metal.right - half if self.plan.over else top_metal.left + half
+        canvas.box("TopMetal1", comp_x, strap_y - half, edge, strap_y + half)
 
-        # output: Metal4 from the trunk into the bottom plate's margin
-        feeds = [mim_y + height // 2, mim_y + 400, mim_y + height - 400]
-        out_y = max(feeds, key=lambda y: min(abs(y - end_y), 2500))
-        if abs(out_y - end_y) < 1500:
-            raise LayoutError("no room on the capacitor for the output feed beside the comp tap")
-        canvas.box("Metal4", self.trunk - LANDING // 2, out_y - 150, plate_left + tech.MIM_MARGIN // 2 + LANDING // 2, out_y + 150)
-        canvas.cut("Metal4", plate_left + tech.MIM_MARGIN // 2, out_y)
-        canvas.cut("Metal3", self.trunk, out_y)
-        return out_y, device.bbox().transformed(transform)
+        # output: Via4 from each output track that crosses the plate's margin
+        margins = [plate.left + tech.MIM_MARGIN // 2, plate.right - tech.MIM_MARGIN // 2]
+        if not self.plan.over:
+            margins = margins[:1]
+        fed = 0
+        for row in self.every:
+            for track in row.tracks:
+                if track.net != "OUT" or not plate.bottom + 300 <= track.y <= plate.top - 300:
+                    continue
+                for x in margins:
+                    self._cut("Via4", x, track.y)
+                    track.reach(x)
+                    fed += 1
+        if not fed:
+            raise LayoutError("no output track crosses the capacitor's plate")
+        return plate
+
+    def _over(self, rightmost, floor, across, up):
+        """(x, y) of the MIM over the rows where its plate covers the least wiring of other nets than the output, as
+        the overlap with their Metal4 tracks and a third of that with their Metal3 columns (the kit's plate-to-Metal4
+        and plate-to-Metal3 capacitance per area are 67 and 23 aF/um2). The plate keeps inside the box that the rows
+        set and crosses an output track, through which it is fed."""
+        margin = tech.MIM_MARGIN
+        wires = [(track.net, db.Box(track.left - LANDING // 2, track.y - COLUMN // 2, track.right + LANDING // 2,
+                                    track.y + COLUMN // 2), 3)
+                 for row in self.every for track in row.tracks if track.left is not None]
+        wires += [(net, box, 1) for net, box in self.columns]
+        outs = [track.y for row in self.every for track in row.tracks if track.net == "OUT"]
+        highest = max(floor + margin, self.rows_top - RING_GAP - up - margin)
+        lowest_x = floor + margin
+        xs = sorted({rightmost - step * (rightmost - lowest_x) // PLATE_STEPS for step in range(PLATE_STEPS + 1)}, reverse=True)
+        ys = sorted({floor + margin + step * (highest - floor - margin) // PLATE_STEPS for step in range(PLATE_STEPS + 1)})
+        best = None
+        for x in (snap(x) for x in xs if x >= lowest_x):
+            for y in (snap(y) for y in ys):
+                plate = db.Box(x - margin, y - margin, x + across + margin, y + up + margin)
+                if not any(plate.bottom + 300 <= out <= plate.top - 300 for out in outs):
+                    continue
+                cost = sum(weight * (plate & box).area() for net, box, weight in wires if net != "OUT" and plate.overlaps(box))
+                if best is None or cost < best[0]:
+                    best = (cost, x, y)
+        if best is None:
+            raise LayoutError("no place over the rows lets the capacitor's plate cross an output track")
+        self.plate_cost = best[0] / 3e6  # um2 of Metal4 alike
+        return best[1], best[2]
 
 
 def plans(design):
-    """(rows of the second stage, rows of the bias mirror, capacitor turned) for every layout tried."""
+    """Every layout tried: the second stage in one to eight PCell rows, the bias array in one to twelve rows with none
+    empty, each pair unit in one to four PCell rows, both turns of the capacitor, over the rows and beside them."""
     sides = (False, True) if design.cc.w != design.cc.l else (False,)
     second = design.transistors["second"].ng
-    biases = (1, 2) if sum(design.transistors[role].ng for role in ("tail", "sink", "bias")) > 1 else (1,)
-    return [(rows, bias, turned) for rows in range(1, min(second, 6) + 1) for bias in biases for turned in sides]
+    units = sum(design.transistors[role].ng for role in ("tail", "sink", "bias"))
+    biases = [count for count in range(1, min(units, BIAS_ROWS) + 1) if all(bias_rows(design, count))]
+    pairs = range(1, min(pair_units(design)[1], PAIR_ROWS_MOST) + 1)
+    return [Plan(rows, bias, pair, turned, over) for rows in range(1, min(second, SECOND_ROWS) + 1)
+            for bias in biases for pair in pairs for turned in sides for over in (True, False)]
 
 
-def draw(design, xm6_rows, bias_rows_count, turned):
+def sheet():
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = layout.create_cell("bbamp")
-    amplifier = Amplifier(design, tech.Canvas(layout, top), xm6_rows, bias_rows_count, turned)
+    return layout
+
+
+def draw(design, plan, layout=None, cache=None, name="bbamp"):
+    """The plan drawn into a new top cell; a layout and cache shared between plans make each PCell variant once."""
+    layout = layout or sheet()
+    top = layout.create_cell(name)
+    amplifier = Amplifier(design, tech.Canvas(layout, top, cache), plan)
+    amplifier.arrange()
     amplifier.draw()
     return layout, top, amplifier
 
@@ -441,28 +585,57 @@ def refuse_undrawable(design):
         raise LayoutError(f"[pair]: split into four units a device, the fingers on the grid give {drawn:g} um for {pair.w:g} um")
 
 
-def build(sizing_path, gds_path):
-    """Writes the smallest layout over the plans; returns its width and height in um."""
-    design = sizing.load(sizing_path)
+def boxes(design, chosen=None, every=True):
+    """(layout, [(plan, box or None, the reason it was refused, amplifier)]) of the plans given or of all, drawn into one
+    layout. Without every, the plans are drawn in the order of their least possible box, and those that could not
+    beat the least box drawn so far are left out."""
     refuse_undrawable(design)
     tech.load_library()
-    best, problems = None, []
-    for plan in plans(design):
+    layout, cache, arranged, found = sheet(), {}, [], []
+    for index, plan in enumerate(chosen or plans(design)):
+        top = layout.create_cell(f"plan{index}")
+        amplifier = Amplifier(design, tech.Canvas(layout, top, cache), plan)
         try:
-            layout, top, _ = draw(design, *plan)
+            bound = amplifier.arrange()
         except LayoutError as error:
-            problems.append(str(error))
+            found.append((plan, None, str(error), None))
             continue
-        if best is None or top.dbbox().area() < best[1].dbbox().area():
-            best = (layout, top)
-    if best is None:
-        raise LayoutError("no placement works: " + "; ".join(dict.fromkeys(problems)))
-    layout, top = best
+        arranged.append((bound.area(), index, amplifier))
+    least = None
+    for bound, _, amplifier in sorted(arranged, key=lambda item: item[:2]):
+        if not every and least is not None and bound > least:
+            break
+        try:
+            amplifier.draw()
+        except LayoutError as error:
+            found.append((amplifier.plan, None, str(error), None))
+            continue
+        top = amplifier.canvas.cell
+        found.append((amplifier.plan, top.dbbox(), "", amplifier))
+        least = top.bbox().area() if least is None else min(least, top.bbox().area())
+    return layout, found
+
+
+def least(found):
+    """The amplifier of least box among the plans drawn, and of equal boxes the one whose capacitor covers the least
+    wiring of other nets; the first of those alike."""
+    drawn = [amplifier for _, box, _, amplifier in found if box]
+    if not drawn:
+        raise LayoutError("no placement works: " + "; ".join(dict.fromkeys(reason for _, _, reason, _ in found)))
+    return min(drawn, key=lambda amplifier: (round(amplifier.canvas.cell.dbbox().area(), 6), amplifier.plate_cost))
+
+
+def build(sizing_path, gds_path, plan=None):
+    """Writes the plan of least bounding box, or the plan given; returns its width and height in um."""
+    design = sizing.load(sizing_path)
+    _, found = boxes(design, [plan] if plan else None, every=False)
+    best = least(found).canvas.cell
+    best.name = "bbamp"
     Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
-    top.write(str(gds_path), options)
-    box = top.dbbox()
+    best.write(str(gds_path), options)
+    box = best.dbbox()
     return box.width(), box.height()
 
 
@@ -470,9 +643,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m contra_mode.layout.bbamp", description="bbamp layout from a sizing file")
     parser.add_argument("sizing")
     parser.add_argument("gds")
+    parser.add_argument("--plan", help="draw this plan rather than the least box, written as SECOND,BIAS,PAIR,flat|turned,over|beside")
+    parser.add_argument("--plans", action="store_true", help="print the box of every plan, least first, before writing the least")
     arguments = parser.parse_args(argv)
-    width, height = build(arguments.sizing, arguments.gds)
-    print(f"width {width:.3f} um, height {height:.3f} um, area {width * height:.1f} um2")
+    try:
+        plan = Plan.parse(arguments.plan) if arguments.plan else None
+        if arguments.plans:
+            _, found = boxes(sizing.load(arguments.sizing))
+            order = sorted(found, key=lambda row: (row[1] is None, row[1].area() if row[1] else 0, row[3].plate_cost if row[1] else 0))
+            for plan_found, box, reason, amplifier in order:
+                shown = (f"{box.width():.2f} um x {box.height():.2f} um = {box.area():.1f} um2, plate over "
+                         f"{amplifier.plate_cost:.1f} um2 of other nets' wiring" if box else f"refused ({reason})")
+                print(f"{plan_found}: {shown}")
+        width, height = build(arguments.sizing, arguments.gds, plan)
+    except (LayoutError, sizing.SizingError) as error:
+        print(f"python -m contra_mode.layout.bbamp: {error}", file=sys.stderr)
+        return 2
+    print(f"{arguments.gds}: {width:.2f} um x {height:.2f} um = {width * height:.1f} um2")
     return 0
 
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from .tech import (COLUMN, CONTACT, CONTACT_SPACE, ENDCAP, GATE_EXTENSION, LANDING, METAL1_SPACE, METAL_AREA,
-                   POLY_CONTACT_ENCLOSURE, microns, shapes, snap)
+                   POLY_CONTACT_ENCLOSURE, microns, snap)
 
 PAD_OFFSET = 400  # gate and source landings, beyond the active edge
 RAIL = 300
@@ -79,10 +79,10 @@ class Block:
     def build(self, canvas):
         for fingers in self.rows:
             cell = canvas.pcell(self.kind, w=microns(self.finger_width * fingers), l=microns(self.length), ng=fingers)
-            activ = shapes(canvas.layout, cell, "Activ")
+            activ = canvas.shapes(cell, "Activ")
             width = max(box.right for box in activ)
             height = max(box.top for box in activ)
-            unit = Unit(cell, fingers, width, height, shapes(canvas.layout, cell, "Metal1"), shapes(canvas.layout, cell, "GatPoly"))
+            unit = Unit(cell, fingers, width, height, canvas.shapes(cell, "Metal1"), canvas.shapes(cell, "GatPoly"))
             if len(unit.strips) != fingers + 1 or len(unit.gates) != fingers:
                 raise RuntimeError(f"{self.name}: the {self.kind} PCell drew {len(unit.strips)} contact strips for {fingers} fingers")
             unit.profile(self.kind == "pmos")

@@ -306,6 +306,13 @@ def check(gds, table=None):
     return Checker(layout, top, layers, str(gds)).run()
 
 
+def bounding_box(gds):
+    """(width, height) in um of the layout's top cell."""
+    _, top = read(gds)
+    box = top.dbbox()
+    return box.width(), box.height()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m contra_mode.layout.rules",
                                      description="the project's own layout check: the guard rings of each layout")
@@ -317,6 +324,8 @@ def main(argv=None):
         print(f"layout check of {gds}")
         try:
             rings = check(gds, arguments.table)
+            width, height = bounding_box(gds)
+            print(f"box: {width:.3f} um x {height:.3f} um = {width * height:.1f} um2")
         except (RuleError, kit.KitError) as error:
             print(f"FAIL: {error}")
             failed = True

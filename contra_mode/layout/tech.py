@@ -84,11 +84,13 @@ def load_library():
 
 
 class Canvas:
-    """One cell and the drawing steps that the generator needs, all in nm."""
+    """One cell and the drawing steps that the generator needs, all in nm. Canvases of one layout may share a
+    cache, so that each PCell variant is made once for all of them."""
 
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, cache=None):
         self.layout, self.cell = layout, cell
         self.layers = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.cache = {} if cache is None else cache
 
     def box(self, layer, left, bottom, right, top):
         left, right = sorted((left, right))
@@ -104,7 +106,17 @@ class Canvas:
         return transform
 
     def pcell(self, name, **parameters):
-        return self.layout.create_cell(name, LIBRARY, {key: str(value) for key, value in parameters.items()})
+        values = {key: str(value) for key, value in parameters.items()}
+        key = (name, tuple(sorted(values.items())))
+        if key not in self.cache:
+            self.cache[key] = self.layout.create_cell(name, LIBRARY, values)
+        return self.cache[key]
+
+    def shapes(self, cell, layer):
+        key = (cell.cell_index(), layer)
+        if key not in self.cache:
+            self.cache[key] = shapes(self.layout, cell, layer)
+        return self.cache[key]
 
     def cut(self, lower, x, y):
         """A via from lower to the metal above, with square landings on both."""
