@@ -57,3 +57,8 @@ This table follows the findings of the plan's design review, one row each. A row
      - high
      - The four crossings (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V) are ``[[corner]]`` entries of ``signoff/bbamp.toml``. Every binding row without corners of its own now runs ``dc``, ``loop`` and ``cm`` on the extracted netlist at seven corners in every ``signoff run``. The extraction now includes wire resistance. The Monte Carlo rows keep the specification's corners.
      - ``signoff run signoff/bbamp.toml`` in CI. On O1's layout the least phase margin was 67.25 degrees at ss_bcs (run S1, commit 22deaf9), and on R7's layout it was 68.08 degrees at ss_bcs (run S3, commit 3c83d1a). On the common-centroid layout with guard rings, whose wiring is 180.9 fF against 86.3 fF, it is 64.42 degrees at ss_bcs (run L1 of ``doc/layout.rst``, commit 4c68f22). On the hand sizing's layout, a copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on a scratch copy of the working tree that became commit e1f55bc, not kept). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.
+   * - 64
+     - The common-centroid layout of the committed sizing is 68.62 um x 41.72 um = 2862.8 um2 for 505.1 um2 of active area (5.7 times). About a fifth of its height is track channels between the rows, the space right of the pair tier and above the capacitor is empty, the capacitor and resistor stand in a column of their own, and the wiring doubled, which cost 3.7 degrees of phase margin at ss_bcs.
+     - medium
+     - Tracks on Metal4 over their own rows, the well between the bias rows and the pair, the resistor in a column right of the pair, the MIM over the rows where its plate covers the least other wiring, and the bias array and each pair unit in as many rows as they need (``doc/layout.rst``). The committed sizing now draws 49.58 um x 31.86 um = 1579.6 um2 (3.1 times its active area) with 33.96 fF on stage1, 22.08 fF on mirror and 34.33 fF on OUT, against L1's 50.96 fF, 36.14 fF and 35.56 fF, and 65.85 degrees of phase margin at ss_bcs.
+     - Run N1 of ``doc/layout.rst`` (``signoff run signoff/bbamp.toml`` at commit d658019, SIGNOFF PASS with nine faults caught) and the table of tries there. ``tests/test_layout.py`` holds run R7's sizing within 2000 um2, the box that ``contra-mode build`` prints against the GDS read back for the committed and the hand sizing, every plan's lower bound, the pruned search against the whole, and a sizing at the greatest pair and sink counts within 6000 um2. ``make probe-layout`` (run P1) puts twelve draws around the sizing through DRC, LVS and the ring check, none over 6000 um2.

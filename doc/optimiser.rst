@@ -50,7 +50,7 @@ The sink and the bias diode are counts of the tail's unit device, and the second
      - 0.1 um
      - log scale
 
-The steps are multiples of the layout's 5 nm grid and of the 10 nm that a finger under 0.3 um needs. The least finger (0.15 um) and the least capacitor side (5 um, where the comp tap and the output feed still fit beside each other) are the generator's own, and ``tests/test_optimise.py`` holds them equal to the sizing file's limits.
+The steps are multiples of the layout's 5 nm grid and of the 10 nm that a finger under 0.3 um needs. The least finger (0.15 um) and the least capacitor side (5 um) are the generator's own, and ``tests/test_optimise.py`` holds them equal to the sizing file's limits.
 
 Each candidate is written as a netlist with 20 fF or the last extraction's capacitance, whichever is larger, from each of stage1, mirror and OUT to VSS. ``make wiring`` reads those three nets from the netlist that ``signoff run`` extracted into ``design/wiring.toml``.
 
@@ -524,7 +524,7 @@ Runs R1 to R9 used ``design/wiring.toml`` from the extraction of O1's layout (ru
 
 Run R10 is ``contra-mode optimise --evals 2500 --seed 1 --workers 6`` at commit 3c83d1a, R7's command with the new wiring. The result changed. The first generation is the same, but the figures move with the wiring, so the GA took another path from the second generation on. R10 ended at 560.7 um2 (1527 s on 6 workers), in the family of a tail of 3 fingers, 11 % above R7, a spread like that between the seeds. R7's design itself still meets every row of the optimiser with the new wiring (run X3, one evaluation at the seven corners with the wiring of commit 3c83d1a, at a commit that was not recorded): its phase margin at ss_bcs falls from +1.29 to +1.17 degrees over the 65-degree limit and no other margin moves by more than 0.16. R7's design stays the cell.
 
-The common-centroid layout of Release 3 (``doc/layout.rst``, run L1 at commit 4c68f22) gives 50.96 fF on stage1, 36.14 fF on mirror and 35.56 fF on OUT, and ``design/wiring.toml`` holds these since that commit. With them R7's design misses the optimiser's 65-degree internal margin by 1.05 degrees at fast and 0.88 degrees at ss_bcs, and meets every other row (run X4, ``contra-mode optimise --evals 1 --seed 1 --start design/bbamp.toml --population 1 --local 0`` at commit 4c68f22). The specification's 60 degrees holds on the extracted netlist, with 64.42 degrees at ss_bcs, so R7's design stays the cell. No optimiser run has used the new wiring yet.
+The common-centroid layout of Release 3 (``doc/layout.rst``, run L1 at commit 4c68f22) gives 50.96 fF on stage1, 36.14 fF on mirror and 35.56 fF on OUT, and ``design/wiring.toml`` holds these since that commit. With them R7's design misses the optimiser's 65-degree internal margin by 1.05 degrees at fast and 0.88 degrees at ss_bcs, and meets every other row (run X4, ``contra-mode optimise --evals 1 --seed 1 --start design/bbamp.toml --population 1 --local 0`` at commit 4c68f22). The specification's 60 degrees holds on the extracted netlist, with 64.42 degrees at ss_bcs, so R7's design stays the cell. The compact floorplan that followed (``doc/layout.rst``, run N1 at commit d658019) gives 33.96 fF on stage1, 22.08 fF on mirror and 34.33 fF on OUT, with 65.85 degrees at ss_bcs, and ``design/wiring.toml`` holds these since. No optimiser run has used either wiring yet.
 
 Planted faults
 --------------

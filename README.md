@@ -19,7 +19,7 @@ make test   # the tests
 
 The sign-off also plants each fault listed in `signoff/bbamp.toml` in a copy of the project and expects the named test to catch it. The first is the sign of |d| flipped in the process CMRR, which `make test-core` (the equation core's tests) must report. Five more double, halve and negate the tool's d and double and halve its sigma_x, and `make test-process` must report each against a second simulation or the Monte Carlo. Two shorten the tail and shrink the Miller capacitor in the sizing, and the extracted layout must fail the process CMRR and the phase margin rows. The last deletes the substrate guard ring from the layout generator, and `make check-layout` must report it.
 
-`make check-layout` builds both layouts and runs the project's own layout check on them. The kit's DRC deck does not ask for guard rings, so this check does: the substrate ring of p+ taps must be closed, on VSS and around every device, and the n-well ring of n+ taps closed, on VDD and around every PMOS device. It prints every gap, the ring's net and the least distance from a device to its ring. `doc/layout.rst` describes the floorplan.
+`make check-layout` builds the layouts of the committed, the baseline's and the hand sizing and runs the project's own layout check on them. The kit's DRC deck does not ask for guard rings, so this check does: the substrate ring of p+ taps must be closed, on VSS and around every device, and the n-well ring of n+ taps closed, on VDD and around every PMOS device. It prints each layout's bounding box, every gap, the ring's net and the least distance from a device to its ring. `doc/layout.rst` describes the floorplan and the plans that the generator chooses among.
 
 The layout is extracted with wire resistance and capacitance. Every binding row without corners of its own is held at seven corners: the three of the specification table and four crossings defined in `signoff/bbamp.toml` (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V). The Monte Carlo rows run at the corners that the specification names.
 
@@ -41,7 +41,9 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` |
 | `.venv/bin/contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
-| `make check-layout` | builds both layouts and checks their guard rings (`.venv/bin/python -m contra_mode.layout.rules GDS ...` for any other layout) |
+| `make check-layout` | builds the three layouts, prints their boxes and checks their guard rings (`.venv/bin/python -m contra_mode.layout.rules GDS ...` for any other layout) |
+| `.venv/bin/python -m contra_mode.layout.bbamp SIZING GDS --plans` | the box of every plan of a sizing, least first, then the least written to GDS (`--plan 1,2,1,turned,over` draws one plan) |
+| `make probe-layout` | twelve sizings drawn around the committed one, each built and put through `signoff run --only drc,lvs` and the ring check, with its box against its active area (outside CI, about half a minute on 8 cores) |
 | `make wiring` | reads the wiring capacitance of stage1, mirror and OUT from the last extraction into `design/wiring.toml`, which the optimiser uses (20 fF where it is less) |
 | `PYTHONPATH=. .venv/bin/python scripts/candidate_cost.py 14 7 build/cost` | the CPU time of one optimiser candidate (the hand sizing and 13 draws around it, each at seven corners, on 7 workers); run from two checkouts to compare commits |
 | `.venv/bin/contra-mode paper` | the paper's Tables 2 and 3 from the equation core, with a fixed-seed draw (`--derivation` adds the sympy solve of the first stage) |
