@@ -79,11 +79,15 @@ def device_table(design):
 def build(arguments):
     design = sizing.load(arguments.sizing)
     writable(arguments.netlist)
+    plan = None
+    if arguments.no_layout and (arguments.plan or arguments.plans):
+        raise UsageError("--plan and --plans draw layouts, which --no-layout leaves out")
     if not arguments.no_layout:
         from .layout import bbamp as layout
         kit.corners()
         writable(arguments.gds)
         try:
+            plan = layout.Plan.parse(arguments.plan) if arguments.plan else None
             layout.refuse_undrawable(design)
         except layout.LayoutError as error:
             raise UsageError(f"{arguments.sizing}: {error}, so it can't be laid out") from None
@@ -94,7 +98,9 @@ def build(arguments):
     if arguments.no_layout:
         return 0
     try:
-        width, height = layout.build(arguments.sizing, arguments.gds)
+        if arguments.plans:
+            print("\n".join(layout.listing(design)))
+        width, height = layout.build(arguments.sizing, arguments.gds, plan)
     except layout.LayoutError as error:
         raise UsageError(f"{arguments.sizing}: no layout is drawn ({error})") from None
     print(f"layout: {arguments.gds}, {width:.3f} um x {height:.3f} um = {width * height:.1f} um2")
@@ -336,6 +342,8 @@ def main(argv=None):
     command.add_argument("--netlist", default=str(ROOT / "cells/bbamp.spice"))
     command.add_argument("--gds", default=str(ROOT / "build/gds/bbamp.gds"))
     command.add_argument("--no-layout", action="store_true")
+    command.add_argument("--plan", help="draw this plan rather than the least box, written as SECOND,BIAS,PAIR,flat|turned,over|beside")
+    command.add_argument("--plans", action="store_true", help="print the box of every plan, least first (all are drawn)")
     command.set_defaults(run=build)
 
     command = commands.add_parser("bench", help="run benches on the schematic outside sign-off")

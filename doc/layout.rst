@@ -59,7 +59,7 @@ Plans
 
 The generator tries the second stage in one to eight PCell rows, the bias array in one to twelve rows (counts that would leave a row empty are skipped), each pair unit in one to four PCell rows, both turns of the capacitor, and the capacitor over the rows or right of every row. It keeps the plan of least bounding box, and of equal boxes the one whose plate covers the least wiring of other nets. Before drawing, each plan's rows are placed and a box that the drawn layout cannot undercut is worked out (the widest row with the links and the ring, the height of the rows with the ring). The plans are drawn in the order of that box, and the search stops once no plan left can beat the least box drawn. A test draws every plan of run R7's sizing and checks that none comes out under its bound and that the pruned search keeps the same plan. A build of the committed sizing takes about 1 s on one core.
 
-``python -m contra_mode.layout.bbamp SIZING GDS --plans`` prints every plan's box, and ``--plan 1,2,1,turned,over`` draws one plan (second-stage rows, bias rows, PCell rows of a pair unit, turn, place of the capacitor).
+``contra-mode build --plans`` (or ``python -m contra_mode.layout.bbamp SIZING GDS --plans``) prints every plan's box, and ``--plan 1,2,1,turned,over`` draws one plan: the second stage's PCell rows, the bias array's rows, the PCell rows of a pair unit, the capacitor's turn and its place.
 
 Size
 ----

@@ -356,3 +356,25 @@ def test_sizing_at_the_upper_counts_of_pair_and_sink_builds(tmp_path):
     width, height = bbamp.build(path, tmp_path / "upper.gds")
     print(f"upper counts: {width:.2f} um x {height:.2f} um = {width * height:.1f} um2 for {design.active_area:.1f} um2 active")
     assert width * height <= 6000
+
+
+def test_build_command_refuses_a_garbled_plan_before_writing(tmp_path, capsys):
+    netlist = tmp_path / "out.spice"
+    arguments = ["build", "--sizing", str(R7), "--netlist", str(netlist), "--gds", str(tmp_path / "out.gds")]
+    assert cli.main(arguments + ["--plan", "1,2,flat,over"]) == 2
+    assert "SECOND,BIAS,PAIR" in capsys.readouterr().err
+    assert cli.main(arguments + ["--plan", "1,2,1,turned,over", "--no-layout"]) == 2
+    assert "--no-layout" in capsys.readouterr().err
+    assert not netlist.exists()
+
+
+def test_build_command_lists_the_plans_least_first_and_draws_the_plan_given(tmp_path, capsys):
+    gds = tmp_path / "out.gds"
+    arguments = ["build", "--sizing", str(R7), "--netlist", str(tmp_path / "out.spice"), "--gds", str(gds)]
+    assert cli.main(arguments + ["--plans"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if re.match(r"\d+,\d+,\d+,(flat|turned),(over|beside): ", line)]
+    areas = [float(re.search(r"= ([0-9.]+) um2", line)[1]) for line in lines if "refused" not in line]
+    assert len(lines) == len(bbamp.plans(sizing.load(R7))) and areas == sorted(areas)
+    assert read_box(gds).area() == pytest.approx(areas[0], abs=0.05)
+    assert cli.main(arguments + ["--plan", "1,3,1,flat,beside"]) == 0
+    assert read_box(gds).area() > areas[0]

@@ -639,6 +639,19 @@ def build(sizing_path, gds_path, plan=None):
     return box.width(), box.height()
 
 
+def listing(design):
+    """A line for every plan, drawn whole, least box first: its box and how much wiring of other nets than the output
+    its capacitor covers, or why it was refused."""
+    _, found = boxes(design)
+    order = sorted(found, key=lambda row: (row[1] is None, row[1].area() if row[1] else 0, row[3].plate_cost if row[1] else 0))
+    lines = []
+    for plan, box, reason, amplifier in order:
+        shown = (f"{box.width():.2f} um x {box.height():.2f} um = {box.area():.1f} um2, plate over "
+                 f"{amplifier.plate_cost:.1f} um2 of other nets' wiring" if box else f"refused ({reason})")
+        lines.append(f"{plan}: {shown}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m contra_mode.layout.bbamp", description="bbamp layout from a sizing file")
     parser.add_argument("sizing")
@@ -649,12 +662,7 @@ def main(argv=None):
     try:
         plan = Plan.parse(arguments.plan) if arguments.plan else None
         if arguments.plans:
-            _, found = boxes(sizing.load(arguments.sizing))
-            order = sorted(found, key=lambda row: (row[1] is None, row[1].area() if row[1] else 0, row[3].plate_cost if row[1] else 0))
-            for plan_found, box, reason, amplifier in order:
-                shown = (f"{box.width():.2f} um x {box.height():.2f} um = {box.area():.1f} um2, plate over "
-                         f"{amplifier.plate_cost:.1f} um2 of other nets' wiring" if box else f"refused ({reason})")
-                print(f"{plan_found}: {shown}")
+            print("\n".join(listing(sizing.load(arguments.sizing))))
         width, height = build(arguments.sizing, arguments.gds, plan)
     except (LayoutError, sizing.SizingError) as error:
         print(f"python -m contra_mode.layout.bbamp: {error}", file=sys.stderr)

@@ -30,6 +30,7 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | command | what it does |
 |---|---|
 | `.venv/bin/contra-mode build` | writes the netlist and the GDS, prints the device table and the layout size |
+| `.venv/bin/contra-mode build --plans` | the same, and first the box of every plan of the layout, least first (`--plan 1,2,1,turned,over` draws that plan instead of the least; `doc/layout.rst` says what the fields mean) |
 | `.venv/bin/contra-mode bench dc loop cm --corner tt` | runs benches on the schematic at the corners of the sign-off configuration (all seven without `--corner`) |
 | `.venv/bin/contra-mode op --corner slow` | prints every transistor's operating point in the follower |
 | `.venv/bin/contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
@@ -42,7 +43,6 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `.venv/bin/contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
 | `make check-layout` | builds the three layouts, prints their boxes and checks their guard rings (`.venv/bin/python -m contra_mode.layout.rules GDS ...` for any other layout) |
-| `.venv/bin/python -m contra_mode.layout.bbamp SIZING GDS --plans` | the box of every plan of a sizing, least first, then the least written to GDS (`--plan 1,2,1,turned,over` draws one plan) |
 | `make probe-layout` | twelve sizings drawn around the committed one, each built and put through `signoff run --only drc,lvs` and the ring check, with its box against its active area (outside CI, about half a minute on 8 cores) |
 | `make wiring` | reads the wiring capacitance of stage1, mirror and OUT from the last extraction into `design/wiring.toml`, which the optimiser uses (20 fF where it is less) |
 | `PYTHONPATH=. .venv/bin/python scripts/candidate_cost.py 14 7 build/cost` | the CPU time of one optimiser candidate (the hand sizing and 13 draws around it, each at seven corners, on 7 workers); run from two checkouts to compare commits |
