@@ -57,7 +57,7 @@ The rows start at x = 5.29 um, right of the seven links. The bias rows reach 47.
 Plans
 -----
 
-The generator tries the second stage in one to eight PCell rows, the bias array in one to twelve rows (counts that would leave a row empty are skipped), each pair unit in one to four PCell rows, both turns of the capacitor, and the capacitor over the rows or right of every row. It keeps the plan of least bounding box, and of equal boxes the one whose plate covers the least wiring of other nets. Before drawing, each plan's rows are placed and a box that the drawn layout cannot undercut is worked out (the widest row with the links and the ring, the height of the rows with the ring). The plans are drawn in the order of that box, and the search stops once no plan left can beat the least box drawn. A test draws every plan of run R7's sizing and checks that none comes out under its bound and that the pruned search keeps the same plan. A build of the committed sizing takes about 1 s on one core.
+The generator tries the second stage in one to eight PCell rows, the bias array in one to twelve rows (counts that would leave a row empty are skipped), each pair unit in one to four PCell rows, both turns of the capacitor, and the capacitor over the rows or right of every row. It keeps the plan of least bounding box, and of equal boxes the one whose plate covers the least wiring of other nets. Before drawing, each plan's rows are placed and a box that the drawn layout cannot undercut is worked out (the widest row with the links and the ring, the height of the rows with the ring). The plans are drawn in the order of that box, and the search stops once no plan left can beat the least box drawn. A test draws every plan of run R7's sizing and checks that none comes out under its bound and that the pruned search keeps the same plan. A build of the committed sizing took 0.94 s of wall time on one core (``time python -m contra_mode.layout.bbamp design/bbamp.toml GDS`` at commit d658019, run B1).
 
 ``contra-mode build --plans`` (or ``python -m contra_mode.layout.bbamp SIZING GDS --plans``) prints every plan's box, and ``--plan 1,2,1,turned,over`` draws one plan: the second stage's PCell rows, the bias array's rows, the PCell rows of a pair unit, the capacitor's turn and its place.
 
@@ -394,11 +394,17 @@ Runs
    * - U1
      - ``pytest -s tests/test_layout.py -k upper``, which prints the box
      - d658019
+   * - B1
+     - ``time python -m contra_mode.layout.bbamp design/bbamp.toml GDS``, twice, 0.94 s both times
+     - d658019
+   * - B2
+     - ``python -m contra_mode.layout.bbamp build/probe/7/bbamp.toml GDS --plans``, draw 7's sizing from run P1
+     - d658019
 
 Not done:
 
 - The simulations have no gradient model, so the benefit of the common-centroid placement is argued, not simulated.
 - The baseline's and the hand sizing's layouts were checked for rings, DRC and LVS but not signed off.
-- The least box is taken whatever its shape. Draw 7 of run P1 is 167.90 um x 23.36 um (3922.1 um2), where a plan of 86.64 um x 47.50 um (4115.4 um2) exists.
+- The least box is taken whatever its shape. Draw 7 of run P1 is 167.90 um x 23.36 um (3922.1 um2), where a plan of 86.64 um x 47.50 um (4115.4 um2) exists (``--plans`` on that draw's sizing file, run B2).
 - The mirror's units stand in one PCell row each, side by side, so a mirror of many long fingers widens the PMOS row without a plan that folds it.
 - The plate's place is chosen by the overlap of wiring, not by extraction. On T2 the plate still puts about 2.9 fF more on OUT than the capacitor beside the rows (T5).

@@ -219,7 +219,7 @@ class Amplifier:
         self.bias = []
         for index, names in enumerate(bias_rows(design, self.plan.bias_rows)):
             if not names:
-                raise LayoutError(f"the bias array's {len(self.bias) + 1}th of {self.plan.bias_rows} rows is empty")
+                raise LayoutError(f"row {len(self.bias) + 1} of the bias array's {self.plan.bias_rows} is empty")
             units = []
             for name in names:
                 transistor = design.transistors[ROLES[name]]
@@ -307,7 +307,7 @@ class Amplifier:
                         self._column(x, ys, row.rail, net)
                         canvas.stack("Metal1", "Metal3", x, row.rail)
                         continue
-                    if terminal == "G" and block in bussed[1:]:
+                    if terminal == "G" and any(block is other for other in bussed[1:]):
                         continue
                     track = row.track(net)
                     self._column(x, ys, track.y, net)
