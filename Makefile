@@ -5,6 +5,7 @@ EVALS ?= 2000
 SEED ?= 1
 MODE ?= process
 ENGINE ?= pymoo
+OBJECTIVE ?= area
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
@@ -51,11 +52,11 @@ mc: $(STAMP)
 	$(PY) -m contra_mode mc --samples $(SAMPLES)$(if $(NETLIST), --netlist $(NETLIST))
 
 optimise: $(STAMP)
-	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --mode $(MODE) --engine $(ENGINE)
+	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --mode $(MODE) --engine $(ENGINE) --objective $(OBJECTIVE)
 
-# The one target that replaces a committed sizing, and only by one of less area.
+# The one target that replaces a committed sizing, and only by one of less area, or of less box with OBJECTIVE=box.
 size: $(STAMP)
-	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --mode $(MODE) --engine $(ENGINE) --out $(SIZING_$(MODE))
+	$(PY) -m contra_mode optimise --evals $(EVALS) --seed $(SEED) --mode $(MODE) --engine $(ENGINE) --objective $(OBJECTIVE) --out $(SIZING_$(MODE))
 	$(PY) -m contra_mode build --no-layout --sizing $(SIZING_$(MODE)) --netlist $(CELL_$(MODE))
 
 pareto: $(STAMP)

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 import tempfile
@@ -221,8 +222,9 @@ def optimise(arguments):
 
 def _optimise(arguments, optimiser):
     optimiser.check(arguments.evals, arguments.seed, arguments.corner, arguments.mode, arguments.engine,
-                    arguments.pareto, arguments.local)
-    folder = Path(arguments.runs, optimiser.folder_name(arguments.mode, arguments.engine, arguments.pareto))
+                    arguments.pareto, arguments.local, arguments.objective)
+    folder = Path(arguments.runs, optimiser.folder_name(arguments.mode, arguments.engine, arguments.pareto,
+                                                        arguments.objective))
     writable(folder, folder=True)
     out = Path(arguments.out or folder / "best.toml")
     writable(out)
@@ -235,9 +237,14 @@ def _optimise(arguments, optimiser):
 
     run = optimiser.optimise(arguments.evals, arguments.seed, arguments.start, arguments.runs, arguments.workers,
                              population=arguments.population, pareto=arguments.pareto, corners=arguments.corner,
-                             mode=arguments.mode, engine=arguments.engine, local=arguments.local)
+                             mode=arguments.mode, engine=arguments.engine, local=arguments.local,
+                             objective=arguments.objective)
     run.label = arguments.label or ""
     print(f"{run.evaluations} evaluations in {run.seconds:.0f} s on {run.workers} workers, history in {run.history}")
+    boxed = [result for result in run.results if result.box_seconds]
+    if boxed:
+        print(f"layout boxes: {len(boxed)} candidates, {run.box_seconds:.2f} s of wall time in all, "
+              f"{run.box_seconds / len(boxed):.4f} s a candidate")
     failed = [result for result in run.results if result.reason]
     if failed:
         print(f"{len(failed)} candidates failed to run and count as infeasible, the first: evaluation {failed[0].index}, "
@@ -253,7 +260,8 @@ def _optimise(arguments, optimiser):
             print(f"{label}: evaluation {result.index}, {result.area:.1f} um2, {result.current:.2f} uA")
             print(optimiser.sizing_text(result.x, run.rz_width))
         return 0
-    print(f"least area: evaluation {best.index}, {best.area:.1f} um2 active, greatest current {best.current:.2f} uA")
+    print(f"least {run.objective}: evaluation {best.index}, {best.area:.1f} um2 active, box {best.box:.1f} um2 "
+          f"(plan {best.plan}), greatest current {best.current:.2f} uA")
     print("margins (figure less limit, in the row's unit) at each corner:")
     print(optimiser.margin_table(best, run.mode))
     if arguments.corner:
@@ -267,10 +275,13 @@ def _optimise(arguments, optimiser):
     if out.resolve() != kept.resolve():
         kept.write_text(text)
         print(f"wrote {kept}")
-    if previous is not None and found.active_area > previous.active_area and not arguments.allow_larger:
-        print(f"contra-mode: {out} is not replaced: its active area {previous.active_area:.1f} um2 is less than the "
-              f"run's {found.active_area:.1f} um2 (--allow-larger replaces it)", file=sys.stderr)
-        return 1
+    if previous is not None and not arguments.allow_larger:
+        kept_figure, new_figure = (figure_of(design, run.objective) for design in (previous, found))
+        if new_figure > kept_figure:
+            name = "active area" if run.objective == "area" else "box"
+            print(f"contra-mode: {out} is not replaced: its {name} {kept_figure:.1f} um2 is less than the "
+                  f"run's {new_figure:.1f} um2 (--allow-larger replaces it)", file=sys.stderr)
+            return 1
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}")
@@ -280,15 +291,28 @@ def _optimise(arguments, optimiser):
     return 0
 
 
+def figure_of(design, objective):
+    """A sizing's figure under an objective, in um2: its active area, or the least box its layout draws (a sizing
+    that can't be laid out has an endless box)."""
+    if objective == "area":
+        return design.active_area
+    from .layout import bbamp as layout
+    try:
+        return layout.least_box(design)[0].area() * 1e-6
+    except layout.LayoutError:
+        return math.inf
+
+
 def history(arguments):
     from . import optimise as optimiser
     counts = arguments.counts
-    print("| run | evaluations | " + " | ".join(f"least feasible area in the first {count} (um2)" for count in counts) + " |")
+    name = "area" if arguments.objective == "area" else "box"
+    print("| run | evaluations | " + " | ".join(f"least feasible {name} in the first {count} (um2)" for count in counts) + " |")
     print("|---|---|" + "---|" * len(counts))
     for path in arguments.history:
         try:
             length = len(optimiser.read_history(path))
-            found = optimiser.best_by_count(path, [count for count in counts if count <= length])
+            found = optimiser.best_by_count(path, [count for count in counts if count <= length], arguments.objective)
         except optimiser.OptimiseError as error:
             print(f"contra-mode: {error}", file=sys.stderr)
             return 2
@@ -388,6 +412,8 @@ def main(argv=None):
     command.add_argument("--engine", default="pymoo", help="pymoo (its GA) or optuna (TPE with constraints)")
     command.add_argument("--population", type=count, default=40)
     command.add_argument("--local", type=share, help="the local search's share of the budget (default 0.6; 0 for the GA alone)")
+    command.add_argument("--objective", default="area", choices=("area", "box"),
+                         help="area: least active area (the default); box: least bounding box of the layout, under the same rows")
     command.add_argument("--label", help="the run's label, written into the sizing file's first line")
     command.add_argument("--workers", type=count, help="candidates at once (default: every core)")
     command.add_argument("--corner", action="append", help="only these corners (a study; the sizing file needs all seven)")
@@ -398,6 +424,7 @@ def main(argv=None):
     command = commands.add_parser("history", help="least feasible area after given counts of evaluations")
     command.add_argument("history", nargs="+", help="history.csv of an optimiser run")
     command.add_argument("--counts", type=count, nargs="+", default=[250, 500, 1000, 2000])
+    command.add_argument("--objective", default="area", choices=("area", "box"), help="rank by active area or by box")
     command.set_defaults(run=history)
 
     command = commands.add_parser("wiring", help="wiring capacitance of stage1, mirror and OUT from an extraction")

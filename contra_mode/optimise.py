@@ -23,6 +23,7 @@ from pymoo.core.termination import NoTermination
 from pymoo.parallelization.starmap import StarmapParallelization
 
 from . import batch, kit, netlist, runner, sizing
+from .layout import bbamp as layout
 
 ROOT = kit.ROOT
 FAILED = 1e3  # every constraint of a candidate whose run failed, in units of the row's scale
@@ -336,8 +337,47 @@ def stepped_corners(limits=None):
     raise OptimiseError(f"{path} has no process_cmrr row")
 
 
+BOX = "layout"  # the place of the box rows among the corners: the box is one figure for every corner
+BOX_FIGURE = "bbamp.area_um2"  # the limits file's figure of the layout's bounding box
+OBJECTIVES = ("area", "box")
+
+
+def box_rows(limits=None):
+    """The specification's rows on the layout's bounding box, each with its limit as read from the limits file."""
+    path = Path(limits or ROOT / "signoff/bbamp.limits.toml")
+    if not path.is_file():
+        raise OptimiseError(f"limits file missing: {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise OptimiseError(f"{path}: not valid TOML ({error})") from None
+    found = []
+    for row in table.get("spec", []):
+        if row.get("figure") != BOX_FIGURE:
+            continue
+        limit = row.get("max")
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not limit > 0 or "min" in row:
+            raise OptimiseError(f"{path}: the row {row.get('name')!r} on {BOX_FIGURE} must give a max above zero only")
+        found.append(Row(row["name"], "box_um2", "max", float(limit), "um2", float(limit)))
+    if not found:
+        raise OptimiseError(f"{path} has no row on {BOX_FIGURE}")
+    return tuple(found)
+
+
 def constraints(corners, stepped, mode="process"):
     return [(row, corner) for row in rows(mode) for corner in corners if corner in stepped or not row.stepped]
+
+
+def every_key(corners, stepped, mode="process", boxes=None):
+    """(row, corner) of every constraint: the simulated rows at their corners, then the box rows."""
+    return constraints(corners, stepped, mode) + [(row, BOX) for row in (boxes or box_rows())]
+
+
+def scale(name):
+    """The scale of a row by its name, the box rows' read from the limits file."""
+    if name in SCALES:
+        return SCALES[name]
+    return next(row.scale for row in box_rows() if row.name == name)
 
 
 def figure(figures, name):
@@ -370,7 +410,7 @@ def worst(found):
     """The (row, corner) of least margin relative to its row's scale, and that margin."""
     if not found:
         raise OptimiseError("no margin to compare")
-    key = min(found, key=lambda item: (found[item] / SCALES[item[0]], item))
+    key = min(found, key=lambda item: (found[item] / scale(item[0]), item))
     return key, found[key]
 
 
@@ -386,15 +426,25 @@ class Result:
     figures: dict = field(default_factory=dict)  # corner: {name: value}
     reason: str = ""
     fallbacks: int = 0  # operating points solved by gmin or source stepping
+    box: float = math.nan  # um2, the layout's bounding box of the plan of least box
+    plan: str = ""  # that plan
+    box_seconds: float = 0.0  # wall time that the box took
 
     @property
     def feasible(self):
         return not self.reason and all(value >= 0 for value in self.margins.values())
 
 
+def layout_box(design):
+    """(box in um2, plan) of the plan of least box, from the footprints of the layout generator's PCells."""
+    box, plans = layout.least_box(design)
+    return box.area() * 1e-6, str(plans[0])
+
+
 @dataclass
 class Evaluation:
-    """One candidate at every corner, one ngspice run a corner, in the candidate's own run folder."""
+    """One candidate: its layout's box first, then every corner, one ngspice run a corner, in the candidate's own run
+    folder. A candidate that the layout generator refuses runs no simulation and makes no folder."""
 
     folder: str
     capacitance: dict
@@ -402,10 +452,12 @@ class Evaluation:
     stepped: tuple  # names
     rz_width: float
     mode: str = "process"
+    boxes: tuple = field(default_factory=box_rows)  # the box rows
+    box_of: object = layout_box  # design: (box in um2, plan)
 
     @property
     def keys(self):
-        return constraints([corner.name for corner in self.corners], self.stepped, self.mode)
+        return every_key([corner.name for corner in self.corners], self.stepped, self.mode, self.boxes)
 
     def __call__(self, job, map_corners=map):
         """The candidate's result; map_corners runs its corners, one after another unless given a pool's map."""
@@ -417,6 +469,15 @@ class Evaluation:
             result.reason = f"sizing: {error}"
             return result
         result.area = design.active_area
+        began = time.perf_counter()
+        try:
+            result.box, result.plan = self.box_of(design)
+        except layout.LayoutError as error:
+            result.reason = f"layout: {_short(error)}"
+            return result
+        finally:
+            result.box_seconds = time.perf_counter() - began
+        boxed = {(row.name, BOX): row.margin(result.box) for row in self.boxes}
         cell_text = wired_cell(design, self.capacitance)
         outcomes = list(map_corners(lambda corner: self.corner(index, corner, cell_text), self.corners))
         results = {}
@@ -427,7 +488,7 @@ class Evaluation:
             results[corner.name] = outcome
         names = [corner.name for corner in self.corners]
         try:
-            result.margins = margins(results, names, self.stepped, self.mode)
+            result.margins = margins(results, names, self.stepped, self.mode) | boxed
         except runner.SimulationError as error:
             result.reason = _short(error)
             return result
@@ -498,7 +559,7 @@ class SizingProblem(Problem):
         return len({tuple(self.space.external(each.X)) for each in individuals} - set(self.seen))
 
     def objective_values(self, result):
-        values = {"area": result.area, "current": result.current}
+        values = {"area": result.area, "box": result.box, "current": result.current}
         return [values[name] if math.isfinite(values[name]) else FAILED * 1e3 for name in self.objectives]
 
     def constraint_values(self, result):
@@ -580,28 +641,45 @@ class Run:
     start: str = None  # the start design's path where it is not the hand sizing
     local: float = None  # the local search's share, where it was given
     label: str = ""
+    objective: str = "area"
 
     def best(self):
         feasible = [result for result in self.results if result.feasible]
-        return least(feasible, "area") if feasible else None
+        return least(feasible, self.objective) if feasible else None
+
+    @property
+    def box_seconds(self):
+        """Wall time that the candidates' boxes took, in all."""
+        return sum(result.box_seconds for result in self.results)
 
 
 def least(results, key):
-    """The result of least area or current; equal values go to the earlier evaluation."""
+    """The result of least active area, box or current; equal values go to the earlier evaluation."""
+    if key not in ("area", "box", "current"):
+        raise OptimiseError(f"no figure named {key!r} to rank by")
     results = list(results)
     if not results:
         raise OptimiseError("no candidate to choose from")
     return min(results, key=lambda result: (getattr(result, key), result.index))
 
 
-def folder_name(mode, engine, pareto):
+def check_objective(objective):
+    if objective not in OBJECTIVES:
+        raise OptimiseError(f"no objective named {objective!r}; the objectives are {', '.join(OBJECTIVES)}")
+
+
+def folder_name(mode, engine, pareto, objective="area"):
     if pareto:
         return "pareto"
-    return ("area" if mode == "process" else mode) + ("" if engine == "pymoo" else f"_{engine}")
+    return ("area" if mode == "process" else mode) + ("" if objective == "area" else f"_{objective}") + \
+        ("" if engine == "pymoo" else f"_{engine}")
 
 
-def check(evaluations, seed, corners=None, mode="process", engine="pymoo", pareto=False, local=None):
+def check(evaluations, seed, corners=None, mode="process", engine="pymoo", pareto=False, local=None, objective="area"):
     """The run's settings and the kit, checked before anything is made; returns the corners the run holds."""
+    check_objective(objective)
+    if pareto and objective != "area":
+        raise OptimiseError("the Pareto run ranks by active area and current; it takes no other objective")
     if local is not None and (isinstance(local, bool) or not isinstance(local, (int, float)) or not 0 <= local <= 1):
         raise OptimiseError(f"the local search's share of the budget must lie from 0 to 1, got {local!r}")
     if local and (engine != "pymoo" or pareto):
@@ -623,32 +701,36 @@ def check(evaluations, seed, corners=None, mode="process", engine="pymoo", paret
     runner.ready(chosen)
     kit.mismatch()
     stepped_corners()
+    box_rows()
     return chosen
 
 
 def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=None, population=POPULATION,
-             pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo", local=None):
+             pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo", local=None,
+             objective="area", box_of=None):
     if isinstance(population, bool) or not isinstance(population, int) or population < 1:
         raise OptimiseError(f"the population must be a whole number of 1 or more, got {population!r}")
     if workers is not None and (isinstance(workers, bool) or not isinstance(workers, int) or workers < 1):
         raise OptimiseError(f"the count of workers must be a whole number of 1 or more, got {workers!r}")
-    chosen = check(evaluations, seed, corners, mode, engine, pareto, local)
+    chosen = check(evaluations, seed, corners, mode, engine, pareto, local, objective)
     start_design = sizing.load(start or ROOT / "design/bbamp_hand.toml")
     capacitance = capacitance or wiring()
-    folder = Path(folder or ROOT / "build/optimise") / folder_name(mode, engine, pareto)
+    folder = Path(folder or ROOT / "build/optimise") / folder_name(mode, engine, pareto, objective)
     folder.mkdir(parents=True, exist_ok=True)
     evaluation = Evaluation(str(folder / "runs"), capacitance, chosen, stepped_corners(), start_design.rz.w, mode)
+    if box_of is not None:
+        evaluation.box_of = box_of
     owned = None
     if parallel is None:
         parallel, owned = local_pool(workers)
-    objectives = ("area", "current") if pareto else ("area",)
+    objectives = ("area", "current") if pareto else (objective,)
     problem = SizingProblem(evaluation, parallel, objectives)
     problem.local_map = owned.map if owned is not None else None
     population = min(population, evaluations)
     sampling = initial(vector_of(start_design), population, seed)
     history = folder / "history.csv"
     began = time.monotonic()
-    echo(f"optimise: {engine}, {mode} mode, {evaluations} evaluations, seed {seed}, population {population}, "
+    echo(f"optimise: {engine}, {mode} mode, least {objective}, {evaluations} evaluations, seed {seed}, population {population}, "
          f"{workers or runner.cores()} workers, {len(problem.keys)} constraints at {', '.join(corner.name for corner in chosen)}")
     try:
         if engine == "optuna":
@@ -660,7 +742,7 @@ def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=
             owned.close()
     run = Run(seed, len(problem.results), problem.results, time.monotonic() - began, workers or runner.cores(), history,
               start_design.rz.w, mode=mode, engine=engine, budget=evaluations, population=population,
-              start=str(start) if start else None, local=local)
+              start=str(start) if start else None, local=local, objective=objective)
     if pareto:
         run.front = front(problem.results)
         write_history(folder / "front.csv", run.front, "front", mode=mode)
@@ -692,7 +774,7 @@ def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, loca
         if history is not None:
             write_history(history, problem.results[first:], generation, append=generation > 0,
                           mode=problem.evaluation.mode)
-        echo(generation_line(generation, problem.results, problem.results[first:]))
+        echo(generation_line(generation, problem.results, problem.results[first:], problem.objectives[0]))
         generation += 1
     if len(problem.results) < evaluations:
         refine(problem, evaluations, seed, history, echo, generation, method or LOCAL_METHOD)
@@ -707,33 +789,36 @@ def refine(problem, evaluations, seed, history, echo, generation=0, method=LOCAL
     problem.corner_map = problem.local_map
     try:
         state = {"generation": generation, "restart": 0}
-        starts = family_starts(problem.results, problem.space)
+        objective = problem.objectives[0]
+        starts = family_starts(problem.results, problem.space, objective)
         if len(starts) > 1:
             share = (evaluations - len(problem.results)) // (len(starts) + 1)
             for start in starts:
                 limit = min(evaluations, len(problem.results) + share)
                 local_run(problem, start, limit, evaluations, seed, method, history, echo, state)
         while len(problem.results) < evaluations:
-            start = best_so_far(problem.results)
+            start = best_so_far(problem.results, objective)
             if start is None:
                 return
             local_run(problem, start, evaluations, evaluations, seed, method, history, echo, state)
-            if best_so_far(problem.results).index == start.index:
+            if best_so_far(problem.results, objective).index == start.index:
                 return
     finally:
         problem.corner_map = None
 
 
-def family_starts(results, space):
-    """The best feasible result of each family, least area first, for families within FAMILY_REACH of the best."""
+def family_starts(results, space, objective="area"):
+    """The best feasible result of each family by the objective, least first, for families within FAMILY_REACH of the
+    best."""
     feasible = [result for result in results if result.feasible]
     if not feasible or space.family is None:
         return []
+    value = lambda result: getattr(result, objective)  # noqa: E731
     best = {}
-    for result in sorted(feasible, key=lambda result: (result.area, result.index)):
+    for result in sorted(feasible, key=lambda result: (value(result), result.index)):
         best.setdefault(space.family(result.x), result)
-    found = sorted(best.values(), key=lambda result: (result.area, result.index))
-    return [result for result in found if result.area <= found[0].area * (1 + FAMILY_REACH)][:FAMILY_STARTS]
+    found = sorted(best.values(), key=lambda result: (value(result), result.index))
+    return [result for result in found if value(result) <= value(found[0]) * (1 + FAMILY_REACH)][:FAMILY_STARTS]
 
 
 def local_run(problem, start, limit, evaluations, seed, method, history, echo, state):
@@ -768,27 +853,30 @@ def local_run(problem, start, limit, evaluations, seed, method, history, echo, s
             write_history(history, problem.results[first:], state["generation"], append=state["generation"] > 0,
                           mode=mode, phase="local")
             state["generation"] += 1
-    echo(local_line(state["restart"], start, problem.results, best_so_far(problem.results), search.converged))
+    objective = problem.objectives[0]
+    echo(local_line(state["restart"], start, problem.results, best_so_far(problem.results, objective), search.converged,
+                    objective))
     state["restart"] += 1
 
 
-def best_so_far(results):
-    """The feasible result of least area, or with none feasible the one of least violation; None with no result."""
+def best_so_far(results, objective="area"):
+    """The feasible result of least objective, or with none feasible the one of least violation; None with no result."""
     feasible = [result for result in results if result.feasible]
     if feasible:
-        return least(feasible, "area")
+        return least(feasible, objective)
     ran = [result for result in results if not result.reason]
     if not ran:
         return None
     return min(ran, key=lambda result: (sum(max(0.0, -value) for value in result.margins.values()), result.index))
 
 
-def local_line(restart, start, results, best, converged):
+def local_line(restart, start, results, best, converged, objective="area"):
     state = "converged" if converged else "stopped at its budget"
-    text = f"local search {restart} from evaluation {start.index} ({start.area:.1f} um2): {state} after {len(results)} evaluations"
+    text = (f"local search {restart} from evaluation {start.index} ({getattr(start, objective):.1f} um2 {objective}): {state} "
+            f"after {len(results)} evaluations")
     if best is None or not best.feasible:
         return text + ", no feasible candidate yet"
-    return text + f", best area {best.area:.1f} um2 (evaluation {best.index})"
+    return text + f", best {objective} {getattr(best, objective):.1f} um2 (evaluation {best.index}, {best.area:.1f} um2 active, box {best.box:.1f} um2)"
 
 
 # OPTUNA
@@ -846,20 +934,21 @@ def optuna_loop(problem, evaluations, seed, sampling, pareto, history, echo):
             study.tell(trial, value)
         if fresh:
             write_history(history, problem.results[first:], batch, append=batch > 0, mode=mode)
-            echo(generation_line(batch, problem.results, problem.results[first:]))
+            echo(generation_line(batch, problem.results, problem.results[first:], problem.objectives[0]))
             batch += 1
 
 
-def generation_line(generation, results, latest):
+def generation_line(generation, results, latest, objective="area"):
     feasible = [result for result in results if result.feasible]
     text = (f"generation {generation}: {len(results)} evaluations, {sum(result.feasible for result in latest)} of {len(latest)} "
             f"feasible ({len(feasible)} in all)")
     if not feasible:
         return text + ", no feasible candidate yet"
-    best = least(feasible, "area")
+    best = least(feasible, objective)
     (name, corner), value = worst(best.margins)
-    unit = UNITS[name]
-    return text + f", best area {best.area:.1f} um2 (evaluation {best.index}, worst margin {value:+.3g} {unit} {name} at {corner})"
+    unit = UNITS.get(name, "um2")
+    return text + (f", best {objective} {getattr(best, objective):.1f} um2 (evaluation {best.index}, {best.area:.1f} um2 active, "
+                   f"box {best.box:.1f} um2, worst margin {value:+.3g} {unit} {name} at {corner})")
 
 
 def front(results):
@@ -874,45 +963,51 @@ def front(results):
     return sorted(kept, key=lambda result: (result.area, result.index))
 
 
+HISTORY_COLUMNS = ("evaluation", "generation", "phase", "feasible", "area_um2", "box_um2", "plan", "current_ua", "fallbacks",
+                   "reason")  # then the variables and each constraint's margin
+
+
 def write_history(path, results, generation, append=False, mode="process", phase="global"):
     names = [corner.name for corner in kit.corners()]
-    keys = [(row.name, corner) for row, corner in constraints(names, stepped_corners(), mode)]
+    keys = [(row.name, corner) for row, corner in every_key(names, stepped_corners(), mode)]
     with open(path, "a" if append else "w", newline="") as handle:
         writer = csv.writer(handle)
         if not append:
-            writer.writerow(["evaluation", "generation", "phase", "feasible", "area_um2", "current_ua", "fallbacks", "reason", *NAMES,
-                             *[f"margin:{name}@{corner}" for name, corner in keys]])
+            writer.writerow([*HISTORY_COLUMNS, *NAMES, *[f"margin:{name}@{corner}" for name, corner in keys]])
         for result in results:
-            writer.writerow([result.index, generation, phase, int(result.feasible), f"{result.area:.3f}",
-                             f"{result.current:.4f}", result.fallbacks, result.reason, *[f"{value:g}" for value in result.x],
+            writer.writerow([result.index, generation, phase, int(result.feasible), f"{result.area:.3f}", f"{result.box:.3f}",
+                             result.plan, f"{result.current:.4f}", result.fallbacks, result.reason,
+                             *[f"{value:g}" for value in result.x],
                              *[f"{result.margins[key]:.5g}" if key in result.margins else "" for key in keys]])
 
 
 def _history_field(name, value):
     """A field of a history row as its number; margins may be empty, where the candidate failed to run."""
-    if name in ("evaluation", "feasible", "fallbacks"):
+    if name in ("evaluation", "generation", "feasible", "fallbacks"):
         return int(value)
     if name.startswith("margin:") and value == "":
         return None
-    if name in ("area_um2", "current_ua") or name in NAMES or name.startswith("margin:"):
+    if name in ("area_um2", "box_um2", "current_ua") or name in NAMES or name.startswith("margin:"):
         return float(value)
     return value
 
 
 def read_history(path):
-    """(evaluation, feasible, area) of each row of a history file, which must hold evaluations 0 to n - 1 in order.
+    """(evaluation, feasible, active area, box) of each row of a history file, which must hold evaluations 0 to n - 1
+    in order.
 
-    Every row must have the header's count of fields and every numeric field must parse, so that a cut row fails
-    with its line number rather than giving a figure."""
+    The header must hold every column of HISTORY_COLUMNS, and every row must have the header's count of fields and
+    every numeric field must parse, so that a file of another kind or a cut row fails with its line number rather than
+    giving a figure."""
     path = Path(path)
     if not path.is_file():
         raise OptimiseError(f"history file missing: {path}")
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None) or []
-        missing = [name for name in ("evaluation", "feasible", "area_um2") if name not in header]
+        missing = [name for name in HISTORY_COLUMNS if name not in header]
         if missing:
-            raise OptimiseError(f"{path}: no column {missing[0]}")
+            raise OptimiseError(f"{path}, line 1: the header has no column {missing[0]}, so it is not an optimiser's history")
         found = []
         for fields in reader:
             line = reader.line_num
@@ -925,21 +1020,24 @@ def read_history(path):
                     row[name] = _history_field(name, value)
                 except ValueError:
                     raise OptimiseError(f"{path}, line {line}: {name} = {value!r} can't be read") from None
-            index, feasible, area = row["evaluation"], row["feasible"], row["area_um2"]
-            if index != len(found) or feasible not in (0, 1) or (feasible and not (math.isfinite(area) and area > 0)):
+            index, feasible, area, box = row["evaluation"], row["feasible"], row["area_um2"], row["box_um2"]
+            if index != len(found) or feasible not in (0, 1) or \
+                    (feasible and not all(math.isfinite(value) and value > 0 for value in (area, box))):
                 raise OptimiseError(f"{path}, line {line}: evaluation {len(found)} with 0 or 1 for feasible and, "
-                                    "if feasible, an area above zero is expected")
-            found.append((index, bool(feasible), area))
+                                    "if feasible, an area and a box above zero is expected")
+            found.append((index, bool(feasible), area, box))
     if not found:
         raise OptimiseError(f"{path} holds no evaluation")
     return found
 
 
-def best_by_count(path, counts):
-    """{N: (least feasible area, its evaluation) among the first N evaluations}; None where none was feasible.
+def best_by_count(path, counts, objective="area"):
+    """{N: (least feasible active area or box, its evaluation) among the first N evaluations}; None where none was
+    feasible.
 
     A count beyond the run's length is an error, never the run's last figure."""
-    rows = read_history(path)
+    check_objective(objective)
+    rows = [(index, ok, area if objective == "area" else box) for index, ok, area, box in read_history(path)]
     found = {}
     for count in counts:
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
@@ -964,6 +1062,8 @@ def command_line(run):
         command += f" --engine {run.engine}"
     if run.local is not None:
         command += f" --local {run.local:g}"
+    if run.objective != "area":
+        command += f" --objective {run.objective}"
     return command
 
 
@@ -987,16 +1087,22 @@ def design_text(result, run):
     if run.mode == "worstcase":
         header += ("\n# The baseline: its CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the "
                    "adverse direction), not the process CMRR. The signed-off cell is design/bbamp.toml.")
+    header += (f"\n# Chosen for least {'active area' if run.objective == 'area' else 'bounding box'}: "
+               f"{result.area:.1f} um2 active, box {result.box:.1f} um2 (plan {result.plan}).")
     return sizing_text(result.x, run.rz_width, header + "\n")
 
 
 def margin_table(result, mode="process"):
     """Each constraint's margin at each corner, as a table."""
     order = [corner.name for corner in kit.corners()]
-    names = sorted({corner for _, corner in result.margins}, key=order.index)
+    names = sorted({corner for _, corner in result.margins if corner != BOX}, key=order.index)
     lines = ["| row | limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
     for row in rows(mode):
         cells = [f"{result.margins[(row.name, name)]:+.3g}" if (row.name, name) in result.margins else "" for name in names]
         sense = {"min": "at least", "max": "at most", "within": "within +/-"}[row.sense]
         lines.append(f"| {row.name} | {sense} {row.limit:g} {row.unit} | " + " | ".join(cells) + " |")
+    for row in box_rows():
+        if (row.name, BOX) in result.margins:
+            value = f"{result.margins[(row.name, BOX)]:+.4g} (box, every corner)"
+            lines.append(f"| {row.name} | at most {row.limit:g} {row.unit} | " + value + " |" + " |" * (len(names) - 1))
     return "\n".join(lines)

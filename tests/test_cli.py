@@ -96,7 +96,7 @@ def test_a_garbled_file_at_out_is_refused_before_the_run(monkeypatch, tmp_path, 
 def test_make_size_is_the_target_that_adopts():
     lines = subprocess.run(["make", "-n", "size", "EVALS=12", "SEED=7"], cwd=ROOT, capture_output=True, text=True,
                            check=True).stdout.splitlines()
-    assert any(line.endswith("optimise --evals 12 --seed 7 --mode process --engine pymoo --out design/bbamp.toml")
+    assert any(line.endswith("optimise --evals 12 --seed 7 --mode process --engine pymoo --objective area --out design/bbamp.toml")
                for line in lines)
     commands = [line for line in lines if "contra_mode" in line]
     assert commands[-1].endswith("build --no-layout --sizing design/bbamp.toml --netlist cells/bbamp.spice")
@@ -172,9 +172,9 @@ def test_a_configuration_without_a_kit_is_refused(monkeypatch, tmp_path):
     assert len(kit.corners()) == 7
 
 
-@pytest.mark.parametrize("case,line,words", [("history_cut_first.csv", 2, "4 fields where the header has 6"),
-                                             ("history_cut_last.csv", 4, "4 fields where the header has 6"),
-                                             ("history_extra_field.csv", 3, "7 fields where the header has 6"),
+@pytest.mark.parametrize("case,line,words", [("history_cut_first.csv", 2, "4 fields where the header has 10"),
+                                             ("history_cut_last.csv", 4, "4 fields where the header has 10"),
+                                             ("history_extra_field.csv", 3, "11 fields where the header has 10"),
                                              ("history_bad_current.csv", 3, "current_ua = '2x.0' can't be read")])
 def test_a_cut_or_garbled_history_row_fails_with_its_line(case, line, words, capsys):
     with pytest.raises(optimise.OptimiseError, match=re.escape(f"line {line}: {words}")):

@@ -189,6 +189,17 @@ def test_mean_of_c_grows_without_bound():
     assert cmrr.truncated_mean_c(1e8, d, sigma_x) > cmrr.truncated_mean_c(1e7, d, sigma_x) + 0.99 * per_decade
 
 
+def test_truncated_mean_of_a_narrow_peak_far_below_zero_against_its_series():
+    # d = -1e-3 lies 20 sigma_x from zero, so the integral is E[1/|y|] over the one peak, whose series in
+    # r = sigma_x / |d| is (1 + r^2 + 3 r^4 + 15 r^6 + 105 r^8) / |d| = 1002.51899 for r = 0.05. The split point of the
+    # quadrature must lie above the peak for either sign of d.
+    d, sigma_x = -1e-3, 5e-5
+    r = sigma_x / abs(d)
+    series = (1 + r**2 + 3 * r**4 + 15 * r**6 + 105 * r**8) / abs(d)
+    assert cmrr.truncated_mean_c(1e5, d, sigma_x) == pytest.approx(series, rel=1e-8)
+    assert cmrr.truncated_mean_c(1e5, -d, sigma_x) == pytest.approx(series, rel=1e-8)
+
+
 def test_truncated_mean_against_integral_of_pdf():
     d, sigma_x = -2e-4, 1e-4
     numeric = integral(lambda c: c * cmrr.cmrr_pdf(c, d, sigma_x), 0.0, 1e5, d, sigma_x)

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from contra_mode import cli, optimise, sizing
-from contra_mode.layout import bbamp, tech
+from contra_mode.layout import bbamp, footprint, tech
 from contra_mode.netlist import PORTS
 from conftest import CASES, ROOT
 
@@ -141,7 +141,7 @@ R7 = CASES / "sizing_r7.toml"  # the sizing of run R7, a fixed input
 @pytest.fixture(scope="module")
 def amplifier():
     design = sizing.load(ROOT / "design/bbamp.toml")
-    return bbamp.least(bbamp.boxes(design, every=False)[1])
+    return bbamp.choose(design)
 
 
 def instances(row):
@@ -240,21 +240,98 @@ def test_committed_sizing_of_run_r7_fits_in_2000_um2(tmp_path):
     assert width * height <= 2000
 
 
-def test_every_plan_draws_no_smaller_than_its_bound_and_the_pruned_search_finds_the_least():
+def test_every_plan_frames_no_smaller_than_its_bound_and_the_pruned_search_finds_the_least():
     design = sizing.load(R7)
-    _, every = bbamp.boxes(design)
-    drawn = [row for row in every if row[1]]
-    assert len(drawn) > 100
-    for plan, box, _, amplifier in drawn:
-        assert amplifier.arrange_bound.area() <= amplifier.canvas.cell.bbox().area(), plan
-    _, pruned = bbamp.boxes(design, every=False)
-    assert len([row for row in pruned if row[1]]) < len(drawn)
-    assert bbamp.least(pruned).plan == bbamp.least(every).plan
+    every = [row for row in bbamp.measure(design, every=True) if row[1]]
+    assert len(every) > 100
+    for plan, box, _ in every:
+        amplifier = bbamp.Amplifier(design, plan)
+        assert amplifier.arrange().area() <= box.area(), plan
+    pruned = [row for row in bbamp.measure(design) if row[1]]
+    assert len(pruned) < len(every)
+    assert min(box.area() for _, box, _ in pruned) == min(box.area() for _, box, _ in every)
+
+
+# THE BOX WITHOUT DRAWING
+# The optimiser holds the box that the footprints of the kit's PCells give; the build draws it. Every plan of three
+# sizings, each written by contra-mode build --plan and read back, has the box of its frame to the nanometre.
+
+REVIEW = ROOT / "tests/fixtures/sizing_review_450.toml"  # the design review's 450.8 um2 design
+
+
+@pytest.mark.parametrize("path", [ROOT / "design/bbamp.toml", ROOT / "design/bbamp_hand.toml", REVIEW],
+                         ids=["committed", "hand", "review_450"])
+def test_every_plan_built_has_the_box_that_its_footprints_give(path, tmp_path, capsys):
+    design = sizing.load(path)
+    framed = bbamp.measure(design, every=True)
+    assert len(framed) == len(bbamp.plans(design))
+    least, tied = bbamp.least_box(design)
+    for plan, box, reason in framed:
+        gds = tmp_path / "plan.gds"
+        code = cli.main(["build", "--sizing", str(path), "--netlist", str(tmp_path / "plan.spice"), "--gds", str(gds),
+                         "--plan", str(plan)])
+        if box is None:
+            assert code == 2 and reason in capsys.readouterr().err, plan
+            continue
+        assert code == 0, plan
+        capsys.readouterr()
+        layout = db.Layout()
+        layout.read(str(gds))
+        assert layout.top_cell().bbox() == box, plan
+        assert box.area() >= least.area()
+        assert (box.area() == least.area()) == (plan in tied)
+        gds.unlink()
+
+
+def test_the_least_box_is_the_box_that_build_writes(tmp_path, capsys):
+    for path in (ROOT / "design/bbamp.toml", REVIEW):
+        gds = tmp_path / "least.gds"
+        assert cli.main(["build", "--sizing", str(path), "--netlist", str(tmp_path / "least.spice"), "--gds", str(gds)]) == 0
+        layout = db.Layout()
+        layout.read(str(gds))
+        assert layout.top_cell().bbox() == bbamp.least_box(sizing.load(path))[0]
+
+
+def test_a_footprint_against_the_kits_pcell():
+    # A row of n fingers is as wide as one finger and n - 1 pitches: seven fingers of 0.5 um by 0.4 um, built whole.
+    tech.load_library()
+    layout = bbamp.sheet()
+    canvas = tech.Canvas(layout, layout.create_cell("one"))
+    for kind, finger, length, fingers in (("nmos", 500, 400, 7), ("pmos", 200, 130, 5), ("nmos", 2350, 2980, 12)):
+        cell = canvas.pcell(kind, w=tech.microns(finger * fingers / 1000), l=tech.microns(length / 1000), ng=fingers)
+        active = tech.shapes(layout, cell, "Activ")
+        assert footprint.FOOTPRINTS.mos(kind, finger, length, fingers) == \
+            (max(box.right for box in active), max(box.top for box in active)), (kind, finger, length, fingers)
+    cell = canvas.pcell("cmim", w=tech.microns(13.2), l=tech.microns(22.6))
+    assert footprint.FOOTPRINTS.capacitor(13200, 22600) == (cell.bbox(), tech.shapes(layout, cell, "TopMetal1")[0].left)
+    cell = canvas.pcell("rppd", w=tech.microns(0.5), l=tech.microns(11.7), b=0)
+    assert footprint.FOOTPRINTS.resistor(500, 11700) == cell.bbox()
+
+
+def test_the_mos_footprint_against_a_hand_calculation():
+    # The kit's MOS PCell, from its rules Cnt.a, Cnt.c and Cnt.f: 0.07 um of active, a contact 0.16 um wide, 0.11 um
+    # to the gate, the gate, 0.11 um, the next contact and 0.07 um of active. One finger of 2.35 um is
+    # 0.07 + 0.16 + 0.11 + 2.35 + 0.11 + 0.16 + 0.07 = 3.03 um wide, and each finger more adds 2.35 + 0.11 + 0.16 + 0.11
+    # = 2.73 um. The active is as tall as the finger.
+    assert footprint.FOOTPRINTS.mos("nmos", 580, 2350, 1) == (3030, 580)
+    assert footprint.FOOTPRINTS.mos("nmos", 580, 2350, 12) == (3030 + 11 * 2730, 580)
+
+
+def test_a_pcell_that_differs_from_its_footprint_is_refused():
+    tech.load_library()
+    wrong = footprint.Footprints()
+    wrong.found[("mos", "pmos", 4870, 700)] = (1000, 500, 4870)  # a pitch the kit's PCell does not draw
+    layout = bbamp.sheet()
+    design = sizing.load(R7)
+    amplifier = bbamp.Amplifier(design, bbamp.Plan(1, 2, 1, False, True), tech.Canvas(layout, layout.create_cell("x")),
+                                footprints=wrong)
+    with pytest.raises(footprint.FootprintError, match="footprint gives"):
+        amplifier.arrange()
 
 
 def fake(area, cost):
-    side = area ** 0.5
-    cell = SimpleNamespace(dbbox=lambda: db.DBox(0, 0, side, side))
+    side = round(area ** 0.5 * 1000)
+    cell = SimpleNamespace(bbox=lambda: db.Box(0, 0, side, side))
     return (None, True, "", SimpleNamespace(canvas=SimpleNamespace(cell=cell), plate_cost=cost, plan=(area, cost)))
 
 

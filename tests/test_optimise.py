@@ -301,10 +301,10 @@ def test_command_refuses_a_zero_budget_and_an_unknown_option(capsys):
 def test_make_optimise_passes_budget_and_seed():
     lines = subprocess.run(["make", "-n", "optimise", "EVALS=12", "SEED=7"], cwd=ROOT, capture_output=True,
                            text=True, check=True).stdout.splitlines()
-    assert any(line.endswith("optimise --evals 12 --seed 7 --mode process --engine pymoo") for line in lines)
+    assert any(line.endswith("optimise --evals 12 --seed 7 --mode process --engine pymoo --objective area") for line in lines)
     lines = subprocess.run(["make", "-n", "optimise", "EVALS=12", "SEED=7", "MODE=worstcase", "ENGINE=optuna"], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.splitlines()
-    assert any(line.endswith("optimise --evals 12 --seed 7 --mode worstcase --engine optuna") for line in lines)
+    assert any(line.endswith("optimise --evals 12 --seed 7 --mode worstcase --engine optuna --objective area") for line in lines)
 
 
 def test_run_folder_of_each_mode_and_engine():
@@ -726,7 +726,7 @@ def test_optuna_tells_the_constraints(tmp_path, monkeypatch):
     monkeypatch.setattr(optimise, "optuna_loop", spy)
     run = optimise.optimise(4, 1, HAND, tmp_path, population=4, engine="optuna", echo=lambda line: None)
     assert [value for value, _ in told] == [result.area for result in run.results]
-    keys = optimise.constraints(ALL, LOCKED)
+    keys = optimise.every_key(ALL, LOCKED)
     for (value, constraints), result in zip(told, run.results):
         assert sorted(constraints) == sorted(f"{row.name}@{corner}" for row, corner in keys)
         assert constraints["phase_margin@tt"] == pytest.approx(-result.margins[("phase_margin", "tt")] / 65.0)

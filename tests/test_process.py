@@ -233,6 +233,25 @@ def test_histogram_counts_every_sample():
     assert all(expected == pytest.approx(5) for *_, expected in rows)
 
 
+def test_histogram_bin_against_eq_37_by_hand_where_c_lies_under_one():
+    # d = -3 and sigma_x = 0.2 put c = 1/|y| near 0.33, so every edge of the bins lies under 1. Eq. 37,
+    # P(c > c_hat) = Phi((1/c_hat - d) / sigma_x) + Phi((1/c_hat + d) / sigma_x) - 1, written here with erf: the third
+    # bin expects 40 x (P(c > low) - P(c > high)) samples, which for bins of equal probability is 40 / 8 = 5.
+    d, sigma_x = -3.0, 0.2
+    ratio = np.random.default_rng(2).normal(d, sigma_x, 40)
+    rows = process.histogram(process.Samples("tt", list(range(40)), ratio, np.zeros(40)), d, sigma_x)
+    assert all(high < 1 for _, high, *_ in rows[:-1])
+
+    def tail(c_hat):
+        phi = lambda z: 0.5 * (1 + math.erf(z / math.sqrt(2)))  # noqa: E731
+        return phi((1 / c_hat - d) / sigma_x) + phi((1 / c_hat + d) / sigma_x) - 1
+
+    low, high, _, expected = rows[2]
+    assert expected == pytest.approx(40 * (tail(low) - tail(high)), rel=1e-9)
+    assert expected == pytest.approx(5, rel=1e-6)
+    assert rows[0][3] == pytest.approx(5, rel=1e-6)
+
+
 # EXTRACTED NETLIST
 def test_monte_carlo_on_an_extracted_style_netlist(needs_ngspice, tmp_path):
     extracted = process.monte_carlo(kit.corner("tt"), tmp_path / "extracted", 4, EXTRACTED)

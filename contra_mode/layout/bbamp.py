@@ -1,4 +1,5 @@
 import argparse
+import copy
 import math
 import sys
 from dataclasses import dataclass, field
@@ -7,9 +8,10 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import netlist, sizing
-from . import tech
+from . import footprint, tech
+from .footprint import FOOTPRINTS, FootprintError
 from .mos import GATE_METAL_INSET, POLY_BAR, Block, split
-from .tech import COLUMN, LANDING, nm, snap
+from .tech import COLUMN, LANDING, LayoutError, nm, snap
 
 ROLES = {row[0]: row[1] for row in netlist.CONNECTIONS}
 SUPPLIES = ("VDD", "VSS")
@@ -34,16 +36,12 @@ RING_GAP = 600  # the resistor, the capacitor and the n-well ring to the substra
 MIM_SPACE = 600  # MIM.e, TopMetal1 beside the capacitor to its MIM
 TOP_METAL_SPACE = 1640  # TM1.b
 LEAST_FINGER = 0.15  # um, the PCell's
-LEAST_CAPACITOR = 5.0  # um a side, the optimiser's least as well
+LEAST_CAPACITOR = footprint.LEAST_CAPACITOR / 1000  # um a side, the optimiser's least as well
 PAIR_ROUNDING = 0.005  # a split pair finger may round its total width by this share at most; LVS allows 1 %
 SECOND_ROWS = 8  # most PCell rows of the second stage
 BIAS_ROWS = 12  # most rows of the bias array
 PLATE_STEPS = 12  # places tried across and up for a capacitor over the rows
 PAIR_ROWS_MOST = 4  # most PCell rows of a pair unit
-
-
-class LayoutError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -156,6 +154,7 @@ class Row:
     blocks: list  # (instance or None for a dummy, Block)
     supply: str
     tracks: list = field(default_factory=list)
+    x: int = 0  # the left edge of the first block's landings
     y: int = 0
     slot: int = 0  # the row's height with its tracks
     rail: int = 0  # y of the rail's middle
@@ -165,8 +164,12 @@ class Row:
         return max(block.height for _, block in self.blocks)
 
     @property
+    def width(self):
+        return sum(block.width for _, block in self.blocks) + BLOCK_GAP * (len(self.blocks) - 1)
+
+    @property
     def right(self):
-        return max(block.x + block.right for _, block in self.blocks)
+        return self.x + self.width
 
     def track(self, net):
         return next(track for track in self.tracks if track.net == net)
@@ -183,48 +186,82 @@ class Row:
 
 
 class Amplifier:
-    def __init__(self, design, canvas, plan):
+    """One plan of the amplifier. With a canvas it is drawn from the kit's PCells; without one it is sized from their
+    footprints alone, with blocks shared through sized between the plans of one design."""
+
+    def __init__(self, design, plan, canvas=None, footprints=None, sized=None):
         self.design, self.canvas, self.plan = design, canvas, plan
+        self.footprints = footprints or FOOTPRINTS
+        self.sized = {} if sized is None else sized
         self.connections = {row[0]: dict(zip("DGSB", row[2:])) for row in netlist.CONNECTIONS}
 
     # ROWS
 
+    def _block(self, label, kind, finger, length, rows):
+        if self.canvas is not None:
+            return Block(label, kind, finger, length, rows).build(self.canvas, self.footprints)
+        key = (kind, nm(finger), nm(length), tuple(rows))
+        if key not in self.sized:
+            self.sized[key] = Block(label, kind, finger, length, rows).size(self.footprints)
+        return self.sized[key]
+
     def _unit(self, label, kind, finger, length, fingers=1):
-        return Block(label, kind, finger, length, [fingers]).build(self.canvas)
+        return self._block(label, kind, finger, length, [fingers])
 
     def _with_dummies(self, units, kind):
         first, last = units[0][1], units[-1][1]
         return ([(None, self._unit("dummy", kind, first.finger_width, first.length))] + units
                 + [(None, self._unit("dummy", kind, last.finger_width, last.length))])
 
-    def rows(self):
+    def _lists(self, key, make):
+        """The (instance, block) lists of a row, shared between the plans of one design when sized."""
+        if self.canvas is not None:
+            return make()
+        if key not in self.sized:
+            self.sized[key] = make()
+        return self.sized[key]
+
+    def _pmos(self):
         design = self.design
         mirror = design.transistors["mirror"]
         finger = finger_nm(mirror.w / mirror.ng) / 1000
         pmos = [({"A": "XM3", "B": "XM4"}[letter], self._unit(letter, "pmos", finger, mirror.l)) for letter in two_way(mirror.ng)]
         pmos = self._with_dummies(pmos, "pmos")
         second = design.transistors["second"]
-        pmos.append(("XM6", Block("XM6", "pmos", second.w / second.ng, second.l,
-                                  split(second.ng, self.plan.second_rows)).build(self.canvas)))
-        pair_finger, pair_fingers = pair_units(design)
-        pair_length = design.transistors["pair"].l
+        pmos.append(("XM6", self._block("XM6", "pmos", finger_nm(second.w / second.ng) / 1000, second.l,
+                                        split(second.ng, self.plan.second_rows))))
+        return pmos
+
+    def _pairs(self):
+        pair_finger, pair_fingers = pair_units(self.design)
+        pair_length = self.design.transistors["pair"].l
         pairs = []
         for pattern in PAIR_ROWS:
-            units = [({"A": "XM1", "B": "XM2"}[letter], Block(letter, "nmos", pair_finger, pair_length,
-                                                              split(pair_fingers, self.plan.pair_rows)).build(self.canvas))
+            units = [({"A": "XM1", "B": "XM2"}[letter], self._block(letter, "nmos", pair_finger, pair_length,
+                                                                    split(pair_fingers, self.plan.pair_rows)))
                      for letter in pattern]
             pairs.append(self._with_dummies(units, "nmos"))
-        self.pmos = Row("pmos", pmos, supply="VDD")
-        self.pair = [Row("pair upper", pairs[0], supply="VSS"), Row("pair lower", pairs[1], supply="VSS")]
-        self.bias = []
-        for index, names in enumerate(bias_rows(design, self.plan.bias_rows)):
+        return pairs
+
+    def _biases(self):
+        found = []
+        for index, names in enumerate(bias_rows(self.design, self.plan.bias_rows)):
             if not names:
-                raise LayoutError(f"row {len(self.bias) + 1} of the bias array's {self.plan.bias_rows} is empty")
+                raise LayoutError(f"row {len(found) + 1} of the bias array's {self.plan.bias_rows} is empty")
             units = []
             for name in names:
-                transistor = design.transistors[ROLES[name]]
+                transistor = self.design.transistors[ROLES[name]]
                 units.append((name, self._unit(name, "nmos", finger_nm(transistor.w / transistor.ng) / 1000, transistor.l)))
-            self.bias.append(Row(f"bias {index + 1}", self._with_dummies(units, "nmos"), supply="VSS"))
+            found.append(self._with_dummies(units, "nmos"))
+        return found
+
+    def rows(self):
+        plan = self.plan
+        self.pmos = Row("pmos", self._lists(("pmos", plan.second_rows), self._pmos), supply="VDD")
+        upper, lower = self._lists(("pair", plan.pair_rows), self._pairs)
+        self.pair = [Row("pair upper", upper, supply="VSS"), Row("pair lower", lower, supply="VSS")]
+        self.bias = [Row(f"bias {index + 1}", blocks, supply="VSS")
+                     for index, blocks in enumerate(self._lists(("bias", plan.bias_rows), self._biases))]
         for row in self.every:
             nets = {self.connections[instance][terminal] for instance, _ in row.blocks if instance for terminal in "GDS"}
             row.tracks = [Track(net) for net in sorted(nets - set(SUPPLIES), key=TRACK_ORDER.index)]
@@ -233,11 +270,11 @@ class Amplifier:
     def every(self):
         return [self.pmos] + self.pair + self.bias
 
-    # DRAWING
+    # PLACES
 
     def arrange(self):
-        """Builds the rows and sets every place that the plan fixes before drawing. Returns a box in nm that the
-        drawn layout can't be smaller than, so that a plan can be passed over unseen."""
+        """Builds the rows and sets every place that the rows fix. Returns a box in nm that the layout can't be smaller
+        than, so that a plan can be passed over unframed."""
         self.rows()
         tap = nm(TAP)
 
@@ -273,28 +310,86 @@ class Amplifier:
         self.linked = {net: linked[net] for net in LINK_ORDER if len(linked.get(net, [])) > 1}
         self.start = snap(tap + LINK_PITCH * (len(self.linked) + 1) + LANDING)
         self.start = max(self.start, tap + RING_GAP + WELL_TAP + tap + TAP_GAP)
-        widest = max(sum(block.width for _, block in row.blocks) + BLOCK_GAP * (len(row.blocks) - 1) for row in self.every)
+        for row in self.every:
+            row.x = self.start
+        widest = max(row.width for row in self.every)
         self.arrange_bound = db.Box(0, 0, self.start + widest + RING_GAP + tap, self.rows_top + tap)
         return self.arrange_bound
+
+    def frame(self):
+        """Sets every place that the drawing needs beyond the rows, from the footprints of the passives and taps: the
+        n-well ring, the resistor, the capacitor's place or the grid it is placed on, the tap rails' ends and the
+        substrate ring. Returns the layout's box in nm; the drawing is refused where its box differs."""
+        tap = nm(TAP)
+        design, footprints = self.design, self.footprints
+        well_bottom, ring_bottom, ring_top, well_top = self.well
+        self.pmos_left = self.start - TAP_GAP - tap
+        self.n_ring = ring_box(self.pmos_left, ring_bottom, snap(self.pmos.right + TAP_GAP) + tap, ring_top)
+
+        # the resistor in a column right of the pair, above the well, hanging from the stage1 track; over the rows,
+        # the capacitor's plate must not reach past the ring at the left
+        self.floor = tap + RING_GAP
+        stage1 = self.pair[0].track("stage1")
+        bars, bar = self.bars = self._bars(stage1, self.resistor_floor)
+        width = nm(design.rz.w)
+        pitch = width + RESISTOR_GAP
+        x = snap(snap(max(row.right for row in self.pair) + 400) + RESISTOR_CLEARANCE)
+        across, up = self._capacitor_sides()
+        if self.plan.over:
+            comp_offset = (bars - 1) * pitch + width // 2
+            x = max(x, snap(self.floor + tech.MIM_MARGIN + across + TOP_METAL_SPACE + tech.TOP_METAL_WIDTH // 2 - comp_offset))
+        self.resistor_place = (x, stage1.y - RESISTOR_HEAD - bar)
+        body = footprints.resistor(width, bar)
+        resistor = body.moved(*self.resistor_place) + body.moved(x + (bars - 1) * pitch, self.resistor_place[1])
+        heads = (self.resistor_place[1] - RESISTOR_HEAD, self.resistor_place[1] + bar + RESISTOR_HEAD)
+        self.comp = (x + (bars - 1) * pitch + width // 2, heads[bars % 2 == 0])
+
+        # the capacitor on the floor, over the rows left of the comp end or right of every row; the comp end's
+        # TopMetal1 keeps TM1.b's space from the top plate, so that the strap makes no notch
+        plate, inset = footprints.capacitor(across, up)
+        half = tech.TOP_METAL_WIDTH // 2
+        comp_x = self.comp[0]
+        self.plate_space = max(MIM_SPACE, TOP_METAL_SPACE - inset)
+        if self.plan.over:
+            xs, ys = plate_grid(comp_x - half - self.plate_space - across, self.floor, across, up, self.outs, self.rows_top)
+            self.plate_bound = plate.moved(xs[0], ys[-1])  # every place on the grid lies left of and below this one
+        else:
+            beyond = max(self.n_ring[2], max(row.right for row in self.every) + 400) + RING_GAP + tech.MIM_MARGIN
+            self.mim = (snap(max(comp_x + half + self.plate_space, beyond)), self.floor + tech.MIM_MARGIN)
+            self.plate_bound = plate.moved(*self.mim)
+            if not any(self.plate_bound.bottom + 300 <= out <= self.plate_bound.top - 300 for out in self.outs):
+                raise LayoutError("no output track crosses the capacitor's plate")
+
+        # the tap rails and the substrate ring
+        self.rail_ends = [snap(max(row.right for row in rows) + 400) for _, rows in self.rails]
+        right = snap(max([self.n_ring[2], resistor.right, self.plate_bound.right] + self.rail_ends
+                         + [row.right for row in self.bias]) + RING_GAP)
+        top = snap(max(self.rows_top, self.plate_bound.top + RING_GAP, resistor.top + RING_GAP))
+        self.p_ring = ring_box(0, 0, right + tap, top + tap)
+        self.box = db.Box(*self.p_ring).enlarged(footprints.tap_margin("ptap1"))
+        return self.box
+
+    @property
+    def outs(self):
+        return [track.y for row in self.every for track in row.tracks if track.net == "OUT"]
+
+    # DRAWING
 
     def draw(self):
         canvas = self.canvas
         tap = nm(TAP)
         self.columns = []  # (net, Metal3 box)
-        start = self.start
-        well_bottom, ring_bottom, ring_top, well_top = self.well
+        well_bottom, _, _, well_top = self.well
         for row in self.every:
-            x = start
+            x = row.x
             for _, block in row.blocks:
                 block.draw(canvas, x, row.y)
                 x += block.width + BLOCK_GAP
 
         # the n-well ring and its well; the PMOS row's supply columns go up to its top
-        pmos_left = start - TAP_GAP - tap
-        pmos_right = snap(self.pmos.right + TAP_GAP)
-        self.n_ring = self._ring("ntap1", pmos_left, ring_bottom, pmos_right + tap, ring_top)
+        self._ring("ntap1", self.n_ring)
         self.pmos.rail = self.n_ring[3] - tap // 2
-        canvas.box("NWell", pmos_left - WELL_TAP, well_bottom, self.n_ring[2] + WELL_TAP, well_top)
+        canvas.box("NWell", self.pmos_left - WELL_TAP, well_bottom, self.n_ring[2] + WELL_TAP, well_top)
 
         # columns to the tracks and rails, and the links
         for row in self.every:
@@ -320,27 +415,12 @@ class Amplifier:
                 self._cut("Via3", x, track.y)
                 track.reach(x)
 
-        # the resistor in a column right of the pair, above the well; the capacitor on the floor, over the rows left
-        # of the resistor's comp end or right of every row
-        rail_end = snap(max(row.right for row in self.pair) + 400)
-        floor = tap + RING_GAP
-        stage1 = self.pair[0].track("stage1")
-        bars, bar = self._bars(stage1, self.resistor_floor)
-        x = snap(rail_end + RESISTOR_CLEARANCE)
-        if self.plan.over:
-            # the capacitor's plate must not reach past the ring at the left
-            width, _ = self._capacitor_sides()
-            comp_offset = (bars - 1) * (nm(self.design.rz.w) + RESISTOR_GAP) + nm(self.design.rz.w) // 2
-            x = max(x, snap(floor + tech.MIM_MARGIN + width + TOP_METAL_SPACE + tech.TOP_METAL_WIDTH // 2 - comp_offset))
-        resistor = self._resistor(x, stage1, bars, bar)
-        plate = self._capacitor(floor)
+        self._resistor(self.pair[0].track("stage1"))
+        self._capacitor()
 
         # the substrate ring, and the tap rails
-        rail_ends = [snap(max(row.right for row in rows) + 400) for _, rows in self.rails]
-        right = snap(max([self.n_ring[2], resistor.right, plate.right] + rail_ends + [row.right for row in self.bias]) + RING_GAP)
-        top = snap(max(self.rows_top, plate.top + RING_GAP, resistor.top + RING_GAP))
-        self.p_ring = self._ring("ptap1", 0, 0, right + tap, top + tap)
-        for (rail, rows), end in zip(self.rails, rail_ends):
+        self._ring("ptap1", self.p_ring)
+        for (rail, rows), end in zip(self.rails, self.rail_ends):
             self._strip("ptap1", tap + RAIL_GAP, rail, end - tap - RAIL_GAP, horizontal=True)
             canvas.box("pSD", tap - 30, rail - 30, tap + RAIL_GAP + 30, rail + tap + 30)  # no pSD gap under pSD.b
             canvas.box("Metal1", 80, rail + 80, end - 80, rail + tap - 80)
@@ -358,8 +438,11 @@ class Amplifier:
                 if (track.net in netlist.PORTS or track.net in LABELLED) and track.net not in named:
                     canvas.label("Metal4", track.net, track.left, track.y, port=track.net in netlist.PORTS)
                     named.add(track.net)
-        canvas.label("Metal1", "VDD", pmos_left + tap // 2, (self.n_ring[1] + self.n_ring[3]) // 2, port=True)
+        canvas.label("Metal1", "VDD", self.pmos_left + tap // 2, (self.n_ring[1] + self.n_ring[3]) // 2, port=True)
         canvas.label("Metal1", "VSS", tap // 2, self.p_ring[3] // 2, port=True)
+        drawn = canvas.cell.bbox()
+        if drawn != self.box:
+            raise LayoutError(f"plan {self.plan}: the drawn box {drawn} differs from the box {self.box} that its frame gives")
 
     def _tier(self, lower, upper, y):
         """Two rows about a tap rail, from y up; returns the top."""
@@ -388,12 +471,10 @@ class Amplifier:
                         last.x + last.gate_x, bar + POLY_BAR - GATE_METAL_INSET)
         return blocks
 
-    def _ring(self, name, left, bottom, right, top):
-        """A closed ring of tap strips one tap wide, its Metal1 drawn whole over the joints. The right and top
-        edges move out until each strip's contacts keep clear of the joints; returns the ring's box."""
+    def _ring(self, name, box):
+        """A closed ring of tap strips one tap wide, its Metal1 drawn whole over the joints."""
         tap = nm(TAP)
-        right = left + fitted(right - left)
-        top = bottom + 2 * tap + fitted(top - bottom - 2 * tap)
+        left, bottom, right, top = box
         self._strip(name, left, bottom, right - left, horizontal=True)
         self._strip(name, left, top - tap, right - left, horizontal=True)
         self._strip(name, left, bottom + tap, top - bottom - 2 * tap, horizontal=False)
@@ -402,7 +483,6 @@ class Amplifier:
         for box in ((left, bottom, right, bottom + tap), (left, top - tap, right, top),
                     (left, bottom, left + tap, top), (right - tap, bottom, right, top)):
             self.canvas.box("Metal1", box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset)
-        return left, bottom, right, top
 
     def _strip(self, name, x, y, length, horizontal):
         length = length // 10 * 10
@@ -434,13 +514,16 @@ class Amplifier:
             raise LayoutError(f"the resistor's bars of {bar / 1000:g} um reach below the substrate ring")
         return bars, bar
 
-    def _resistor(self, x, stage1, bars, bar):
-        """The rppd as equal bars in series, hanging from the stage1 track. Returns the box of the bars with their
-        implants; the comp end's place is kept in self.comp."""
+    def _resistor(self, stage1):
+        """The rppd as equal bars in series, hanging from the stage1 track where the frame put it."""
         resistor = self.design.rz
         width = nm(resistor.w)
+        bars, bar = self.bars
         device = self.canvas.pcell("rppd", w=tech.microns(resistor.w), l=tech.microns(bar / 1000), b=0)
-        origin_y = stage1.y - RESISTOR_HEAD - bar
+        if device.bbox() != self.footprints.resistor(width, bar):
+            raise FootprintError(f"the rppd PCell of {bar} nm has the box {device.bbox()} where its footprint gives "
+                                 f"{self.footprints.resistor(width, bar)}")
+        x, origin_y = self.resistor_place
         heads = (origin_y - RESISTOR_HEAD, origin_y + bar + RESISTOR_HEAD)
         pitch = width + RESISTOR_GAP
         for index in range(bars):
@@ -451,8 +534,6 @@ class Amplifier:
         centre = x + width // 2
         self.canvas.stack("Metal1", "Metal4", centre, stage1.y)
         stage1.reach(centre)
-        self.comp = (x + (bars - 1) * pitch + width // 2, heads[bars % 2 == 0])
-        return device.bbox().moved(x, origin_y) + device.bbox().moved(x + (bars - 1) * pitch, origin_y)
 
     def _capacitor_sides(self):
         """(across, up) of the MIM in nm."""
@@ -460,23 +541,23 @@ class Amplifier:
         across, up = (capacitor.l, capacitor.w) if self.plan.turned else (capacitor.w, capacitor.l)
         return nm(across), nm(up)
 
-    def _capacitor(self, floor):
-        """The cmim on the floor, left of the comp end over the rows or right of it, its top plate strapped to the comp
-        end on TopMetal1 and its bottom plate fed from the output's tracks through Via4 in its margin. Returns the box
-        of its bottom plate."""
+    def _capacitor(self):
+        """The cmim where the frame put it or, over the rows, on its grid where the plate covers the least other wiring;
+        its top plate strapped to the comp end on TopMetal1 and its bottom plate fed from the output's tracks through
+        Via4 in its margin."""
         canvas = self.canvas
         across, up = self._capacitor_sides()
         device = canvas.pcell("cmim", w=tech.microns(across / 1000), l=tech.microns(up / 1000))
+        box, inset = self.footprints.capacitor(across, up)
+        if (device.bbox(), canvas.shapes(device, "TopMetal1")[0].left) != (box, inset):
+            raise FootprintError(f"the cmim PCell of {across} x {up} nm has the box {device.bbox()} where its footprint "
+                                 f"gives {box}")
         half = tech.TOP_METAL_WIDTH // 2
         comp_x, comp_y = self.comp
-        # The comp end's TopMetal1 keeps TM1.b's space from the top plate, so that the strap makes no notch.
-        inset = canvas.shapes(device, "TopMetal1")[0].left
-        space = max(MIM_SPACE, TOP_METAL_SPACE - inset)
         if self.plan.over:
-            mim_x, mim_y = self._over(comp_x - half - space - across, floor, across, up)
+            mim_x, mim_y = self._over(comp_x - half - self.plate_space - across, self.floor, across, up)
         else:
-            beyond = max(self.n_ring[2], max(row.right for row in self.every) + 400) + RING_GAP + tech.MIM_MARGIN
-            mim_x, mim_y = snap(max(comp_x + half + space, beyond)), floor + tech.MIM_MARGIN
+            mim_x, mim_y = self.mim
             self.plate_cost = 0
         transform = canvas.place(device, mim_x, mim_y)
         plate = device.bbox().transformed(transform)
@@ -493,7 +574,6 @@ class Amplifier:
         margins = [plate.left + tech.MIM_MARGIN // 2, plate.right - tech.MIM_MARGIN // 2]
         if not self.plan.over:
             margins = margins[:1]
-        fed = 0
         for row in self.every:
             for track in row.tracks:
                 if track.net != "OUT" or not plate.bottom + 300 <= track.y <= plate.top - 300:
@@ -501,39 +581,51 @@ class Amplifier:
                 for x in margins:
                     self._cut("Via4", x, track.y)
                     track.reach(x)
-                    fed += 1
-        if not fed:
-            raise LayoutError("no output track crosses the capacitor's plate")
-        return plate
 
     def _over(self, rightmost, floor, across, up):
         """(x, y) of the MIM over the rows where its plate covers the least wiring of other nets than the output, as
         the overlap with their Metal4 tracks and a third of that with their Metal3 columns (the kit's plate-to-Metal4
-        and plate-to-Metal3 capacitance per area are 67 and 23 aF/um2). The plate keeps inside the box that the rows
-        set and crosses an output track, through which it is fed."""
+        and plate-to-Metal3 capacitance per area are 67 and 23 aF/um2), on the grid of plate_grid."""
         margin = tech.MIM_MARGIN
         wires = [(track.net, db.Box(track.left - LANDING // 2, track.y - COLUMN // 2, track.right + LANDING // 2,
                                     track.y + COLUMN // 2), 3)
                  for row in self.every for track in row.tracks if track.left is not None]
         wires += [(net, box, 1) for net, box in self.columns]
         outs = [track.y for row in self.every for track in row.tracks if track.net == "OUT"]
-        highest = max(floor + margin, self.rows_top - RING_GAP - up - margin)
-        lowest_x = floor + margin
-        xs = sorted({rightmost - step * (rightmost - lowest_x) // PLATE_STEPS for step in range(PLATE_STEPS + 1)}, reverse=True)
-        ys = sorted({floor + margin + step * (highest - floor - margin) // PLATE_STEPS for step in range(PLATE_STEPS + 1)})
+        xs, ys = plate_grid(rightmost, floor, across, up, outs, self.rows_top)
         best = None
-        for x in (snap(x) for x in xs if x >= lowest_x):
-            for y in (snap(y) for y in ys):
+        for x in xs:
+            for y in ys:
                 plate = db.Box(x - margin, y - margin, x + across + margin, y + up + margin)
-                if not any(plate.bottom + 300 <= out <= plate.top - 300 for out in outs):
-                    continue
                 cost = sum(weight * (plate & box).area() for net, box, weight in wires if net != "OUT" and plate.overlaps(box))
                 if best is None or cost < best[0]:
                     best = (cost, x, y)
-        if best is None:
-            raise LayoutError("no place over the rows lets the capacitor's plate cross an output track")
         self.plate_cost = best[0] / 3e6  # um2 of Metal4 alike
         return best[1], best[2]
+
+
+def ring_box(left, bottom, right, top):
+    """A tap ring's box from the least one asked for: the right and top edges move out until each strip's contacts keep
+    clear of the joints."""
+    tap = nm(TAP)
+    return left, bottom, left + fitted(right - left), bottom + 2 * tap + fitted(top - bottom - 2 * tap)
+
+
+def plate_grid(rightmost, floor, across, up, outs, rows_top):
+    """(xs from the right, ys from the bottom) of the places of a MIM over the rows: PLATE_STEPS steps across from
+    rightmost to the ring's margin and up from the floor to where its plate meets the rows' top, each y one where the
+    plate crosses an output track, through which it is fed. No place on the grid reaches further right or up than
+    the first x and the last y."""
+    margin = tech.MIM_MARGIN
+    highest = max(floor + margin, rows_top - RING_GAP - up - margin)
+    lowest_x = floor + margin
+    xs = sorted({snap(x) for x in (rightmost - step * (rightmost - lowest_x) // PLATE_STEPS for step in range(PLATE_STEPS + 1))
+                 if x >= lowest_x}, reverse=True)
+    ys = sorted({snap(floor + margin + step * (highest - floor - margin) // PLATE_STEPS, up=False) for step in range(PLATE_STEPS + 1)})
+    ys = [y for y in ys if any(y - margin + 300 <= out <= y + up + margin - 300 for out in outs)]
+    if not xs or not ys:
+        raise LayoutError("no place over the rows lets the capacitor's plate cross an output track")
+    return xs, ys
 
 
 def plans(design):
@@ -558,9 +650,11 @@ def sheet():
 def draw(design, plan, layout=None, cache=None, name="bbamp"):
     """The plan drawn into a new top cell; a layout and cache shared between plans make each PCell variant once."""
     layout = layout or sheet()
+    tech.load_library()
     top = layout.create_cell(name)
-    amplifier = Amplifier(design, tech.Canvas(layout, top, cache), plan)
+    amplifier = Amplifier(design, plan, tech.Canvas(layout, top, cache))
     amplifier.arrange()
+    amplifier.frame()
     amplifier.draw()
     return layout, top, amplifier
 
@@ -585,34 +679,77 @@ def refuse_undrawable(design):
         raise LayoutError(f"[pair]: split into four units a device, the fingers on the grid give {drawn:g} um for {pair.w:g} um")
 
 
-def boxes(design, chosen=None, every=True):
-    """(layout, [(plan, box or None, the reason it was refused, amplifier)]) of the plans given or of all, drawn into one
-    layout. Without every, the plans are drawn in the order of their least possible box, and those that could not
-    beat the least box drawn so far are left out."""
+def measure(design, chosen=None, every=False, footprints=None):
+    """[(plan, box in nm or None, the reason it was refused)] of the plans given or of all, sized from the footprints
+    of the kit's PCells without drawing. The plans that differ in their capacitor alone share one arrangement of the
+    rows. Without every, the plans are framed in the order of their least possible box, and those that could not beat
+    the least box framed so far are left out."""
     refuse_undrawable(design)
-    tech.load_library()
-    layout, cache, arranged, found = sheet(), {}, [], []
+    sized, arranged, found, rows = {}, [], [], {}
     for index, plan in enumerate(chosen or plans(design)):
-        top = layout.create_cell(f"plan{index}")
-        amplifier = Amplifier(design, tech.Canvas(layout, top, cache), plan)
-        try:
-            bound = amplifier.arrange()
-        except LayoutError as error:
-            found.append((plan, None, str(error), None))
+        key = (plan.second_rows, plan.bias_rows, plan.pair_rows)
+        if key not in rows:
+            amplifier = Amplifier(design, plan, footprints=footprints, sized=sized)
+            try:
+                rows[key] = (amplifier.arrange(), amplifier)
+            except LayoutError as error:
+                rows[key] = (None, str(error))
+        bound, amplifier = rows[key]
+        if bound is None:
+            found.append((plan, None, amplifier))
             continue
+        amplifier = copy.copy(amplifier)
+        amplifier.plan = plan
         arranged.append((bound.area(), index, amplifier))
     least = None
     for bound, _, amplifier in sorted(arranged, key=lambda item: item[:2]):
         if not every and least is not None and bound > least:
             break
         try:
-            amplifier.draw()
+            box = amplifier.frame()
+        except FootprintError:
+            raise
         except LayoutError as error:
-            found.append((amplifier.plan, None, str(error), None))
+            found.append((amplifier.plan, None, str(error)))
             continue
-        top = amplifier.canvas.cell
-        found.append((amplifier.plan, top.dbbox(), "", amplifier))
-        least = top.bbox().area() if least is None else min(least, top.bbox().area())
+        found.append((amplifier.plan, box, ""))
+        least = box.area() if least is None else min(least, box.area())
+    return found
+
+
+def least_box(design, chosen=None, footprints=None):
+    """(box in nm, [plans of that box]) of least box among the plans given or all, from their footprints; the plans of
+    equal box in the order given. This is the figure that the optimiser holds and the box that build draws."""
+    found = measure(design, chosen, footprints=footprints)
+    framed = [(plan, box) for plan, box, _ in found if box is not None]
+    if not framed:
+        raise LayoutError("no placement works: " + "; ".join(dict.fromkeys(reason for _, _, reason in found)))
+    area = min(box.area() for _, box in framed)
+    tied = [(plan, box) for plan, box in framed if box.area() == area]
+    order = chosen or plans(design)
+    tied.sort(key=lambda item: order.index(item[0]))
+    return tied[0][1], [plan for plan, _ in tied]
+
+
+def boxes(design, chosen=None):
+    """(layout, [(plan, box in um or None, the reason it was refused, amplifier)]) of the plans given or of all, each
+    drawn into one layout."""
+    refuse_undrawable(design)
+    tech.load_library()
+    layout, cache, found = sheet(), {}, []
+    for index, plan in enumerate(chosen or plans(design)):
+        top = layout.create_cell(f"plan{index}")
+        amplifier = Amplifier(design, plan, tech.Canvas(layout, top, cache))
+        try:
+            amplifier.arrange()
+            amplifier.frame()
+        except FootprintError:
+            raise
+        except LayoutError as error:
+            found.append((plan, None, str(error), None))
+            continue
+        amplifier.draw()
+        found.append((plan, top.dbbox(), "", amplifier))
     return layout, found
 
 
@@ -622,14 +759,22 @@ def least(found):
     drawn = [amplifier for _, box, _, amplifier in found if box]
     if not drawn:
         raise LayoutError("no placement works: " + "; ".join(dict.fromkeys(reason for _, _, reason, _ in found)))
-    return min(drawn, key=lambda amplifier: (round(amplifier.canvas.cell.dbbox().area(), 6), amplifier.plate_cost))
+    return min(drawn, key=lambda amplifier: (amplifier.canvas.cell.bbox().area(), amplifier.plate_cost))
+
+
+def choose(design, plan=None):
+    """The drawn amplifier of least box, or of the plan given. The box is chosen from the footprints, as the optimiser
+    chooses it, and only the plans of that box are drawn; of those, the one whose capacitor covers the least wiring
+    of other nets."""
+    _, tied = least_box(design, [plan] if plan else None)
+    _, found = boxes(design, tied)
+    return least(found)
 
 
 def build(sizing_path, gds_path, plan=None):
-    """Writes the plan of least bounding box, or the plan given; returns its width and height in um."""
-    design = sizing.load(sizing_path)
-    _, found = boxes(design, [plan] if plan else None, every=False)
-    best = least(found).canvas.cell
+    """Writes the plan of least box, or the plan given, as the top cell bbamp; returns its width and height in um."""
+    amplifier = choose(sizing.load(sizing_path), plan)  # holds the layout that the cell lives in
+    best = amplifier.canvas.cell
     best.name = "bbamp"
     Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()

@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
+from .footprint import FootprintError
 from .tech import (COLUMN, CONTACT, CONTACT_SPACE, ENDCAP, GATE_EXTENSION, LANDING, METAL1_SPACE, METAL_AREA,
-                   POLY_CONTACT_ENCLOSURE, microns, snap)
+                   POLY_CONTACT_ENCLOSURE, microns, nm, snap)
 
 PAD_OFFSET = 400  # gate and source landings, beyond the active edge
 RAIL = 300
@@ -76,17 +77,33 @@ class Block:
     x: int = 0
     y: int = 0
 
-    def build(self, canvas):
+    def build(self, canvas, footprints):
+        """The block of the kit's PCells, each checked against its footprint."""
         for fingers in self.rows:
-            cell = canvas.pcell(self.kind, w=microns(self.finger_width * fingers), l=microns(self.length), ng=fingers)
+            cell = canvas.pcell(self.kind, w=microns(self.finger * fingers / 1000), l=microns(self.length), ng=fingers)
             activ = canvas.shapes(cell, "Activ")
             width = max(box.right for box in activ)
             height = max(box.top for box in activ)
+            expected = footprints.mos(self.kind, self.finger, nm(self.length), fingers)
+            if (width, height) != expected:
+                raise FootprintError(f"{self.name}: the {self.kind} PCell of {fingers} fingers has an active area of "
+                                     f"{width} x {height} nm where its footprint gives {expected[0]} x {expected[1]} nm")
             unit = Unit(cell, fingers, width, height, canvas.shapes(cell, "Metal1"), canvas.shapes(cell, "GatPoly"))
             if len(unit.strips) != fingers + 1 or len(unit.gates) != fingers:
                 raise RuntimeError(f"{self.name}: the {self.kind} PCell drew {len(unit.strips)} contact strips for {fingers} fingers")
-            unit.profile(self.kind == "pmos")
             self.units.append(unit)
+        return self._stack()
+
+    def size(self, footprints):
+        """The block's geometry from the footprints of its PCells alone, for sizing a plan; it is not drawn."""
+        for fingers in self.rows:
+            width, height = footprints.mos(self.kind, self.finger, nm(self.length), fingers)
+            self.units.append(Unit(None, fingers, width, height, [], []))
+        return self._stack()
+
+    def _stack(self):
+        for unit in self.units:
+            unit.profile(self.kind == "pmos")
         widest = max(unit.width for unit in self.units)
         self.gate_x = -PAD_OFFSET
         self.source_x = widest + PAD_OFFSET
@@ -98,9 +115,15 @@ class Block:
             y = unit.y + unit.top + UNIT_GAP
         self.height = y - UNIT_GAP
         fewest = min(self.units, key=lambda unit: unit.fingers)
-        self.drain_choices = [box.center().x for box in fewest.drains]
-        self.drain_x = self.drain_choices[len(self.drain_choices) // 2]
+        if fewest.strips:
+            self.drain_choices = [box.center().x for box in fewest.drains]
+            self.drain_x = self.drain_choices[len(self.drain_choices) // 2]
         return self
+
+    @property
+    def finger(self):
+        """The finger width in nm."""
+        return nm(self.finger_width)
 
     @property
     def width(self):

@@ -9,6 +9,10 @@ from .. import kit
 
 LIBRARY = "SG13_dev"
 
+
+class LayoutError(RuntimeError):
+    pass
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
