@@ -57,6 +57,31 @@ This table follows the findings of the plan's design review, one row each. A row
      - high
      - The four crossings (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V) are ``[[corner]]`` entries of ``signoff/bbamp.toml``. Every binding row without corners of its own now runs ``dc``, ``loop`` and ``cm`` on the extracted netlist at seven corners in every ``signoff run``. The extraction now includes wire resistance. The Monte Carlo rows keep the specification's corners.
      - ``signoff run signoff/bbamp.toml`` in CI. On O1's layout the least phase margin was 67.25 degrees at ss_bcs (run S1, commit 22deaf9), and on R7's layout it was 68.08 degrees at ss_bcs (run S3, commit 3c83d1a). On the common-centroid layout with guard rings, whose wiring is 180.9 fF against 86.3 fF, it is 64.42 degrees at ss_bcs (run L1 of ``doc/layout.rst``, commit 4c68f22). On the hand sizing's layout, a copy with the nulling resistor at 34 um instead of 30 um kept 70.9 degrees or more at the locked corners and failed the phase margin row with 59.8 degrees at ff_wcs (``signoff run signoff/bbamp.toml --only spec`` on a scratch copy of the working tree that became commit e1f55bc, not kept). ``tests/test_runner.py`` holds the crossings' process, supply, temperature, passives and bias current. The wider sweep outside CI is not built: pending ``contra_mode:wide_sweep``.
+   * - 55
+     - Count moves polished by a constrained local solver found 450.8 um2 of active area whose layout (on the common-centroid floorplan) was 4004 um2, over the 4000 um2 stretch row, and the optimiser held no box row, so the hand sizing's 7292 um2 passed the binding 6000 um2 unseen.
+     - high
+     - Every candidate's box, from the layout generator's choice of plan, is held against both area rows as the limits file gives them (``optimise.box_rows``), and ``--objective box`` ranks by the least box under the same rows (``doc/optimiser.rst``). On the compact floorplan the review's design draws 65.60 um x 42.74 um = 2803.7 um2.
+     - ``tests/test_box_rows.py``: the two rows read from the limits file, a stubbed box at 6000.0 and 6000.1 um2 and at 4000.0 and 4000.1 um2, a garbled or missing row, and the committed sizing's box and margins by hand. ``tests/test_layout.py``: the box of every plan of the committed, the hand and the review's sizing equals the GDS that ``contra-mode build --plan`` writes. Runs Q1 to Q4 of ``doc/optimiser.rst`` give each objective's least design with its active area and box.
+   * - 58
+     - A pair of 1.83 um fingers, 3 a device, is split into twelve fingers of 0.46 um, 0.55 % over the 0.5 % allowed, so the generator refuses a sizing that the optimiser may choose; an uncaught LayoutError in a pool worker would end the run.
+     - high
+     - The box is worked out before any simulation, and a candidate that the generator refuses is infeasible with the reason ``layout: ...``, runs nothing, makes no run folder and is never the best. The error of a PCell that differs from its footprint is a LayoutError too, so it is caught the same way.
+     - ``tests/test_box_rows.py``: that pair through the evaluation (its reason, no ngspice run, no folder, every constraint failed) and as the start design of an eight-evaluation run, which goes on, never takes it and writes it to the history as infeasible.
+   * - 59
+     - With a box objective, every choice of the run (``least``, ``Run.best``, ``best_so_far``, ``family_starts``, the restarts and ``make size``'s guard) ranked by active area.
+     - high
+     - One objective for the run, ``area`` or ``box``, used by every choice, the generation and local search lines and the sizing file's header, and ``make size OBJECTIVE=box`` guards by box.
+     - ``tests/test_box_rows.py``: two results whose active area and box rank in opposite orders, in both orders, under each objective, through ``least``, ``best_so_far``, ``Run.best``, the generation line and ``family_starts``; the guard of ``make size`` with the committed and the review's sizing (505.1 um2 with a box of 1579.6 um2 against 450.8 um2 with 2803.7 um2) in both orders under each objective; the header naming the objective.
+   * - 60
+     - A build with all its plans took about 4 s of CPU against 2.24 s of ngspice a candidate, and in the pool's threads the builds run one at a time.
+     - medium
+     - The plans' boxes are worked out from the footprints of the kit's PCells, each built once (``contra_mode/layout/footprint.py``), plans that differ only in the capacitor share one arrangement, and only the plans of the least box are drawn by ``contra-mode build``.
+     - Runs Q1 and Q2 of ``doc/optimiser.rst``: 0.0411 s and 0.0377 s of wall time a candidate, counted inside the timed runs and printed by ``contra-mode optimise``, against 0.05 s allowed.
+   * - 63
+     - ``contra-mode history`` read a file whose header lacks the optimiser's columns (four columns, one row) and reported 15.0 um2.
+     - low
+     - ``read_history`` refuses a header without every bookkeeping column that the optimiser writes (evaluation, generation, phase, feasible, area_um2, box_um2, plan, current_ua, fallbacks, reason), with line 1 and the first missing column, and ``contra-mode history`` exits with 2.
+     - ``tests/test_box_rows.py``: the four-column file and a file without ``area_um2``, each through ``read_history`` and the command.
    * - 64
      - The common-centroid layout of the committed sizing is 68.62 um x 41.72 um = 2862.8 um2 for 505.1 um2 of active area (5.7 times). About a fifth of its height is track channels between the rows, the space right of the pair tier and above the capacitor is empty, the capacitor and resistor stand in a column of their own, and the wiring doubled, which cost 3.7 degrees of phase margin at ss_bcs.
      - medium

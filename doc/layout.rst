@@ -57,7 +57,7 @@ The rows start at x = 5.29 um, right of the seven links. The bias rows reach 47.
 Plans
 -----
 
-The generator tries the second stage in one to eight PCell rows, the bias array in one to twelve rows (counts that would leave a row empty are skipped), each pair unit in one to four PCell rows, both turns of the capacitor, and the capacitor over the rows or right of every row. It keeps the plan of least bounding box, and of equal boxes the one whose plate covers the least wiring of other nets. Before drawing, each plan's rows are placed and a box that the drawn layout cannot undercut is worked out (the widest row with the links and the ring, the height of the rows with the ring). The plans are drawn in the order of that box, and the search stops once no plan left can beat the least box drawn. A test draws every plan of run R7's sizing and checks that none comes out under its bound and that the pruned search keeps the same plan. A build of the committed sizing took 0.94 s of wall time on one core (``time python -m contra_mode.layout.bbamp design/bbamp.toml GDS`` at commit d658019, run B1).
+The generator tries the second stage in one to eight PCell rows, the bias array in one to twelve rows (counts that would leave a row empty are skipped), each pair unit in one to four PCell rows, both turns of the capacitor, and the capacitor over the rows or right of every row. It keeps the plan of least bounding box, and of equal boxes the one whose plate covers the least wiring of other nets. The box of a plan is worked out without drawing it, from the footprints of the kit's PCells (``contra_mode/layout/footprint.py``, described with the optimiser that holds the box in ``doc/optimiser.rst``). Each plan's rows are placed and a box that it cannot undercut is worked out (the widest row with the links and the ring, the height of the rows with the ring). The plans are then framed in the order of that box, with the resistor, the capacitor, the rails and the rings placed, until no plan left can beat the least box framed. Only the plans of the least box are drawn, and of those the one whose plate covers the least other wiring is written. The drawing refuses a layout whose box differs from its frame's. A test frames every plan of run R7's sizing and checks that none comes out under its bound and that the pruned search finds the same least box. Another builds every plan of the committed, the hand and the design review's 450.8 um2 sizing with ``contra-mode build --plan`` and holds each GDS's box to its frame's to the nanometre. A build of the committed sizing took 0.94 s of wall time on one core when the plans were drawn in the order of their bound (``time python -m contra_mode.layout.bbamp design/bbamp.toml GDS`` at commit d658019, run B1), and 0.50 s now that only the two tied plans are drawn (run B3).
 
 ``contra-mode build --plans`` (or ``python -m contra_mode.layout.bbamp SIZING GDS --plans``) prints every plan's box, and ``--plan 1,2,1,turned,over`` draws one plan: the second stage's PCell rows, the bias array's rows, the PCell rows of a pair unit, the capacitor's turn and its place.
 
@@ -400,6 +400,9 @@ Runs
    * - B2
      - ``python -m contra_mode.layout.bbamp build/probe/7/bbamp.toml GDS --plans``, draw 7's sizing from run P1
      - d658019
+   * - B3
+     - ``time python -m contra_mode.layout.bbamp design/bbamp.toml GDS``, twice, 0.50 s and 0.51 s
+     - 7e0047b
 
 Not done:
 

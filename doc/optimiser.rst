@@ -1,7 +1,7 @@
 Optimiser
 =========
 
-The optimiser (``contra_mode/optimise.py``, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area. It runs pymoo's genetic algorithm on the schematic with estimated wiring, then refines the best designs with pymoo's NelderMead, holds every binding row with a margin at seven corners, and writes the best design to ``best.toml`` in its run folder. ``make size`` runs it and adopts that design as ``design/bbamp.toml`` with its netlist, unless the committed sizing has the smaller area. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
+The optimiser (``contra_mode/optimise.py``, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area, or with ``--objective box`` (``OBJECTIVE=box``) for least bounding box under the same rows. It runs pymoo's genetic algorithm on the schematic with estimated wiring, then refines the best designs with pymoo's NelderMead, holds every binding row with a margin at seven corners, and writes the best design to ``best.toml`` in its run folder. ``make size`` runs it and adopts that design as ``design/bbamp.toml`` with its netlist, unless the committed sizing has the smaller area. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
 
 The problem
 -----------
@@ -94,12 +94,20 @@ Each candidate is written as a netlist with 20 fF or the last extraction's capac
      - within 5 mV over 40 samples
      - tt, slow, fast
 
+Both area rows of the specification are held on the layout's bounding box, each at its own limit as the limits file gives it (``optimise.box_rows`` reads every row on ``bbamp.area_um2``): the binding row at most 6000 um2 and the stretch row at most 4000 um2. The box is the one that ``contra-mode build`` draws for the candidate, so it needs no margin. It is one figure for every corner, and the history and the margin table write it at the place ``layout``.
+
 The offset is held at 4.4 mV for two reasons. The linear estimate reads low against the samples, by 5 % at slow for the sizing of run O1 (4.71 mV against 4.94 mV over 400 samples in run M1, ``make mc SAMPLES=400`` on O1's schematic at commit 22deaf9). A 400-sample 3-sigma figure also scatters by 3.5 % (one sigma). 5 mV / (1.05 x 1.07) is 4.45 mV, rounded down to 4.4 mV.
 
 The seven corners are the three of the specification table and the four crossings of ``signoff/bbamp.toml``. A constraint is the margin divided by the row's scale (its specification limit), so that pymoo's sum of violations weighs the rows alike. A candidate whose run fails, or whose run prints no figure that a row needs, gets a violation of 1000 on every constraint and its reason in the history. Its area is still known and recorded.
 
 One candidate
 -------------
+
+A candidate's layout box is worked out first, before any ngspice run, by the layout generator's own choice of plan (``layout.bbamp.least_box``, the function that ``contra-mode build`` draws from). A candidate that the generator refuses, such as a pair of 1.83 um x 3 fingers whose twelve split fingers of 0.46 um give 5.52 um for 5.49 um, is infeasible with the reason ``layout: ...``. It runs no simulation, makes no run folder and is never the best, and the run goes on (``tests/test_box_rows.py``).
+
+The box comes from the footprints of the kit's PCells, not from a drawing (``contra_mode/layout/footprint.py``). A transistor of one and of two fingers is built once for each kind, finger width and length, and a row of n fingers is then one finger and n - 1 pitches wide. The resistor is built at two lengths for each width, and its box grows with its length only. The capacitor's and the tap strip's boxes keep a fixed margin about their sides, read once, and the capacitor's TopMetal1, which the PCell's vias place, is read once for each width across. ``Amplifier.arrange`` and ``Amplifier.frame`` set every place of the plan from these sizes. Plans that differ only in the capacitor share one arrangement of the rows. Plans are framed in the order of a box that none can undercut, until none left can beat the least. The drawing builds the real PCells from the same places, and it refuses a layout where a PCell differs from its footprint or the drawn box from the framed one. ``tests/test_layout.py`` builds every plan of the committed, the hand and the design review's 450.8 um2 sizing with ``contra-mode build --plan`` and reads each GDS back with klayout.db. All 640 boxes equal their framed boxes to the nanometre.
+
+The box's cost is counted inside each run. Each candidate's wall time in ``least_box`` is recorded, and ``contra-mode optimise`` prints the sum and the mean. In runs Q1 to Q4 below, two at a time on the eight cores with four workers each, the mean was 0.0411 s, 0.0377 s, 0.0450 s and 0.0488 s a candidate (7.73 s, 7.39 s, 9.01 s and 9.76 s in all), under the 0.05 s allowed and about 2 % of a candidate's 2.24 s of ngspice CPU. The runs from the hand sizing cost more, because their draws spread wider and so meet more new finger widths and lengths. A candidate whose finger widths and lengths were seen before costs about 0.009 s on a free core. A new one builds about six small PCells and one capacitor of the least height: 0.034 s on average over 59 draws around the hand sizing, and 0.107 s at most (a session at commit 7e0047b with the draws of ``optimise.initial`` at seed 3, not kept).
 
 One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. A candidate is seven ngspice processes.
 
@@ -158,6 +166,62 @@ Both close on the synthetic problem, where the GA alone already comes near. Neld
 
 The runs
 --------
+
+Runs of each objective
+~~~~~~~~~~~~~~~~~~~~~~
+
+Four short runs with today's search, 200 evaluations at seed 1 on four workers each, two at a time on the eight cores, at commit 7e0047b with the wiring of ``design/wiring.toml`` (run N1 of ``doc/layout.rst``). Q1 and Q2 start from the committed sizing and Q3 and Q4 from the hand sizing (``contra-mode optimise --evals 200 --seed 1 [--start design/bbamp.toml] --workers 4 [--objective box] --label Q...``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - start
+     - objective
+     - least design: active area
+     - its box (plan)
+     - greatest current
+     - wall time
+     - box's wall time a candidate
+   * - Q1
+     - committed
+     - area
+     - 505.1 um2 (the start, evaluation 0)
+     - 49.58 um x 31.86 um = 1579.6 um2 (1,2,1,flat,over)
+     - 15.40 uA
+     - 117 s, 189 evaluations
+     - 0.0411 s
+   * - Q2
+     - committed
+     - box
+     - 505.1 um2 (the start, evaluation 0)
+     - 1579.6 um2 (1,2,1,flat,over)
+     - 15.40 uA
+     - 121 s, 197 evaluations
+     - 0.0377 s
+   * - Q3
+     - hand
+     - area
+     - 1288.2 um2 (evaluation 199)
+     - 3263.7 um2 (1,3,1,flat,over)
+     - 23.27 uA
+     - 125 s, 200 evaluations
+     - 0.0450 s
+   * - Q4
+     - hand
+     - box
+     - 1407.3 um2 (evaluation 190)
+     - 3147.9 um2 (1,3,1,flat,over)
+     - 22.18 uA
+     - 125 s, 200 evaluations
+     - 0.0488 s
+
+From the hand sizing the two objectives part after 200 evaluations: the least-area run ends 8.5 % under the box run in active area and 3.7 % over it in box. Q1 and Q2 ran 11 evaluations and 3 evaluations short of 200, when NelderMead's next simplex needed more new designs than were left. In Q3 and Q4 one draw (evaluation 40, ``tests/cases/sizing_resistor_refused.toml``) was refused by the layout generator and counted as infeasible without a simulation: its 56.9 um resistor has no split into equal bars on the 10 nm grid that fits under its short pair tier (a listed miss, ``tests/test_layout.py``).
+
+The search itself is the next issue's work: from the committed sizing neither objective moved in 200 evaluations, since the GA's draws within a factor of three of a design at the edge of the process CMRR and phase margin rows are nearly all infeasible (1 of 40 and 0 of 40 in the first two generations of Q1) and NelderMead's simplex found nothing better within its budget.
+
+Runs for least active area
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A seed's run is ``contra-mode optimise --evals N --seed S`` from the hand sizing. Three attempts were made, each with seeds 1, 2 and 3 side by side on the eight cores, three workers each. The goal was a least area within 3 % of the least of the three seeds. A candidate costs about 2.2 s of ngspice CPU (run K1 above). With Python's share and the local search's single candidates, the three runs of attempt 3 kept the eight cores busy for 42 minutes, and 2500 evaluations a seed were chosen to fill about an hour of the machine with the three runs and the work beside them.
 

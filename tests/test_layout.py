@@ -455,3 +455,10 @@ def test_build_command_lists_the_plans_least_first_and_draws_the_plan_given(tmp_
     assert read_box(gds).area() == pytest.approx(areas[0], abs=0.05)
     assert cli.main(arguments + ["--plan", "1,3,1,flat,beside"]) == 0
     assert read_box(gds).area() > areas[0]
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: the resistor is drawn as equal bars on the 10 nm grid, and 56.9 um "
+                   "has no such split into bars short enough for the room under a short pair tier")
+def test_a_resistor_of_an_awkward_length_under_a_short_pair_tier_is_drawn():
+    # Evaluation 40 of run Q3: every plan is refused, so the optimiser counts this draw as infeasible.
+    bbamp.least_box(sizing.load(CASES / "sizing_resistor_refused.toml"))

@@ -36,11 +36,11 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `.venv/bin/contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
 | `.venv/bin/contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
 | `make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice` | the same Monte Carlo on the netlist that `signoff run` extracted, with the tool's figures taken from the schematic `cells/bbamp.spice` (`--schematic` names another) |
-| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance, N evaluations with seed S, every core busy. pymoo's GA takes 40 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`.venv/bin/contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes the best design to `build/optimise/area/best.toml` and its history to `build/optimise/area/history.csv`, and leaves the committed sizing alone |
-| `make size EVALS=N SEED=S` | the same run, and then the new sizing is adopted: it replaces `design/bbamp.toml` and `cells/bbamp.spice` is written from it. A sizing of larger area than the committed one is not adopted (`.venv/bin/contra-mode optimise ... --out design/bbamp.toml --allow-larger` adopts it anyway). A finished run is adopted by copying its `best.toml` over `design/bbamp.toml` and running `make netlist` |
+| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance and the layout's bounding box held against both area rows, N evaluations with seed S, every core busy. `OBJECTIVE=box` (`--objective box`) ranks by the least bounding box under the same rows instead. pymoo's GA takes 40 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`.venv/bin/contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes the best design to `build/optimise/area/best.toml` and its history to `build/optimise/area/history.csv`, and leaves the committed sizing alone |
+| `make size EVALS=N SEED=S` | the same run, and then the new sizing is adopted: it replaces `design/bbamp.toml` and `cells/bbamp.spice` is written from it. A sizing of larger area (of larger box with `OBJECTIVE=box`) than the committed one is not adopted (`.venv/bin/contra-mode optimise ... --out design/bbamp.toml --allow-larger` adopts it anyway). A finished run is adopted by copying its `best.toml` over `design/bbamp.toml` and running `make netlist` |
 | `make optimise MODE=worstcase` | the baseline: the CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the adverse direction) at 60 dB, every other row as above, in `build/optimise/worstcase/`. `make size MODE=worstcase` adopts it into `design/bbamp_worstcase.toml` and `cells/bbamp_worstcase.spice`, and `make baseline` builds its GDS |
 | `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` |
-| `.venv/bin/contra-mode history FILE --counts 250 500` | the least feasible area within the first N evaluations of an optimiser run's history |
+| `.venv/bin/contra-mode history FILE --counts 250 500` | the least feasible area (`--objective box`: box) within the first N evaluations of an optimiser run's history; a file without the optimiser's columns is refused |
 | `make pareto EVALS=N SEED=S` | the same with supply current as a second objective; the front goes to `build/optimise/pareto/front.csv` |
 | `make check-layout` | builds the three layouts, prints their boxes and checks their guard rings (`.venv/bin/python -m contra_mode.layout.rules GDS ...` for any other layout) |
 | `make probe-layout` | twelve sizings drawn around the committed one, each built and put through `signoff run --only drc,lvs` and the ring check, with its box against its active area (outside CI, about half a minute on 8 cores) |
