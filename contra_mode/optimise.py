@@ -322,15 +322,20 @@ def rows(mode="process"):
     return tuple(WORST_CASE if row.name == "process_cmrr" else row for row in ROWS)
 
 
-def stepped_corners(limits=None):
-    """The corners of the specification's process CMRR row."""
+def specification(limits=None):
+    """(path, table) of the limits file."""
     path = Path(limits or ROOT / "signoff/bbamp.limits.toml")
     if not path.is_file():
         raise OptimiseError(f"limits file missing: {path}")
     try:
-        table = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise OptimiseError(f"{path}: not valid TOML ({error})") from None
+
+
+def stepped_corners(limits=None):
+    """The corners of the specification's process CMRR row."""
+    path, table = specification(limits)
     for row in table.get("spec", []):
         if row.get("name") == "process_cmrr":
             return tuple(row["corners"])
@@ -344,13 +349,7 @@ OBJECTIVES = ("area", "box")
 
 def box_rows(limits=None):
     """The specification's rows on the layout's bounding box, each with its limit as read from the limits file."""
-    path = Path(limits or ROOT / "signoff/bbamp.limits.toml")
-    if not path.is_file():
-        raise OptimiseError(f"limits file missing: {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise OptimiseError(f"{path}: not valid TOML ({error})") from None
+    path, table = specification(limits)
     found = []
     for row in table.get("spec", []):
         if row.get("figure") != BOX_FIGURE:
