@@ -403,6 +403,9 @@ Runs
    * - B3
      - ``time python -m contra_mode.layout.bbamp design/bbamp.toml GDS``, twice, 0.50 s and 0.51 s
      - 7e0047b
+   * - B4
+     - ``contra-mode build --sizing tests/fixtures/sizing_review_450.toml``, the design review's 450.8 um2 design: 65.600 um x 42.740 um = 2803.7 um2; and ``--sizing design/bbamp_hand.toml``: 89.710 um x 44.100 um = 3956.2 um2
+     - c3e9399
 
 Not done:
 
