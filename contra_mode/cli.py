@@ -294,12 +294,12 @@ def _optimise(arguments, optimiser):
 def figure_of(design, objective):
     """A sizing's figure under an objective, in um2: its active area, or the least box its layout draws (a sizing
     that can't be laid out has an endless box)."""
+    from . import optimise as optimiser
     if objective == "area":
         return design.active_area
-    from .layout import bbamp as layout
     try:
-        return layout.least_box(design)[0].area() * 1e-6
-    except layout.LayoutError:
+        return optimiser.layout_box(design)[0]
+    except optimiser.layout.LayoutError:
         return math.inf
 
 

@@ -706,7 +706,7 @@ def check(evaluations, seed, corners=None, mode="process", engine="pymoo", paret
 
 def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=None, population=POPULATION,
              pareto=False, corners=None, capacitance=None, echo=print, mode="process", engine="pymoo", local=None,
-             objective="area", box_of=None):
+             objective="area"):
     if isinstance(population, bool) or not isinstance(population, int) or population < 1:
         raise OptimiseError(f"the population must be a whole number of 1 or more, got {population!r}")
     if workers is not None and (isinstance(workers, bool) or not isinstance(workers, int) or workers < 1):
@@ -717,8 +717,6 @@ def optimise(evaluations, seed, start=None, folder=None, workers=None, parallel=
     folder = Path(folder or ROOT / "build/optimise") / folder_name(mode, engine, pareto, objective)
     folder.mkdir(parents=True, exist_ok=True)
     evaluation = Evaluation(str(folder / "runs"), capacitance, chosen, stepped_corners(), start_design.rz.w, mode)
-    if box_of is not None:
-        evaluation.box_of = box_of
     owned = None
     if parallel is None:
         parallel, owned = local_pool(workers)

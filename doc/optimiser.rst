@@ -107,7 +107,7 @@ A candidate's layout box is worked out first, before any ngspice run, by the lay
 
 The box comes from the footprints of the kit's PCells, not from a drawing (``contra_mode/layout/footprint.py``). A transistor of one and of two fingers is built once for each kind, finger width and length, and a row of n fingers is then one finger and n - 1 pitches wide. The resistor is built at two lengths for each width, and its box grows with its length only. The capacitor's and the tap strip's boxes keep a fixed margin about their sides, read once, and the capacitor's TopMetal1, which the PCell's vias place, is read once for each width across. ``Amplifier.arrange`` and ``Amplifier.frame`` set every place of the plan from these sizes. Plans that differ only in the capacitor share one arrangement of the rows. Plans are framed in the order of a box that none can undercut, until none left can beat the least. The drawing builds the real PCells from the same places, and it refuses a layout where a PCell differs from its footprint or the drawn box from the framed one. ``tests/test_layout.py`` builds every plan of the committed, the hand and the design review's 450.8 um2 sizing with ``contra-mode build --plan`` and reads each GDS back with klayout.db. All 640 boxes equal their framed boxes to the nanometre.
 
-The box's cost is counted inside each run. Each candidate's wall time in ``least_box`` is recorded, and ``contra-mode optimise`` prints the sum and the mean. In runs Q1 to Q4 below, two at a time on the eight cores with four workers each, the mean was 0.0411 s, 0.0377 s, 0.0450 s and 0.0488 s a candidate (7.73 s, 7.39 s, 9.01 s and 9.76 s in all), under the 0.05 s allowed and about 2 % of a candidate's 2.24 s of ngspice CPU. The runs from the hand sizing cost more, because their draws spread wider and so meet more new finger widths and lengths. A candidate whose finger widths and lengths were seen before costs about 0.009 s on a free core. A new one builds about six small PCells and one capacitor of the least height: 0.034 s on average over 59 draws around the hand sizing, and 0.107 s at most (a session at commit 7e0047b with the draws of ``optimise.initial`` at seed 3, not kept).
+The box's cost is counted inside each run. Each candidate's wall time in ``least_box`` is recorded, and ``contra-mode optimise`` prints the sum and the mean. In runs Q1 to Q4 below, two at a time on the eight cores with four workers each, the mean was 0.0411 s, 0.0377 s, 0.0450 s and 0.0488 s a candidate (7.73 s, 7.39 s, 9.01 s and 9.76 s in all), under the 0.05 s allowed and about 2 % of a candidate's 2.24 s of ngspice CPU. The runs from the hand sizing cost more, because their draws spread wider and so meet more new finger widths and lengths. In a session on a free core at commit 7e0047b (not kept), a design whose finger widths and lengths were seen before cost about 0.009 s. A new one builds about six small PCells and one capacitor of the least height: 0.034 s on average over 59 draws of ``optimise.initial`` at seed 3 around the hand sizing, and 0.107 s at most.
 
 One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. A candidate is seven ngspice processes.
 

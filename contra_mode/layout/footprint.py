@@ -4,8 +4,8 @@ Each size is read from PCells built once in a layout of this module's own: a tra
 each kind, finger width and length (a row of n fingers is as wide as one finger and n - 1 pitches, and as tall as one),
 a resistor of two lengths for each width (its box grows with its length only), a capacitor and a tap strip once (their
 boxes keep a fixed margin about the sides asked for), and a capacitor of each width for where its TopMetal1 begins,
-which moves with the vias that the PCell centres across the plate. The drawing builds the real PCells and refuses a layout where
-one differs from its footprint, so a box sized here and a box drawn are one figure."""
+which moves with the vias that the PCell centres across the plate. The drawing builds the real PCells and refuses a
+layout where one differs from its footprint, so a box sized here and a box drawn are one figure."""
 
 import threading
 
@@ -127,4 +127,3 @@ class Footprints:
 
 
 FOOTPRINTS = Footprints()
-
