@@ -294,17 +294,17 @@ def _optimise(arguments, optimiser):
 def figure_of(design, objective):
     """A sizing's figure under an objective, in um2: its active area, or the least box its layout draws (a sizing
     that can't be laid out has an endless box)."""
-    from . import optimise as optimiser
+    from . import evaluation
     if objective == "area":
         return design.active_area
     try:
-        return optimiser.layout_box(design)[0]
-    except optimiser.layout.LayoutError:
+        return evaluation.layout_box(design)[0]
+    except evaluation.layout.LayoutError:
         return math.inf
 
 
 def history(arguments):
-    from . import optimise as optimiser
+    from . import history as optimiser
     counts = arguments.counts
     name = "area" if arguments.objective == "area" else "box"
     print("| run | evaluations | " + " | ".join(f"least feasible {name} in the first {count} (um2)" for count in counts) + " |")
@@ -329,7 +329,7 @@ def history(arguments):
 
 
 def wiring(arguments):
-    from . import optimise as optimiser
+    from . import evaluation as optimiser
     writable(arguments.out)
     try:
         totals = optimiser.extracted_wiring(arguments.netlist)
@@ -411,11 +411,11 @@ def main(argv=None):
                          "whose CMRR row is the pseudo worst case")
     command.add_argument("--engine", default="pymoo", help="pymoo (its GA) or optuna (TPE with constraints)")
     command.add_argument("--population", type=count, default=40)
-    command.add_argument("--local", type=share, help="the local search's share of the budget (default 0.6; 0 for the GA alone)")
+    command.add_argument("--local", type=share, help="the local phase's share of the budget (default 0.8; 0 for the GA alone)")
     command.add_argument("--objective", default="area", choices=("area", "box"),
                          help="area: least active area (the default); box: least bounding box of the layout, under the same rows")
     command.add_argument("--label", help="the run's label, written into the sizing file's first line")
-    command.add_argument("--workers", type=count, help="candidates at once (default: every core)")
+    command.add_argument("--workers", type=count, help="ngspice runs at once (default: every core)")
     command.add_argument("--corner", action="append", help="only these corners (a study; the sizing file needs all seven)")
     command.add_argument("--pareto", action="store_true", help="area and supply current, the front written to build/optimise")
     command.add_argument("--runs", default=str(ROOT / "build/optimise"))

@@ -60,7 +60,7 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 55
      - Count moves polished by a constrained local solver found 450.8 um2 of active area whose layout (on the common-centroid floorplan) was 4004 um2, over the 4000 um2 stretch row, and the optimiser held no box row, so the hand sizing's 7292 um2 passed the binding 6000 um2 unseen.
      - high
-     - Every candidate's box, from the layout generator's choice of plan, is held against both area rows as the limits file gives them (``optimise.box_rows``), and ``--objective box`` ranks by the least box under the same rows (``doc/optimiser.rst``). On the compact floorplan the review's design draws 65.60 um x 42.74 um = 2803.7 um2 (run B4 of ``doc/layout.rst``).
+     - Every candidate's box, from the layout generator's choice of plan, is held against both area rows as the limits file gives them (``evaluation.box_rows``), and ``--objective box`` ranks by the least box under the same rows (``doc/optimiser.rst``). On the compact floorplan the review's design draws 65.60 um x 42.74 um = 2803.7 um2 (run B4 of ``doc/layout.rst``).
      - ``tests/test_box_rows.py``: the two rows read from the limits file, a stubbed box at 6000.0 and 6000.1 um2 and at 4000.0 and 4000.1 um2, a garbled or missing row, and the committed sizing's box and margins by hand. ``tests/test_layout.py``: the box of every plan of the committed, the hand and the review's sizing equals the GDS that ``contra-mode build --plan`` writes. Runs Q1 to Q4 of ``doc/optimiser.rst`` give each objective's least design with its active area and box.
    * - 58
      - A pair of 1.83 um fingers, 3 a device, is split into twelve fingers of 0.46 um, 0.55 % over the 0.5 % allowed, so the generator refuses a sizing that the optimiser may choose; an uncaught LayoutError in a pool worker would end the run.

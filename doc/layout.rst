@@ -269,7 +269,7 @@ The planted fault ``guard_ring`` deletes the substrate ring from the generator i
 Other sizings
 -------------
 
-``make probe-layout`` draws twelve sizings around the committed one as the optimiser's first generation draws them (``optimise.initial``, seed 5), builds each, and puts it through ``signoff run --only drc,lvs`` and the ring check (``scripts/layout_probe.py``). On commit d658019 (run P1) all twelve passed all three. The boxes ran from 1295.2 um2 to 4101.8 um2, none over the specification's 6000 um2, where the same probe of the generator before (also seed 5 around R7's sizing, made on the working tree of commit 4c68f22 and not kept) had two over it (6407 um2 and 6361 um2). The box was 1.24 to 7.22 times the active area. The worst, 7.22, is a draw of 470.9 um2 whose bias array has 28 units of 0.51 um by 8.75 um, each unit 10.5 um by 1.7 um for 4.5 um2 of gate.
+``make probe-layout`` draws twelve sizings around the committed one as the optimiser's first generation draws them (``search.initial``, seed 5), builds each, and puts it through ``signoff run --only drc,lvs`` and the ring check (``scripts/layout_probe.py``). On commit d658019 (run P1) all twelve passed all three. The boxes ran from 1295.2 um2 to 4101.8 um2, none over the specification's 6000 um2, where the same probe of the generator before (also seed 5 around R7's sizing, made on the working tree of commit 4c68f22 and not kept) had two over it (6407 um2 and 6361 um2). The box was 1.24 to 7.22 times the active area. The worst, 7.22, is a draw of 470.9 um2 whose bias array has 28 units of 0.51 um by 8.75 um, each unit 10.5 um by 1.7 um for 4.5 um2 of gate.
 
 A sizing at the optimiser's greatest pair and sink counts (R7's sizing with 16 pair fingers and 32 sink fingers, the second stage grown to 68 fingers with the sink, 1223.0 um2 of active area) draws 72.07 um x 52.26 um = 3766.4 um2 (run U1).
 

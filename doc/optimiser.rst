@@ -1,7 +1,7 @@
 Optimiser
 =========
 
-The optimiser (``contra_mode/optimise.py``, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area, or with ``--objective box`` (``OBJECTIVE=box``) for least bounding box under the same rows. It runs pymoo's genetic algorithm on the schematic with estimated wiring, then refines the best designs with pymoo's NelderMead, holds every binding row with a margin at seven corners, and writes the best design to ``best.toml`` in its run folder. ``make size`` runs it and adopts that design as ``design/bbamp.toml`` with its netlist, unless the committed sizing has the smaller area. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
+The optimiser (``contra_mode/optimise.py`` and its modules, ``make optimise EVALS=N SEED=S``) sizes ``bbamp`` for least active area, or with ``--objective box`` (``OBJECTIVE=box``) for least bounding box under the same rows. It runs pymoo's genetic algorithm on the schematic with estimated wiring, then polishes the best designs with COBYQA and moves their whole counts, holds every binding row with a margin at seven corners, and writes the best design to ``best.toml`` in its run folder. ``make size`` runs it and adopts that design as ``design/bbamp.toml`` with its netlist, unless the committed sizing has the smaller area. The layout generator then draws that file, and ``signoff run`` judges the layout after extraction.
 
 The problem
 -----------
@@ -94,7 +94,7 @@ Each candidate is written as a netlist with 20 fF or the last extraction's capac
      - within 5 mV over 40 samples
      - tt, slow, fast
 
-Both area rows of the specification are held on the layout's bounding box, each at its own limit as the limits file gives it (``optimise.box_rows`` reads every row on ``bbamp.area_um2``): the binding row at most 6000 um2 and the stretch row at most 4000 um2. The box is the one that ``contra-mode build`` draws for the candidate, so it needs no margin. It is one figure for every corner, and the history and the margin table write it at the place ``layout``.
+Both area rows of the specification are held on the layout's bounding box, each at its own limit as the limits file gives it (``evaluation.box_rows`` reads every row on ``bbamp.area_um2``): the binding row at most 6000 um2 and the stretch row at most 4000 um2. The box is the one that ``contra-mode build`` draws for the candidate, so it needs no margin. It is one figure for every corner, and the history and the margin table write it at the place ``layout``.
 
 The offset is held at 4.4 mV for two reasons. The linear estimate reads low against the samples, by 5 % at slow for the sizing of run O1 (4.71 mV against 4.94 mV over 400 samples in run M1, ``make mc SAMPLES=400`` on O1's schematic at commit 22deaf9). A 400-sample 3-sigma figure also scatters by 3.5 % (one sigma). 5 mV / (1.05 x 1.07) is 4.45 mV, rounded down to 4.4 mV.
 
@@ -107,7 +107,7 @@ A candidate's layout box is worked out first, before any ngspice run, by the lay
 
 The box comes from the footprints of the kit's PCells, not from a drawing (``contra_mode/layout/footprint.py``). A transistor of one and of two fingers is built once for each kind, finger width and length, and a row of n fingers is then one finger and n - 1 pitches wide. The resistor is built at two lengths for each width, and its box grows with its length only. The capacitor's and the tap strip's boxes keep a fixed margin about their sides, read once, and the capacitor's TopMetal1, which the PCell's vias place, is read once for each width across. ``Amplifier.arrange`` and ``Amplifier.frame`` set every place of the plan from these sizes. Plans that differ only in the capacitor share one arrangement of the rows. Plans are framed in the order of a box that none can undercut, until none left can beat the least. The drawing builds the real PCells from the same places, and it refuses a layout where a PCell differs from its footprint or the drawn box from the framed one. ``tests/test_layout.py`` builds every plan of the committed, the hand and the design review's 450.8 um2 sizing with ``contra-mode build --plan`` and reads each GDS back with klayout.db. All 640 boxes equal their framed boxes to the nanometre.
 
-The box's cost is counted inside each run. Each candidate's wall time in ``least_box`` is recorded, and ``contra-mode optimise`` prints the sum and the mean. In runs Q1 to Q4 below, two at a time on the eight cores with four workers each, the mean was 0.0411 s, 0.0377 s, 0.0450 s and 0.0488 s a candidate (7.73 s, 7.39 s, 9.01 s and 9.76 s in all), under the 0.05 s allowed and about 2 % of a candidate's 2.24 s of ngspice CPU. The runs from the hand sizing cost more, because their draws spread wider and so meet more new finger widths and lengths. In a session on a free core at commit 7e0047b (not kept), a design whose finger widths and lengths were seen before cost about 0.009 s. A new one builds about six small PCells and one capacitor of the least height: 0.034 s on average over 59 draws of ``optimise.initial`` at seed 3 around the hand sizing, and 0.107 s at most.
+The box's cost is counted inside each run. Each candidate's wall time in ``least_box`` is recorded, and ``contra-mode optimise`` prints the sum and the mean. In runs Q1 to Q4 below, two at a time on the eight cores with four workers each, the mean was 0.0411 s, 0.0377 s, 0.0450 s and 0.0488 s a candidate (7.73 s, 7.39 s, 9.01 s and 9.76 s in all), under the 0.05 s allowed and about 2 % of a candidate's 2.24 s of ngspice CPU. The runs from the hand sizing cost more, because their draws spread wider and so meet more new finger widths and lengths. In a session on a free core at commit 7e0047b (not kept), a design whose finger widths and lengths were seen before cost about 0.009 s. A new one builds about six small PCells and one capacitor of the least height: 0.034 s on average over 59 draws of ``search.initial`` at seed 3 around the hand sizing, and 0.107 s at most.
 
 One candidate at one corner is a single ngspice run (``contra_mode/batch.py``, ``benches/corner.sp``). The deck holds the follower of the ``dc`` and ``loop`` benches and the open-loop amplifier of the ``cm`` and ``psrr`` benches side by side, sharing only ground. Its control section runs the operating point, the loop, the three open-loop runs and, at tt, slow and fast, the 32 sensitivity steps of the tool's process CMRR. Each step is an ``alter`` of both copies, an operating point for the offset and the two open-loop runs. A candidate is seven ngspice processes.
 
@@ -143,26 +143,23 @@ The search
 
 The search works in its own coordinates: the log of every width, length and capacitor or resistor side, the trim as it is, and the counts as whole numbers. The sizes span two decades, and on a linear scale pymoo's crossover and mutation had moved the small ones in steps far larger than themselves. A repair snaps every vector to the grid of the table above before it is run, so a count stays whole, and a design that was run once is answered from a cache and does not count against the budget.
 
-pymoo's GA spends the first 40 % of the budget, with a population of 40, its default crossover and mutation and duplicates removed. The first generation is the start design and 39 draws around it, each size and count within a factor of three (log-uniform) and the trim within 10 %.
+pymoo's GA spends the first 20 % of the budget, with a population of 40, its default crossover and mutation and duplicates removed. The first generation is the start design and 39 draws around it, each size and count within a factor of three (log-uniform) and the trim within 10 %. The GA is there to find feasible designs of several families. It is a poor descender, and in run P1 below its best after 300 evaluations lay 2.1 times above the run's end.
 
-pymoo's NelderMead spends the rest, one design at a time with its seven corners run at once. A simplex moves the continuous sizes well, but it rarely changes a whole count, and the tail's current over IBIAS (the ratio of the tail's and the bias diode's fingers) sets the pair's gm and with it the capacitor that the phase margin needs. The local search therefore starts from the best feasible design of each such ratio that the GA found, for up to four ratios whose best lies within 50 % of the best area, each with an equal share of the local budget. Then it starts again from the best design while a restart still finds a better one or the budget lasts.
+The local phase spends the rest in three steps:
 
-``tests/test_search.py`` checks the search on a synthetic problem of two devices whose mismatch terms fall as one over the root of their gate areas (four log-scaled sizes and one count). The process definition holds 3 sqrt(sum s^2) and the pseudo worst case 3 sum \|s\|, and both least areas are known in closed form, 81.0 and 155.9. With a budget of 1500 and seeds 1 to 3, the search must come within 1 % of each and the process optimum must not lie above the pseudo worst case's. The same test compares NelderMead with pymoo's Hooke and Jeeves search (``PatternSearch``, here with every move at least one grid step and an end when an exploration at the least steps fails) after the same GA, with 30 % of the budget each (``pytest tests/test_search.py -k compared -s`` at commit 436d624):
+- **Families.** The best feasible design of each of the GA's families within twice the best area, up to eight, is screened with a short polish of 16 designs. A family is the tail's, the sink's and the bias diode's counts, which set both stages' currents from IBIAS. The two best screens are polished in full, up to 60 designs each.
+- **Count moves.** From each of the two polished families in turn, every neighbour of the best design is screened. A neighbour moves one count by one finger up or down, or moves the tail by one finger and the sink with it at their ratio. A move of the pair's or the mirror's count keeps the device's width, so that it changes only the fingers. The best screen of those moves and the best of the others are polished in full (60 designs). Ranked together in run P1 below, a finger move took one of the two full polishes in every round and both in its last two rounds, since such a move starts from a design as good as the one it leaves. The better of the two polished moves is taken if it gains more than 0.5 %. Counts already screened are not screened again. The rounds go on while a move gains and a whole round fits in what is left.
+- **Last polish.** The best design is polished with what is left.
 
-.. list-table::
-   :header-rows: 1
+A polish is COBYQA (the ``cobyqa`` package, a derivative-free trust-region solver on quadratic models) on the ten continuous sizes with the counts held. Every row at every corner is one of its constraints, as margin over the row's scale, and the objective is the active area (or the box) over the start's. The trust region begins at 0.1 and ends at 0.002 in the search's coordinates. A polish starts again from its best while a restart gains more than 0.5 % and its budget lasts. A screen builds its model from 12 designs, the least that COBYQA takes for ten variables, so that it steps after 12 designs rather than 21. A candidate that fails to run counts as short by a whole row's scale on every constraint, so the solver steps away from it, and it is never the best, which is always picked from the results and never from the solver's own answer.
 
-   * - least area over the optimum, seeds 1, 2, 3
-     - process definition
-     - pseudo worst case
-   * - NelderMead
-     - 0.00 %, 0.01 %, 0.00 %
-     - 0.01 %, 0.03 %, 0.00 %
-   * - Hooke and Jeeves
-     - 0.00 %, 0.12 %, 0.02 %
-     - 0.45 %, 0.03 %, 0.02 %
+COBYQA asks for one design at a time. Several polishes therefore run side by side (eight family screens, twelve neighbour screens or two full polishes), each in a thread of its own. Only one of them computes at any time: a round hands the turn to each live polish in order until it asks for a design or ends, and then runs every design asked for at once, every corner of every design spread over the workers. A seed therefore gives the same designs and the same evaluation numbers whatever the timing of the ngspice runs, which ``tests/test_search.py`` checks with delays put into the runs. A design that was run before is answered at once from the cache.
 
-Both close on the synthetic problem, where the GA alone already comes near. NelderMead was chosen on the same comparison with the first generation within a factor of two (commit 3e5a70e). There Hooke and Jeeves ended 1.68 % above the pseudo worst case's optimum on seed 1, stuck on the boundary of the constraint, where every move of one coordinate either breaks the constraint or adds area, while NelderMead came within 0.06 % on every seed. ``contra-mode optimise`` uses NelderMead. Hooke and Jeeves stays in ``optimise.py`` as the comparison, and no ``bbamp`` run used it.
+The budget of 1500 evaluations divides as follows: the GA 300, the families up to 248 (eight screens of 16 and two polishes of 60), each round of count moves up to 312 (12 screens and 2 full polishes, fewer where a count is at its bound or was screened before), so three rounds fit, and the last polish the rest. ``contra-mode optimise`` prints this plan first and what each phase spent last. Designs answered from the cache take a place in a polish's budget but not in the run's, so a run can end below its budget.
+
+``tests/test_search.py`` checks the search on a synthetic problem of two devices whose mismatch terms fall as one over the root of their gate areas. The process definition holds 3 sqrt(sum s^2) and the pseudo worst case 3 sum \|s\|, and both least areas are known in closed form, 81.0 and 155.9. With a budget of 1500 and seeds 1 to 3, the GA and the local phase must come within 1 % of each, and the process optimum must not lie above the pseudo worst case's. A second synthetic problem gives each device a whole count of fingers of at most 4 um x 2.5 um, each finger with 2 um2 of its own, so that the least area (99.0 um2, at 6 and 3 fingers) is reached only by moving the counts. The local phase alone, started three moves away (at 9 and 3 fingers, and at 4 and 2 fingers, where no polish can hold the row), must reach those counts and come within 1 % of the least area, which the test finds by a scan over every pair of counts up to 12.
+
+NelderMead and Hooke and Jeeves, the local searches before, are gone. On the runs V1 and V2 of the design review (2500 evaluations from the hand sizing, seeds 1 and 17) every NelderMead restart stopped at its budget, and the simplex never changes a count.
 
 The runs
 --------
@@ -245,7 +242,7 @@ A seed's run is ``contra-mode optimise --evals N --seed S`` from the hand sizing
      - 2003 s, 2004 s, 1992 s
    * - 3
      - e5c7135
-     - GA 40 %, NelderMead from up to four ratios within 50 % (today's defaults)
+     - GA 40 %, NelderMead from up to four ratios within 50 % (the defaults before the count moves)
      - R7, R8, R9, 2500 evaluations
      - 2500 s, 2494 s, 2488 s
 
@@ -651,11 +648,11 @@ Other modes
 
 ``make optimise MODE=worstcase`` is the baseline, with the pseudo worst case of the paper's Sec. II (60 dB) in place of the process CMRR row, and ``make optimise ENGINE=optuna`` solves the same problem with Optuna's TPE sampler. ``doc/area_study.rst`` compares them with run O1 of the old search. Since the repaired search runs the GA and the local search in the worst-case mode as well, the baseline should be sized again with it before the two definitions are compared; that study was not repeated here.
 
-The evaluation function is the same on a Dask cluster: ``pymoo.parallelization.dask.DaskParallelization`` with a ``dask.distributed`` client takes the place of the local thread pool for the GA. The local search runs one candidate's corners at once on the local pool. On a cluster it sends one candidate at a time to one worker, which runs its corners one after another. ``tests/test_optimise.py`` starts a ``LocalCluster`` of two single-thread workers and gets the same margins, areas and reasons for four candidates as the local pool.
+The evaluation function is the same on a Dask cluster: ``pymoo.parallelization.dask.DaskParallelization`` with a ``dask.distributed`` client takes the place of the local thread pool. The local pool spreads every corner of every candidate of a batch over its threads, and a cluster takes one whole candidate a worker. ``tests/test_optimise.py`` starts a ``LocalCluster`` of two single-thread workers and gets the same margins, areas and reasons for four candidates as the local pool.
 
 Tests
 -----
 
-``tests/test_optimise.py`` holds the margins (a candidate 0.1 uA, 0.1 dB, 0.01 MHz, 0.1 degree or 0.1 mV past each limit is infeasible and one just inside feasible, at a corner of each kind), the choice of the worst margin, the least area, the least current and the front in both orders, the objective of the hand sizing against its area by hand (1571 um2), the refusal of a garbled vector, a zero budget and an unknown option, a failed run and a missing figure as reasons, two runs with the same seed giving the same candidates, the history file with its global and local rows, the wiring file and its sum by hand, the batched run against the benches, the one-run-a-step sensitivity and a tenfold tighter tolerance, the count of operating points by stepping, the node guesses against the solved operating point and a hand-drawn sweep, and a device sweep that writes no output.
+``tests/test_optimise.py`` holds the margins (a candidate 0.1 uA, 0.1 dB, 0.01 MHz, 0.1 degree or 0.1 mV past each limit is infeasible and one just inside feasible, at a corner of each kind), the choice of the worst margin, the least area, the least current and the front in both orders, the objective of the hand sizing against its area by hand (1571 um2), the refusal of a garbled vector, a zero budget and an unknown option, a failed run and a missing figure as reasons, two runs with the same seed giving the same candidates, the history file with its global rows and the local phase's, the wiring file and its sum by hand, the batched run against the benches, the one-run-a-step sensitivity and a tenfold tighter tolerance, the count of operating points by stepping, the node guesses against the solved operating point and a hand-drawn sweep, and a device sweep that writes no output.
 
-``tests/test_search.py`` holds the search on the synthetic problem: the known optima within 1 % for seeds 1 to 3 in both definitions, the process optimum not above the pseudo worst case's, the two local searches compared, convergence before a large budget, a failed run that is infeasible and never the best, the grid steps of the log coordinates and the counts, the cache, the best design in both orders (a design 1e-9 past its limit is never chosen), and the starts of the ratio families in both orders and at the edge of their reach.
+``tests/test_search.py`` holds the search on the synthetic problem: the known optima within 1 % for seeds 1 to 3 in both definitions, the process optimum not above the pseudo worst case's, convergence before a large budget, a failed run that is infeasible and never the best in the whole search and in a polish alone, the counted optimum from two starts three moves away, the neighbours of a design, the better of two moves in both orders and a move just short of the threshold, the numbering of the solvers' designs with delays put into the runs, an error in one solver, the grid steps of the log coordinates and the counts, the cache, the best design in both orders (a design 1e-9 past its limit is never chosen), and the starts of the families in both orders and at the edge of their reach.

@@ -11,37 +11,37 @@ from multiprocessing.pool import ThreadPool
 
 import numpy as np
 
-from contra_mode import kit, optimise, sizing
+from contra_mode import evaluation, kit, sizing, space
 
 
 def draws(start, count, seed=1):
     """The start and draws within a factor of two of it, the trim within 10 %, the same in every checkout."""
     rng = np.random.default_rng(seed)
-    names = [variable.name for variable in optimise.VARIABLES]
+    names = [variable.name for variable in space.VARIABLES]
     spread = np.array([math.log(1.1) if name == "second.trim" else math.log(2) for name in names])
-    low = np.array([variable.low for variable in optimise.VARIABLES])
-    high = np.array([variable.high for variable in optimise.VARIABLES])
-    found = [optimise.snap(start)]
+    low = np.array([variable.low for variable in space.VARIABLES])
+    high = np.array([variable.high for variable in space.VARIABLES])
+    found = [space.snap(start)]
     while len(found) < count:
-        found.append(optimise.snap(np.clip(start * np.exp(rng.uniform(-spread, spread)), low, high)))
+        found.append(space.snap(np.clip(start * np.exp(rng.uniform(-spread, spread)), low, high)))
     return found
 
 
 def main(count, workers, folder):
-    start = sizing.load(optimise.ROOT / "design/bbamp_hand.toml")
-    designs = draws(optimise.vector_of(start), count)
-    wiring = dict.fromkeys(optimise.WIRED_NETS, 20.0)  # fF, the floor, so that two checkouts run the same circuits
-    evaluation = optimise.Evaluation(folder, wiring, tuple(kit.corners()), optimise.stepped_corners(), start.rz.w)
+    start = sizing.load(kit.ROOT / "design/bbamp_hand.toml")
+    designs = draws(space.vector_of(start), count)
+    wiring = dict.fromkeys(evaluation.WIRED_NETS, 20.0)  # fF, the floor, so that two checkouts run the same circuits
+    candidate = evaluation.Evaluation(folder, wiring, tuple(kit.corners()), evaluation.stepped_corners(), start.rz.w)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = time.monotonic()
     with ThreadPool(workers) as pool:
-        results = pool.map(evaluation, list(enumerate(designs)))
+        results = pool.map(candidate, list(enumerate(designs)))
     wall = time.monotonic() - began
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     failed = sum(bool(result.reason) for result in results)
     fallbacks = sum(getattr(result, "fallbacks", 0) for result in results)
-    print(f"{optimise.ROOT}: {count} candidates on {workers} workers, {wall:.1f} s wall, {cpu:.1f} s of ngspice CPU, "
+    print(f"{kit.ROOT}: {count} candidates on {workers} workers, {wall:.1f} s wall, {cpu:.1f} s of ngspice CPU, "
           f"{cpu / count:.2f} s a candidate, {failed} failed, {fallbacks} operating points by stepping")
     return 1 if failed else 0
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from contra_mode import optimise, sizing
+from contra_mode import search, sizing, space
 from contra_mode.layout import rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,8 +30,8 @@ parasitics = "rc"
 def draws(count, seed):
     """Sizing texts of count draws around the committed sizing, as the optimiser's first generation makes them."""
     start = sizing.load(ROOT / "design/bbamp.toml")
-    vectors = optimise.initial(optimise.vector_of(start), count + 1, seed)[1:]
-    return [optimise.sizing_text(vector, start.rz.w, f"# probe draw {index + 1}, seed {seed}")
+    vectors = search.initial(space.vector_of(start), count + 1, seed)[1:]
+    return [space.sizing_text(vector, start.rz.w, f"# probe draw {index + 1}, seed {seed}")
             for index, vector in enumerate(vectors)]
 
 

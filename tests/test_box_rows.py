@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from contra_mode import batch, cli, kit, optimise, sizing
+from contra_mode import batch, cli, evaluation, history, kit, optimise, search, sizing, space
 from contra_mode.layout import bbamp as layout
 from conftest import CASES, ROOT
 from test_optimise import LOCKED, hand_vector, passing
@@ -20,8 +20,8 @@ def everywhere(corner, folder, cell_text, with_steps=True, params=None):
     return passing(corner.name)
 
 
-def evaluation(tmp_path, box=None):
-    found = optimise.Evaluation(str(tmp_path / "runs"), WIRES, tuple(kit.corners()), LOCKED, 0.5)
+def evaluator(tmp_path, box=None):
+    found = evaluation.Evaluation(str(tmp_path / "runs"), WIRES, tuple(kit.corners()), LOCKED, 0.5)
     if box is not None:
         found.box_of = lambda design: (box, "1,2,1,flat,over")
     return found
@@ -30,7 +30,7 @@ def evaluation(tmp_path, box=None):
 # THE ROWS
 
 def test_the_box_rows_are_read_from_the_limits_file():
-    rows = {row.name: row for row in optimise.box_rows()}
+    rows = {row.name: row for row in evaluation.box_rows()}
     assert set(rows) == {"area", "area_stretch"}
     assert (rows["area"].limit, rows["area_stretch"].limit) == (6000.0, 4000.0)
     assert all(row.sense == "max" and row.unit == "um2" for row in rows.values())
@@ -40,12 +40,12 @@ def test_the_box_rows_are_read_from_the_limits_file():
                                                  (4000.0, True, True), (4000.1, True, False)])
 def test_a_stubbed_box_just_inside_and_just_past_each_row(box, binding, stretch, tmp_path, monkeypatch):
     monkeypatch.setattr(batch, "run", everywhere)
-    found = evaluation(tmp_path, box)((0, hand_vector()))
+    found = evaluator(tmp_path, box)((0, hand_vector()))
     assert not found.reason and found.box == box
-    assert (found.margins[("area", optimise.BOX)] >= 0) == binding
-    assert (found.margins[("area_stretch", optimise.BOX)] >= 0) == stretch
+    assert (found.margins[("area", evaluation.BOX)] >= 0) == binding
+    assert (found.margins[("area_stretch", evaluation.BOX)] >= 0) == stretch
     assert found.feasible == (binding and stretch)
-    problem = optimise.SizingProblem(evaluation(tmp_path, box), lambda function, jobs: [function(job) for job in jobs])
+    problem = evaluation.SizingProblem(evaluator(tmp_path, box), lambda function, jobs: [function(job) for job in jobs])
     values = dict(zip([f"{row.name}@{corner}" for row, corner in problem.keys], problem.constraint_values(found)))
     assert values["area_stretch@layout"] == pytest.approx((box - 4000.0) / 4000.0)
 
@@ -70,18 +70,18 @@ def test_a_garbled_or_missing_box_row_fails(old, new, words, tmp_path):
         path.write_text(text)
         words = "has no row on bbamp.area_um2"
     with pytest.raises(optimise.OptimiseError, match=words):
-        optimise.box_rows(path)
+        evaluation.box_rows(path)
     with pytest.raises(optimise.OptimiseError, match="limits file missing"):
-        optimise.box_rows(tmp_path / "none.toml")
+        evaluation.box_rows(tmp_path / "none.toml")
 
 
 def test_the_box_is_the_layouts_least_box_of_the_committed_sizing(tmp_path, monkeypatch):
     # design/bbamp.toml draws 49.58 um x 31.86 um = 1579.6188 um2 (make build); its box margins follow by hand.
     monkeypatch.setattr(batch, "run", everywhere)
-    found = evaluation(tmp_path)((0, optimise.vector_of(sizing.load(COMMITTED))))
+    found = evaluator(tmp_path)((0, space.vector_of(sizing.load(COMMITTED))))
     assert found.box == pytest.approx(49.58 * 31.86, abs=1e-6)
-    assert found.margins[("area", optimise.BOX)] == pytest.approx(6000 - 1579.6188, abs=1e-6)
-    assert found.margins[("area_stretch", optimise.BOX)] == pytest.approx(4000 - 1579.6188, abs=1e-6)
+    assert found.margins[("area", evaluation.BOX)] == pytest.approx(6000 - 1579.6188, abs=1e-6)
+    assert found.margins[("area_stretch", evaluation.BOX)] == pytest.approx(4000 - 1579.6188, abs=1e-6)
     assert found.plan in {"1,2,1,flat,over", "1,2,1,turned,over"} and 0 < found.box_seconds < 5
 
 
@@ -101,12 +101,12 @@ def pair_of_three(tmp_path):
 def test_a_pair_that_the_layout_refuses_is_infeasible_and_runs_nothing(tmp_path, monkeypatch):
     ran = []
     monkeypatch.setattr(batch, "run", lambda corner, folder, *rest, **keywords: ran.append(folder) or passing(corner.name))
-    x = optimise.vector_of(sizing.load(pair_of_three(tmp_path)))
-    found = evaluation(tmp_path)((0, x))
+    x = space.vector_of(sizing.load(pair_of_three(tmp_path)))
+    found = evaluator(tmp_path)((0, x))
     assert found.reason.startswith("layout: [pair]: split into four units a device") and "5.52 um for 5.49 um" in found.reason
     assert not found.feasible and ran == [] and not (tmp_path / "runs").exists()
-    problem = optimise.SizingProblem(evaluation(tmp_path), lambda function, jobs: [function(job) for job in jobs])
-    assert problem.constraint_values(found) == [optimise.FAILED] * len(problem.keys)
+    problem = evaluation.SizingProblem(evaluator(tmp_path), lambda function, jobs: [function(job) for job in jobs])
+    assert problem.constraint_values(found) == [evaluation.FAILED] * len(problem.keys)
 
 
 def test_a_run_holding_an_undrawable_start_goes_on_and_never_takes_it(tmp_path, monkeypatch):
@@ -117,45 +117,45 @@ def test_a_run_holding_an_undrawable_start_goes_on_and_never_takes_it(tmp_path, 
     monkeypatch.setattr(batch, "run", making)
     run = optimise.optimise(8, 3, pair_of_three(tmp_path), tmp_path / "out", population=4, echo=lambda line: None, local=0)
     first = run.results[0]
-    assert first.x == list(optimise.snap(optimise.vector_of(sizing.load(pair_of_three(tmp_path)))))
+    assert first.x == list(space.snap(space.vector_of(sizing.load(pair_of_three(tmp_path)))))
     assert first.reason.startswith("layout: ") and run.evaluations == 8
     assert not (tmp_path / "out/area/runs/00000").exists() and (tmp_path / "out/area/runs/00001").exists()
     assert run.best() is not None and run.best() is not first
-    assert optimise.best_so_far(run.results) is not first
-    rows = optimise.read_history(run.history)
+    assert evaluation.best_so_far(run.results) is not first
+    rows = history.read_history(run.history)
     assert len(rows) == 8 and rows[0][1] is False
 
 
 # ONE OBJECTIVE
 
 def ranked(index, area, box):
-    return optimise.Result(index, [], area, 20.0, {("phase_margin", "tt"): 1.0}, box=box, plan="1,2,1,flat,over")
+    return evaluation.Result(index, [], area, 20.0, {("phase_margin", "tt"): 1.0}, box=box, plan="1,2,1,flat,over")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_area_and_box_in_opposite_orders_under_each_objective(order):
     small, boxed = ranked(0, 450.8, 2803.7), ranked(1, 505.1, 1579.6)
     results = [small, boxed][::order]
-    assert optimise.least(results, "area") is small and optimise.least(results, "box") is boxed
-    assert optimise.best_so_far(results, "area") is small and optimise.best_so_far(results, "box") is boxed
+    assert evaluation.least(results, "area") is small and evaluation.least(results, "box") is boxed
+    assert evaluation.best_so_far(results, "area") is small and evaluation.best_so_far(results, "box") is boxed
     for objective, best in (("area", small), ("box", boxed)):
         run = optimise.Run(1, 2, results, 0.0, 1, None, 0.5, objective=objective)
         assert run.best() is best
-        line = optimise.generation_line(0, results, results, objective)
+        line = search.generation_line(0, results, results, objective)
         assert f"best {objective} {getattr(best, objective):.1f} um2 (evaluation {best.index}" in line
     with pytest.raises(optimise.OptimiseError, match="no figure named 'volume'"):
-        optimise.least(results, "volume")
+        evaluation.least(results, "volume")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_families_start_from_their_best_by_the_objective(order):
     class Families:
         family = staticmethod(lambda x: x[0])
-    one = [optimise.Result(0, [1], 450.8, 20.0, {}, box=2803.7), optimise.Result(1, [1], 460.0, 20.0, {}, box=2000.0)]
-    two = [optimise.Result(2, [2], 505.1, 20.0, {}, box=1579.6)]
+    one = [evaluation.Result(0, [1], 450.8, 20.0, {}, box=2803.7), evaluation.Result(1, [1], 460.0, 20.0, {}, box=2000.0)]
+    two = [evaluation.Result(2, [2], 505.1, 20.0, {}, box=1579.6)]
     results = (one + two)[::order]
-    assert [result.index for result in optimise.family_starts(results, Families, "area")] == [0, 2]
-    assert [result.index for result in optimise.family_starts(results, Families, "box")] == [2, 1]
+    assert [result.index for result in search.family_starts(results, Families, "area")] == [0, 2]
+    assert [result.index for result in search.family_starts(results, Families, "box")] == [2, 1]
 
 
 def test_an_unknown_objective_and_a_box_pareto_run_are_refused():
@@ -172,7 +172,7 @@ def stub_run(design_path, objective):
 
     def run(evaluations, seed, start, runs, *arguments, **keywords):
         Path(runs, optimise.folder_name("process", "pymoo", False, objective)).mkdir(parents=True)
-        result = optimise.Result(0, list(optimise.vector_of(design)), design.active_area, 20.0, {},
+        result = evaluation.Result(0, list(space.vector_of(design)), design.active_area, 20.0, {},
                                  box=box.area() * 1e-6, plan=str(plans[0]))
         return optimise.Run(1, 1, [result], 0.0, 1, Path("history.csv"), 0.5, budget=1, objective=objective)
     return run
@@ -214,14 +214,14 @@ def test_the_sizing_header_names_the_objective():
 @pytest.mark.parametrize("case,column", [("history_four_columns.csv", "phase"), ("history_no_area.csv", "area_um2")])
 def test_a_history_without_the_optimisers_columns_fails_with_its_line(case, column, capsys):
     with pytest.raises(optimise.OptimiseError, match=f"line 1: the header has no column {column}"):
-        optimise.read_history(CASES / case)
+        history.read_history(CASES / case)
     assert cli.main(["history", str(CASES / case), "--counts", "1"]) == 2
     assert f"line 1: the header has no column {column}" in capsys.readouterr().err
 
 
 def test_least_box_by_count_of_evaluations(capsys):
     # history_box_order.csv: the areas fall as 100, 90, 80 while the boxes rise as 2000, 2500, 3000.
-    assert optimise.best_by_count(CASES / "history_box_order.csv", [1, 3]) == {1: (100.0, 0), 3: (80.0, 2)}
-    assert optimise.best_by_count(CASES / "history_box_order.csv", [1, 3], "box") == {1: (2000.0, 0), 3: (2000.0, 0)}
+    assert history.best_by_count(CASES / "history_box_order.csv", [1, 3]) == {1: (100.0, 0), 3: (80.0, 2)}
+    assert history.best_by_count(CASES / "history_box_order.csv", [1, 3], "box") == {1: (2000.0, 0), 3: (2000.0, 0)}
     assert cli.main(["history", str(CASES / "history_box_order.csv"), "--counts", "3", "--objective", "box"]) == 0
     assert "| 3 | 2000.0 (evaluation 0) |" in capsys.readouterr().out

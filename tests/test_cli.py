@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from contra_mode import batch, cli, kit, optimise, sizing
+from contra_mode import batch, cli, history, kit, optimise, sizing
 from conftest import CASES, ROOT
 from test_optimise import passing
 
@@ -178,7 +178,7 @@ def test_a_configuration_without_a_kit_is_refused(monkeypatch, tmp_path):
                                              ("history_bad_current.csv", 3, "current_ua = '2x.0' can't be read")])
 def test_a_cut_or_garbled_history_row_fails_with_its_line(case, line, words, capsys):
     with pytest.raises(optimise.OptimiseError, match=re.escape(f"line {line}: {words}")):
-        optimise.read_history(CASES / case)
+        history.read_history(CASES / case)
     assert cli.main(["history", str(CASES / case), "--counts", "1"]) == 2
     assert f"line {line}" in one_line(capsys.readouterr().err)
 

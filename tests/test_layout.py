@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from contra_mode import cli, optimise, sizing
+from contra_mode import cli, sizing, space
 from contra_mode.layout import bbamp, footprint, tech
 from contra_mode.netlist import PORTS
 from conftest import CASES, ROOT
@@ -423,11 +423,11 @@ def test_box_printed_by_build_equals_the_gds_read_back(name, tmp_path, capsys):
 def test_sizing_at_the_upper_counts_of_pair_and_sink_builds(tmp_path):
     # The sizing of run R7 with the optimiser's greatest pair and sink counts, its second stage grown with the sink.
     start = sizing.load(R7)
-    x = optimise.vector_of(start)
-    x[optimise.NAMES.index("pair.ng")] = 16
-    x[optimise.NAMES.index("sink.ng")] = 32
+    x = space.vector_of(start)
+    x[space.NAMES.index("pair.ng")] = 16
+    x[space.NAMES.index("sink.ng")] = 32
     path = tmp_path / "upper.toml"
-    path.write_text(optimise.sizing_text(optimise.snap(x), start.rz.w))
+    path.write_text(space.sizing_text(space.snap(x), start.rz.w))
     design = sizing.load(path)
     assert (design.transistors["pair"].ng, design.transistors["sink"].ng) == (16, 32)
     width, height = bbamp.build(path, tmp_path / "upper.gds")

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from contra_mode import batch, bench, cli, kit, netlist, operating, optimise, process, runner, sizing
+from contra_mode import batch, bench, cli, evaluation, history, kit, netlist, operating, optimise, process, runner, search, sizing, space
 from contra_mode.layout import bbamp as layout
 from contra_mode.layout import tech
 from conftest import CASES, ROOT
@@ -18,7 +18,7 @@ ALL = [corner.name for corner in kit.corners()]
 
 
 def hand_vector():
-    return optimise.vector_of(sizing.load(HAND))
+    return space.vector_of(sizing.load(HAND))
 
 
 def passing(corner, **changes):
@@ -42,7 +42,7 @@ def passing(corner, **changes):
 
 
 def feasible(results, mode="process"):
-    found = optimise.margins(results, ALL, LOCKED, mode)
+    found = evaluation.margins(results, ALL, LOCKED, mode)
     return all(value >= 0 for value in found.values())
 
 
@@ -65,10 +65,10 @@ def corner_set(**changes_at):
 def test_just_inside_is_feasible_and_just_past_is_not(name, inside, past, corner):
     good = corner_set(**{corner: {name: inside}})
     bad = corner_set(**{corner: {name: past}})
-    key = (next(row.name for row in optimise.ROWS if row.figure == name), corner)
-    assert optimise.margins(good, ALL, LOCKED)[key] > 0
+    key = (next(row.name for row in evaluation.ROWS if row.figure == name), corner)
+    assert evaluation.margins(good, ALL, LOCKED)[key] > 0
     assert feasible(good)
-    assert optimise.margins(bad, ALL, LOCKED)[key] < 0
+    assert evaluation.margins(bad, ALL, LOCKED)[key] < 0
     assert not feasible(bad)
 
 
@@ -76,27 +76,27 @@ def test_just_inside_is_feasible_and_just_past_is_not(name, inside, past, corner
 def test_worst_case_row_just_inside_and_just_past(inside, past):
     good = corner_set(slow={"worst_case_db": inside})
     bad = corner_set(slow={"worst_case_db": past})
-    assert optimise.margins(good, ALL, LOCKED, "worstcase")[("worst_case_cmrr", "slow")] == pytest.approx(0.01, abs=1e-9)
+    assert evaluation.margins(good, ALL, LOCKED, "worstcase")[("worst_case_cmrr", "slow")] == pytest.approx(0.01, abs=1e-9)
     assert feasible(good, "worstcase") and not feasible(bad, "worstcase")
     # 60.01 dB is under the process mode's 62.5 dB, so the same figures fail there
     assert not feasible(good)
 
 
 def test_worst_case_mode_swaps_the_cmrr_row_only():
-    process_rows, baseline_rows = optimise.rows("process"), optimise.rows("worstcase")
+    process_rows, baseline_rows = evaluation.rows("process"), evaluation.rows("worstcase")
     assert [row.name for row in baseline_rows] == [row.name if row.name != "process_cmrr" else "worst_case_cmrr"
                                                    for row in process_rows]
     assert [row for row in baseline_rows if row.name != "worst_case_cmrr"] == \
         [row for row in process_rows if row.name != "process_cmrr"]
-    assert optimise.WORST_CASE.limit == 60.0 and optimise.WORST_CASE.sense == "min" and optimise.WORST_CASE.stepped
-    keys = optimise.constraints(ALL, LOCKED, "worstcase")
+    assert evaluation.WORST_CASE.limit == 60.0 and evaluation.WORST_CASE.sense == "min" and evaluation.WORST_CASE.stepped
+    keys = evaluation.constraints(ALL, LOCKED, "worstcase")
     assert [corner for row, corner in keys if row.name == "worst_case_cmrr"] == list(LOCKED)
-    assert len(keys) == len(optimise.constraints(ALL, LOCKED))
+    assert len(keys) == len(evaluation.constraints(ALL, LOCKED))
 
 
 def test_unknown_mode_and_engine_fail(tmp_path):
     with pytest.raises(optimise.OptimiseError, match="no mode named 'worst'"):
-        optimise.rows("worst")
+        evaluation.rows("worst")
     with pytest.raises(optimise.OptimiseError, match="no mode named 'worst'"):
         optimise.optimise(2, 1, HAND, tmp_path, mode="worst")
     with pytest.raises(optimise.OptimiseError, match="no engine named 'hyperopt'"):
@@ -111,15 +111,15 @@ def test_worst_case_figure_is_the_reports():
     figures.terms = [process.Term("XM1", "vt", 1.0, 2e-5), process.Term("XM2", "vt", 1.0, -5e-5)]
     figures.variables = [("XM1", "vt"), ("XM2", "vt")]
     # |1e-4| + 3 (2e-5 + 5e-5) = 3.1e-4
-    assert optimise.figure(figures, "worst_case_db") == pytest.approx(-20 * math.log10(3.1e-4), rel=1e-12)
+    assert evaluation.figure(figures, "worst_case_db") == pytest.approx(-20 * math.log10(3.1e-4), rel=1e-12)
     figures.variables.append(("XM3", "vt"))
     with pytest.raises(runner.SimulationError, match="no sensitivity of XM3 vt"):
-        optimise.figure(figures, "worst_case_db")
+        evaluation.figure(figures, "worst_case_db")
 
 
 def test_stepped_rows_are_held_at_the_process_cmrr_corners_only():
-    assert optimise.stepped_corners() == LOCKED
-    keys = optimise.constraints(ALL, LOCKED)
+    assert evaluation.stepped_corners() == LOCKED
+    keys = evaluation.constraints(ALL, LOCKED)
     assert ("process_cmrr", "ss_bcs") not in [(row.name, corner) for row, corner in keys]
     assert len(keys) == 6 * 7 + 2 * 3
 
@@ -128,40 +128,40 @@ def test_stepped_rows_are_held_at_the_process_cmrr_corners_only():
                                         ("wiring_small.toml", "has no process_cmrr row")])
 def test_bad_limits_file_fails(case, words):
     with pytest.raises(optimise.OptimiseError, match=words):
-        optimise.stepped_corners(CASES / case)
+        evaluation.stepped_corners(CASES / case)
 
 
 def test_missing_figure_is_an_error():
     results = corner_set()
     del results["ff_wcs"].values["pm_deg"]
     with pytest.raises(runner.SimulationError, match="pm_deg at ff_wcs"):
-        optimise.margins(results, ALL, LOCKED)
+        evaluation.margins(results, ALL, LOCKED)
     del results["ss_cold"]
     with pytest.raises(runner.SimulationError, match="no figures at ss_cold"):
-        optimise.margins(results, ALL, LOCKED)
+        evaluation.margins(results, ALL, LOCKED)
 
 
 def test_worst_margin_in_both_orders():
     one = {("phase_margin", "tt"): 6.5, ("balance", "slow"): 0.1}  # 10 % and 2 % of their scales
     two = dict(reversed(list(one.items())))
-    assert optimise.worst(one) == optimise.worst(two) == (("balance", "slow"), 0.1)
+    assert evaluation.worst(one) == evaluation.worst(two) == (("balance", "slow"), 0.1)
     three = {("phase_margin", "tt"): 0.65, ("balance", "slow"): 2.0}
-    assert optimise.worst(three)[0] == ("phase_margin", "tt")
+    assert evaluation.worst(three)[0] == ("phase_margin", "tt")
     with pytest.raises(optimise.OptimiseError):
-        optimise.worst({})
+        evaluation.worst({})
 
 
 def result(index, area, current, margin=1.0, reason=""):
-    return optimise.Result(index, [], area, current, {("phase_margin", "tt"): margin}, reason=reason)
+    return evaluation.Result(index, [], area, current, {("phase_margin", "tt"): margin}, reason=reason)
 
 
 def test_least_area_and_current_in_both_orders():
     a, b = result(0, 100.0, 30.0), result(1, 120.0, 20.0)
     for order in ([a, b], [b, a]):
-        assert optimise.least(order, "area") is a
-        assert optimise.least(order, "current") is b
+        assert evaluation.least(order, "area") is a
+        assert evaluation.least(order, "current") is b
     with pytest.raises(optimise.OptimiseError):
-        optimise.least([], "area")
+        evaluation.least([], "area")
 
 
 def test_best_is_feasible_only():
@@ -176,28 +176,28 @@ def test_best_is_feasible_only():
 def test_front_in_both_orders():
     a, b, c = result(0, 100.0, 30.0), result(1, 120.0, 20.0), result(2, 130.0, 25.0)
     for order in ([a, b, c], [c, b, a]):
-        assert optimise.front(order) == [a, b]
+        assert evaluation.front(order) == [a, b]
 
 
 # OBJECTIVE AND VARIABLES
 def test_objective_of_the_hand_sizing_is_its_active_area_by_hand():
     # pair 2 x 16 x 8, mirror 2 x 10 x 1, tail 16 x 8, second 60 x 1, sink 48 x 8, bias 4 x 8, cc 26 x 26, rz 0.5 x 30
     by_hand = 256 + 20 + 128 + 60 + 384 + 32 + 676 + 15
-    design = optimise.design_of(hand_vector(), 0.5)
+    design = space.design_of(hand_vector(), 0.5)
     assert design.active_area == pytest.approx(by_hand)
-    problem = optimise.SizingProblem.__new__(optimise.SizingProblem)
+    problem = evaluation.SizingProblem.__new__(evaluation.SizingProblem)
     problem.objectives = ("area",)
-    assert problem.objective_values(optimise.Result(0, [], design.active_area, 20.0)) == [pytest.approx(by_hand)]
+    assert problem.objective_values(evaluation.Result(0, [], design.active_area, 20.0)) == [pytest.approx(by_hand)]
 
 
 def test_tied_roles_follow_their_units():
-    transistors, _, _ = optimise.roles(hand_vector())
+    transistors, _, _ = space.roles(hand_vector())
     assert transistors["second"] == (5.0, 1.0, 12) and transistors["sink"] == (4.0, 8.0, 12)
     x = hand_vector()
-    x[optimise.NAMES.index("sink.ng")] = 6  # half the sink, half the second stage
-    assert optimise.roles(x)[0]["second"][2] == 6
-    x[optimise.NAMES.index("second.trim")] = 1.2
-    assert optimise.roles(x)[0]["second"][2] == 7
+    x[space.NAMES.index("sink.ng")] = 6  # half the sink, half the second stage
+    assert space.roles(x)[0]["second"][2] == 6
+    x[space.NAMES.index("second.trim")] = 1.2
+    assert space.roles(x)[0]["second"][2] == 7
 
 
 def test_start_design_with_an_untied_role_is_refused():
@@ -205,24 +205,24 @@ def test_start_design_with_an_untied_role_is_refused():
     loose = dict(design.transistors)
     loose["sink"] = sizing.Transistor("sink", "sg13_lv_nmos", 48.0, 4.0, 12)
     with pytest.raises(optimise.OptimiseError, match=r"\[sink\] is not drawn from the fingers of \[tail\]"):
-        optimise.vector_of(sizing.Sizing("loose", loose, design.cc, design.rz))
+        space.vector_of(sizing.Sizing("loose", loose, design.cc, design.rz))
 
 
 def test_vector_and_sizing_file_round_trip():
     x = hand_vector()
-    assert np.array_equal(optimise.snap(x), x)
-    design = sizing.parse(optimise.sizing_text(x, 0.5), "candidate")
-    assert design == optimise.design_of(x, 0.5)
+    assert np.array_equal(space.snap(x), x)
+    design = sizing.parse(space.sizing_text(x, 0.5), "candidate")
+    assert design == space.design_of(x, 0.5)
     assert design.transistors == sizing.load(HAND).transistors
-    assert np.array_equal(optimise.vector_of(design), x)
+    assert np.array_equal(space.vector_of(design), x)
 
 
 def test_snap_lands_on_the_layout_grid_and_inside_the_bounds():
     x = hand_vector() + 0.0037
     x[0] = 0.01  # pair finger under the least
-    snapped = optimise.snap(x)
+    snapped = space.snap(x)
     assert snapped[0] == sizing.LIMITS["w_finger"][0]
-    for value, variable in zip(snapped, optimise.VARIABLES):
+    for value, variable in zip(snapped, space.VARIABLES):
         assert variable.low <= value <= variable.high
         assert abs(value / variable.step - round(value / variable.step)) < 1e-6
 
@@ -230,10 +230,10 @@ def test_snap_lands_on_the_layout_grid_and_inside_the_bounds():
 def test_variable_limits_agree_with_the_layout_generator():
     assert sizing.LIMITS["w_finger"][0] == layout.LEAST_FINGER
     assert sizing.LIMITS["cc_side"][0] == layout.LEAST_CAPACITOR
-    step = round(optimise.STEP * 1000)
+    step = round(space.STEP * 1000)
     assert step % tech.GRID == 0 and step % 10 == 0  # a finger under 0.3 um must be on 10 nm
-    assert round(optimise.PASSIVE_STEP * 1000) % 10 == 0
-    for variable in optimise.VARIABLES:
+    assert round(space.PASSIVE_STEP * 1000) % 10 == 0
+    for variable in space.VARIABLES:
         group, part = variable.name.split(".")
         key = {"cc": "cc_side", "rz": "rz_l"}.get(group, {"finger": "w_finger", "l": "l"}.get(part))
         if key:
@@ -242,9 +242,9 @@ def test_variable_limits_agree_with_the_layout_generator():
 
 def test_least_capacitor_is_drawn_and_one_under_it_is_refused(tmp_path):
     x = hand_vector()
-    x[optimise.NAMES.index("cc.w")] = x[optimise.NAMES.index("cc.l")] = optimise.CAPACITOR[0]
+    x[space.NAMES.index("cc.w")] = x[space.NAMES.index("cc.l")] = space.CAPACITOR[0]
     path = tmp_path / "least.toml"
-    path.write_text(optimise.sizing_text(x, 0.5))
+    path.write_text(space.sizing_text(x, 0.5))
     layout.build(path, tmp_path / "least.gds")
     design = sizing.load(path)
     under = sizing.Sizing("under", design.transistors, sizing.Passive(4.9, 5.0), design.rz)
@@ -265,14 +265,14 @@ def test_garbled_vector_fails(x, words):
         x[0] = math.nan
     elif x == "big":
         x = hand_vector()
-        x[optimise.NAMES.index("cc.w")] = 500.0
+        x[space.NAMES.index("cc.w")] = 500.0
     with pytest.raises(optimise.OptimiseError, match=words):
-        optimise.design_of(x, 0.5)
+        space.design_of(x, 0.5)
 
 
 def test_garbled_vector_makes_the_candidate_infeasible_with_its_reason(tmp_path):
-    evaluation = optimise.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0}, (), LOCKED, 0.5)
-    found = evaluation((0, [1.0, 2.0]))
+    candidate = evaluation.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0}, (), LOCKED, 0.5)
+    found = candidate((0, [1.0, 2.0]))
     assert not found.feasible and found.reason.startswith("sizing:")
 
 
@@ -320,11 +320,11 @@ def test_committed_baseline_is_generated_and_netlisted():
     cell = (ROOT / "cells/bbamp_worstcase.spice").read_text()
     assert cell == "* bbamp: generated by contra_mode.netlist from design/bbamp_worstcase.toml, do not edit\n" + \
         netlist.subcircuit(sizing.load(path))
-    optimise.vector_of(sizing.load(path))
+    space.vector_of(sizing.load(path))
 
 
 def test_sizing_file_names_start_population_and_local_share(tmp_path):
-    found = optimise.Result(3, list(hand_vector()), 1571.0)
+    found = evaluation.Result(3, list(hand_vector()), 1571.0)
     run = optimise.Run(2, 800, [found], 0.0, 1, None, 0.5, budget=800, population=20, local=0.5,
                        start=str(ROOT / "design/bbamp_worstcase.toml"), label="R9")
     (tmp_path / "bbamp.toml").write_text(optimise.design_text(found, run))
@@ -334,9 +334,17 @@ def test_sizing_file_names_start_population_and_local_share(tmp_path):
             in first)
 
 
+def test_sizing_file_names_its_wiring_on_the_first_line(tmp_path):
+    found = evaluation.Result(3, list(hand_vector()), 1571.0)
+    wires = {"stage1": 33.96, "mirror": 22.08, "OUT": 34.33}
+    run = optimise.Run(2, 800, [found], 0.0, 1, None, 0.5, label="R9", capacitance=wires)
+    first = optimise.design_text(found, run).splitlines()[0]
+    assert "evaluation 3 of that run, with the wiring stage1 33.96 fF, mirror 22.08 fF, OUT 34.33 fF, do not edit" in first
+
+
 def test_baseline_sizing_file_says_what_it_is(tmp_path):
     x = hand_vector()
-    found = optimise.Result(7, list(x), 1571.0)
+    found = evaluation.Result(7, list(x), 1571.0)
     path = tmp_path / "bbamp_worstcase.toml"
     run = optimise.Run(1, 40, [found], 0.0, 1, None, 0.5, mode="worstcase", label="W9")
     path.write_text(optimise.design_text(found, run))
@@ -349,7 +357,7 @@ def test_baseline_sizing_file_says_what_it_is(tmp_path):
 
 # WIRING
 def test_wiring_file_is_floored():
-    found = optimise.wiring(CASES / "wiring_small.toml")
+    found = evaluation.wiring(CASES / "wiring_small.toml")
     assert found == {"stage1": 25.0, "mirror": 20.0, "OUT": 20.0}
 
 
@@ -357,12 +365,12 @@ def test_wiring_file_is_floored():
                                         ("wiring_no_out.toml", "exactly stage1, mirror, OUT")])
 def test_bad_wiring_file_fails(case, words):
     with pytest.raises(optimise.OptimiseError, match=words):
-        optimise.wiring(CASES / case)
+        evaluation.wiring(CASES / case)
 
 
 def test_extracted_wiring_against_the_sum_by_hand():
     # stage1: 2 + 3 (to VSS) + 0.5 (to OUT); mirror: 1.5 (to VDD), its own-net 4 fF left out; OUT: 10 + 0.5
-    found = optimise.extracted_wiring(CASES / "wiring_extracted.spice")
+    found = evaluation.extracted_wiring(CASES / "wiring_extracted.spice")
     assert found == pytest.approx({"stage1": 5.5, "mirror": 1.5, "OUT": 10.5})
 
 
@@ -370,11 +378,11 @@ def test_extracted_wiring_against_the_sum_by_hand():
                                         ("wiring_garbled.spice", "can't be read")])
 def test_bad_extraction_fails(case, words):
     with pytest.raises(optimise.OptimiseError, match=words):
-        optimise.extracted_wiring(CASES / case)
+        evaluation.extracted_wiring(CASES / case)
 
 
 def test_wiring_goes_into_the_subcircuit():
-    text = optimise.wired_cell(sizing.load(HAND), {"stage1": 21.0, "mirror": 20.0, "OUT": 28.5})
+    text = evaluation.wired_cell(sizing.load(HAND), {"stage1": 21.0, "mirror": 20.0, "OUT": 28.5})
     lines = text.splitlines()
     assert lines[-1] == ".ends bbamp"
     assert "Cwire_stage1 stage1 VSS 21f" in lines and "Cwire_out OUT VSS 28.5f" in lines
@@ -531,13 +539,13 @@ def test_failed_run_makes_the_candidate_infeasible_with_its_reason(tmp_path, mon
         return passing(corner.name)
 
     monkeypatch.setattr(batch, "run", broken)
-    evaluation = optimise.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0},
+    candidate = evaluation.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0},
                                      tuple(kit.corners()), LOCKED, 0.5)
-    found = evaluation((3, hand_vector()))
+    found = candidate((3, hand_vector()))
     assert found.reason == "ss_bcs: ngspice failed in somewhere: Timestep too small"
     assert not found.feasible and found.area > 0
-    problem = optimise.SizingProblem(evaluation, lambda function, jobs: [function(job) for job in jobs])
-    assert problem.constraint_values(found) == [optimise.FAILED] * len(problem.keys)
+    problem = evaluation.SizingProblem(candidate, lambda function, jobs: [function(job) for job in jobs])
+    assert problem.constraint_values(found) == [evaluation.FAILED] * len(problem.keys)
 
 
 def test_missing_figure_makes_the_candidate_infeasible_with_its_reason(tmp_path, monkeypatch):
@@ -548,9 +556,9 @@ def test_missing_figure_makes_the_candidate_infeasible_with_its_reason(tmp_path,
         return figures
 
     monkeypatch.setattr(batch, "run", no_gain)
-    evaluation = optimise.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0},
+    candidate = evaluation.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0},
                                      tuple(kit.corners()), LOCKED, 0.5)
-    found = evaluation((0, hand_vector()))
+    found = candidate((0, hand_vector()))
     assert "gain_db at fast" in found.reason and not found.feasible
 
 
@@ -562,15 +570,15 @@ def test_greatest_current_over_the_corners_in_both_orders(tmp_path, monkeypatch,
         return passing(corner.name, idd=currents.get(corner.name, 20.0))
 
     monkeypatch.setattr(batch, "run", figures)
-    evaluation = optimise.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0},
+    candidate = evaluation.Evaluation(str(tmp_path), {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0},
                                      tuple(kit.corners()), LOCKED, 0.5)
-    found = evaluation((0, hand_vector()))
+    found = candidate((0, hand_vector()))
     assert found.current == 31.0 and found.feasible
 
 
 def test_hand_sizing_through_the_evaluation(needs_ngspice, tmp_path):
-    evaluation = optimise.Evaluation(str(tmp_path), optimise.wiring(), tuple(kit.corners()), LOCKED, 0.5)
-    found = evaluation((0, hand_vector()))
+    candidate = evaluation.Evaluation(str(tmp_path), evaluation.wiring(), tuple(kit.corners()), LOCKED, 0.5)
+    found = candidate((0, hand_vector()))
     assert not found.reason
     assert set(found.figures) == set(ALL)
     assert found.current == pytest.approx(max(figures["idd"] for figures in found.figures.values()))
@@ -608,8 +616,8 @@ def test_local_search_rows_follow_the_ga_in_the_history(needs_ngspice, tmp_path)
     with open(run.history) as handle:
         rows = list(csv.DictReader(handle))
     assert [int(row["evaluation"]) for row in rows] == list(range(run.evaluations))
-    assert {row["phase"] for row in rows[:6]} == {"global"} and {row["phase"] for row in rows[6:]} == {"local"}
-    assert any(line.startswith("local search 0") for line in lines)
+    assert {row["phase"] for row in rows[:6]} == {"global"} and {row["phase"] for row in rows[6:]} <= {"polish", "move", "final"}
+    assert len(rows) > 6 and any(line.startswith("polish of family") for line in lines)
 
 
 def test_dask_cluster_gives_the_local_figures(needs_ngspice, tmp_path):
@@ -617,18 +625,18 @@ def test_dask_cluster_gives_the_local_figures(needs_ngspice, tmp_path):
     from pymoo.parallelization.dask import DaskParallelization
 
     start = hand_vector()
-    jobs = [(index, optimise.snap(x)) for index, x in enumerate(optimise.initial(start, 4, 3))]
-    evaluation = optimise.Evaluation(str(tmp_path / "local"), optimise.wiring(), tuple(kit.corners()), LOCKED, 0.5)
-    parallel, pool = optimise.local_pool(4)
+    jobs = [(index, space.snap(x)) for index, x in enumerate(search.initial(start, 4, 3))]
+    candidate = evaluation.Evaluation(str(tmp_path / "local"), evaluation.wiring(), tuple(kit.corners()), LOCKED, 0.5)
+    parallel, pool = evaluation.local_pool(4)
     try:
-        local = parallel(evaluation, jobs)
+        local = parallel(candidate, jobs)
     finally:
         pool.close()
-    evaluation.folder = str(tmp_path / "dask")
+    candidate.folder = str(tmp_path / "dask")
     with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=":0",
                       local_directory=str(tmp_path / "scratch")) as cluster, \
             Client(cluster) as client:
-        remote = DaskParallelization(client)(evaluation, jobs)
+        remote = DaskParallelization(client)(candidate, jobs)
     assert [result.index for result in remote] == [0, 1, 2, 3]
     for mine, theirs in zip(local, remote):
         assert mine.reason == theirs.reason
@@ -639,7 +647,7 @@ def test_dask_cluster_gives_the_local_figures(needs_ngspice, tmp_path):
 def test_pareto_run_writes_its_front(needs_ngspice, tmp_path):
     run = optimise.optimise(6, 2, HAND, tmp_path, population=3, pareto=True, corners=("ff_wcs",), echo=lambda line: None)
     assert run.front and all(result.feasible for result in run.front)
-    assert run.front == optimise.front(run.results)
+    assert run.front == evaluation.front(run.results)
     with open(tmp_path / "pareto/front.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert [int(row["evaluation"]) for row in rows] == [result.index for result in run.front]
@@ -686,7 +694,7 @@ def test_optuna_starts_from_pymoos_first_population(tmp_path, monkeypatch):
     runs = {engine: optimise.optimise(8, 3, HAND, tmp_path, population=4, engine=engine, echo=lambda line: None)
             for engine in optimise.ENGINES}
     first = [[result.x for result in run.results[:4]] for run in runs.values()]
-    assert first[0] == first[1] and first[0][0] == list(optimise.snap(hand_vector()))
+    assert first[0] == first[1] and first[0][0] == list(space.snap(hand_vector()))
     assert [result.index for result in runs["optuna"].results] == list(range(8))
 
 
@@ -694,15 +702,15 @@ def test_optuna_candidates_lie_on_the_grid_inside_the_bounds(tmp_path, monkeypat
     monkeypatch.setattr(batch, "run", capacitor_margin)
     run = optimise.optimise(20, 5, HAND, tmp_path, population=4, engine="optuna", echo=lambda line: None)
     for result in run.results:
-        assert list(optimise.snap(result.x)) == result.x
-        optimise.check_vector(result.x)
+        assert list(space.snap(result.x)) == result.x
+        space.check_vector(result.x)
 
 
 def test_optuna_that_proposes_only_repeats_fails_by_count(tmp_path, monkeypatch):
     monkeypatch.setattr(batch, "run", capacitor_margin)
-    start = optimise.snap(hand_vector())
-    monkeypatch.setattr(optimise, "trial_vector", lambda trial: [trial.suggest_int(variable.name, *optimise.grid(variable))
-                                                                for variable in optimise.VARIABLES] and start)
+    start = space.snap(hand_vector())
+    monkeypatch.setattr(search, "trial_vector", lambda trial: [trial.suggest_int(variable.name, *space.grid(variable))
+                                                                for variable in space.VARIABLES] and start)
     with pytest.raises(optimise.OptimiseError, match="Optuna asked 40 times and proposed only 1 new candidates"):
         optimise.optimise(2, 1, HAND, tmp_path, population=2, engine="optuna", echo=lambda line: None)
 
@@ -710,7 +718,7 @@ def test_optuna_that_proposes_only_repeats_fails_by_count(tmp_path, monkeypatch)
 def test_optuna_tells_the_constraints(tmp_path, monkeypatch):
     monkeypatch.setattr(batch, "run", capacitor_margin)
     told = []
-    original = optimise.optuna_loop
+    original = search.optuna_loop
 
     def spy(problem, *arguments):
         import optuna
@@ -726,7 +734,7 @@ def test_optuna_tells_the_constraints(tmp_path, monkeypatch):
     monkeypatch.setattr(optimise, "optuna_loop", spy)
     run = optimise.optimise(4, 1, HAND, tmp_path, population=4, engine="optuna", echo=lambda line: None)
     assert [value for value, _ in told] == [result.area for result in run.results]
-    keys = optimise.every_key(ALL, LOCKED)
+    keys = evaluation.every_key(ALL, LOCKED)
     for (value, constraints), result in zip(told, run.results):
         assert sorted(constraints) == sorted(f"{row.name}@{corner}" for row, corner in keys)
         assert constraints["phase_margin@tt"] == pytest.approx(-result.margins[("phase_margin", "tt")] / 65.0)
@@ -735,24 +743,24 @@ def test_optuna_tells_the_constraints(tmp_path, monkeypatch):
 
 # HISTORY
 def test_least_area_by_count_of_evaluations():
-    found = optimise.best_by_count(CASES / "history_small.csv", [1, 2, 3, 4, 5, 6])
+    found = history.best_by_count(CASES / "history_small.csv", [1, 2, 3, 4, 5, 6])
     # evaluation 1 (50 um2) is infeasible and 5 failed to size; 4 (70 um2) is counted from the fifth evaluation on
     assert found == {1: (100.0, 0), 2: (100.0, 0), 3: (80.0, 2), 4: (80.0, 2), 5: (70.0, 4), 6: (70.0, 4)}
 
 
 def test_least_area_by_count_in_both_orders():
-    small = optimise.best_by_count(CASES / "history_small.csv", [3, 5])
-    reversed_ = optimise.best_by_count(CASES / "history_reversed.csv", [3, 5])
+    small = history.best_by_count(CASES / "history_small.csv", [3, 5])
+    reversed_ = history.best_by_count(CASES / "history_reversed.csv", [3, 5])
     assert small == {3: (80.0, 2), 5: (70.0, 4)}
     assert reversed_ == {3: (70.0, 2), 5: (70.0, 2)}
 
 
 def test_count_of_none_feasible_and_past_the_run():
-    assert optimise.best_by_count(CASES / "history_none_feasible.csv", [1, 2]) == {1: None, 2: None}
+    assert history.best_by_count(CASES / "history_none_feasible.csv", [1, 2]) == {1: None, 2: None}
     with pytest.raises(optimise.OptimiseError, match="holds 6 evaluations, fewer than 7"):
-        optimise.best_by_count(CASES / "history_small.csv", [7])
+        history.best_by_count(CASES / "history_small.csv", [7])
     with pytest.raises(optimise.OptimiseError, match="whole number of 1 or more"):
-        optimise.best_by_count(CASES / "history_small.csv", [0])
+        history.best_by_count(CASES / "history_small.csv", [0])
 
 
 @pytest.mark.parametrize("case,words", [("none.csv", "history file missing"), ("history_gap.csv", "line 3: evaluation 1"),
@@ -761,7 +769,7 @@ def test_count_of_none_feasible_and_past_the_run():
                                         ("history_feasible_nan.csv", "line 3: evaluation 1"), ("empty.spice", "no column")])
 def test_bad_history_fails(case, words):
     with pytest.raises(optimise.OptimiseError, match=words):
-        optimise.best_by_count(CASES / case, [1])
+        history.best_by_count(CASES / case, [1])
 
 
 def test_history_command_says_not_run_past_the_run(capsys):

@@ -12,7 +12,7 @@ import threading
 import klayout.db as db
 
 from . import tech
-from .tech import microns, nm
+from .tech import microns
 
 CALIBRATION_TAP = 2000  # nm, the tap strip's length built once
 CALIBRATION_RESISTOR = (2000, 3000)  # nm, the two lengths built for each width

@@ -6,7 +6,7 @@ The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `desig
 
 ## Set-up on a fresh machine
 
-The project needs Python 3.11 or newer, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it), pymoo (the optimiser), optuna (its second engine, with alembic, SQLAlchemy, colorlog, tqdm and PyYAML, which optuna itself needs), distributed (Dask, for evaluating candidates on a cluster) and pytest.
+The project needs Python 3.11 or newer, ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Each `make` target first installs the Python packages it needs into `.venv` from PyPI: klayout, numpy, scipy, spicelib (it starts the ngspice runs), sympy, psutil (the kit's PCell library asks for it), pymoo (the optimiser's GA), cobyqa (its local solver), optuna (its second engine, with alembic, SQLAlchemy, colorlog, tqdm and PyYAML, which optuna itself needs), distributed (Dask, for evaluating candidates on a cluster) and pytest.
 
 Any `python3` from 3.11 on serves. `make` builds `.venv` with the first `python3` on PATH, or with `make PYTHON=...`. The whole of `.ci/run` has passed with the distribution's Python 3.13 (PATH cut to the system folders) and with Python 3.11, on fresh clones of commit 56e953c (about 6 minutes, the two runs side by side on 8 cores). Where the distribution's `python3` can't make a venv, `.ci/run` installs python3-venv first.
 
@@ -36,7 +36,7 @@ The layout is extracted with wire resistance and capacitance. Every binding row 
 | `.venv/bin/contra-mode cmrr --terms 3` | the tool's process CMRR at each corner, d from the nominal `cm` bench and sigma_x from a sensitivity run, with the paper's closed forms beside them (`make cmrr`). It also prints the pseudo worst case from the same steps and Acm/Adm simulated with every variable at 3 sigma at once. It moves each transistor of the schematic, so it refuses an extracted netlist |
 | `.venv/bin/contra-mode mc --samples 40` | Monte Carlo with the kit's mismatch models at each corner, seeds 1 to N: d, sigma, process CMRR, 3-sigma offset and a histogram of c against eq. 32 (`make mc SAMPLES=N`) |
 | `make mc NETLIST=build/signoff/bbamp/netlists/bbamp.spice` | the same Monte Carlo on the netlist that `signoff run` extracted, with the tool's figures taken from the schematic `cells/bbamp.spice` (`--schematic` names another) |
-| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance and the layout's bounding box held against both area rows, N evaluations with seed S, every core busy. `OBJECTIVE=box` (`--objective box`) ranks by the least bounding box under the same rows instead. pymoo's GA takes 40 % of the budget and pymoo's NelderMead refines the best design of each tail-to-bias ratio with the rest (`.venv/bin/contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes the best design to `build/optimise/area/best.toml` and its history to `build/optimise/area/history.csv`, and leaves the committed sizing alone |
+| `make optimise EVALS=N SEED=S` | the optimiser: least active area at seven corners on the schematic with wiring capacitance and the layout's bounding box held against both area rows, N evaluations with seed S, every core busy. `OBJECTIVE=box` (`--objective box`) ranks by the least bounding box under the same rows instead. pymoo's GA takes 20 % of the budget. COBYQA then polishes the continuous sizes of the best design of each of the GA's leading families, the whole counts move one finger at a time while a move gains, and the best is polished last (`doc/optimiser.rst`; `.venv/bin/contra-mode optimise --local 0` for the GA alone, `--label R1` names the run in the sizing file's first line). It writes the best design to `build/optimise/area/best.toml` and its history to `build/optimise/area/history.csv`, and leaves the committed sizing alone |
 | `make size EVALS=N SEED=S` | the same run, and then the new sizing is adopted: it replaces `design/bbamp.toml` and `cells/bbamp.spice` is written from it. A sizing of larger area (of larger box with `OBJECTIVE=box`) than the committed one is not adopted (`.venv/bin/contra-mode optimise ... --out design/bbamp.toml --allow-larger` adopts it anyway). A finished run is adopted by copying its `best.toml` over `design/bbamp.toml` and running `make netlist` |
 | `make optimise MODE=worstcase` | the baseline: the CMRR row is the pseudo worst case (every mismatch variable at 3 sigma in the adverse direction) at 60 dB, every other row as above, in `build/optimise/worstcase/`. `make size MODE=worstcase` adopts it into `design/bbamp_worstcase.toml` and `cells/bbamp_worstcase.spice`, and `make baseline` builds its GDS |
 | `make optimise ENGINE=optuna` | the same problem with Optuna's TPE sampler and its constraints, on the same evaluation, start population and seed. It writes `best.toml` beside its history in `build/optimise/area_optuna/` |
