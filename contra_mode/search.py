@@ -129,7 +129,7 @@ def refine(problem, evaluations, history, echo, generation=0):
             echo("local search: no candidate ran, so there is nothing to polish")
             return
         starts = [start]
-    if len(starts) > FAMILY_STARTS and len(starts) * SCREEN + FAMILY_STARTS * POLISH <= left():
+    if len(starts) > FAMILY_STARTS and len(starts) * (SCREEN + 1) + FAMILY_STARTS * POLISH <= left():
         screened = solvers.run([partial(screen, start) for start in starts])
         for start, found in zip(starts, screened):
             echo(local_line(f"screen of family {space.counts(start.x)}", start, found, problem.results, objective))
@@ -160,7 +160,7 @@ def climb(problem, best, solvers, screen, visited, left, echo, number=0):
     round_count = 0
     while True:
         neighbours = [x for x in space.neighbours(best.x) if space.counts(x) not in visited]
-        if not neighbours or len(neighbours) * SCREEN + POLISH > left():
+        if not neighbours or len(neighbours) * (SCREEN + 1) + POLISH > left():  # COBYQA moves a start on a bound inward
             return best
         screened = solvers.run([partial(start_at, x, screen) for x in neighbours])
         visited |= {space.counts(x) for x in neighbours}

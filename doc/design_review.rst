@@ -62,6 +62,16 @@ This table follows the findings of the plan's design review, one row each. A row
      - high
      - Every candidate's box, from the layout generator's choice of plan, is held against both area rows as the limits file gives them (``evaluation.box_rows``), and ``--objective box`` ranks by the least box under the same rows (``doc/optimiser.rst``). On the compact floorplan the review's design draws 65.60 um x 42.74 um = 2803.7 um2 (run B4 of ``doc/layout.rst``).
      - ``tests/test_box_rows.py``: the two rows read from the limits file, a stubbed box at 6000.0 and 6000.1 um2 and at 4000.0 and 4000.1 um2, a garbled or missing row, and the committed sizing's box and margins by hand. ``tests/test_layout.py``: the box of every plan of the committed, the hand and the review's sizing equals the GDS that ``contra-mode build --plan`` writes. Runs Q1 to Q4 of ``doc/optimiser.rst`` give each objective's least design with its active area and box.
+   * - 56
+     - 2500 evaluations ended at 594.8 um2 (seed 1) and 538.7 um2 (seed 17), 10.4 % apart, every NelderMead restart stopped at its budget, and the simplex never changes a whole count, while count moves polished by a constrained solver reached 430.6 um2.
+     - high
+     - The local phase is COBYQA on the continuous sizes with the counts held and the rows as constraints, started from the best of the GA's leading families, then count moves screened by short polishes and polished in full while one gains (``contra_mode/search.py``, ``doc/optimiser.rst``). The spread is still open: at 1500 evaluations seeds 1, 2 and 3 end at 449.2, 501.0 and 460.0 um2 (pending ``contra_mode:search_spread``).
+     - ``tests/test_search.py``: the local phase alone from two starts three count moves from the optimum of a synthetic problem with two whole counts (one start infeasible) reaches its counts and comes within 1 % of its least area, a failed run is never the best of a polish, the better of two moves in both orders, a move just short of the 0.5 % threshold, a move of each kind polished in both orders. Runs CS1 to CS3 and CT1 of ``doc/optimiser.rst`` (commit 431d0e7, and 66e46f3 for today's search): the fourth attempt at the spread, CS3 2.4 % and CS2 11.5 % above CS1, and 449.2 um2 against today's search's 621.5 um2 at the same budget and seed.
+   * - 57
+     - Run R7's sizing was chosen with the wiring of the first layout (22.63 fF, 6.64 fF and 21.32 fF on stage1, mirror and OUT), and with the common-centroid layout's wiring it misses the optimiser's 65 degrees of phase margin by about 1 degree at fast and ss_bcs.
+     - medium
+     - The least design of the seeds is built, extracted and ``design/wiring.toml`` refreshed, and the design is polished again from where it stands with that wiring until no wired net moves by more than 10 %. The sizing file's first line names the wiring it was chosen with. The loop took two runs, CW1 and CW2, and CW2's design is ``design/bbamp.toml``.
+     - Runs CW1 and CW2 of ``doc/optimiser.rst`` (the wiring of each design's extraction against the wiring it was chosen with, 6.2 % at most for CW2's), and ``signoff run signoff/bbamp.toml`` on CW2's layout. ``tests/test_optimise.py``: the sizing file's first line names the wiring.
    * - 58
      - A pair of 1.83 um fingers, 3 a device, is split into twelve fingers of 0.46 um, 0.55 % over the 0.5 % allowed, so the generator refuses a sizing that the optimiser may choose; an uncaught LayoutError in a pool worker would end the run.
      - high
@@ -77,6 +87,16 @@ This table follows the findings of the plan's design review, one row each. A row
      - medium
      - The plans' boxes are worked out from the footprints of the kit's PCells, each built once (``contra_mode/layout/footprint.py``), plans that differ only in the capacitor share one arrangement, and only the plans of the least box are drawn by ``contra-mode build``.
      - Runs Q1 and Q2 of ``doc/optimiser.rst``: 0.0411 s and 0.0377 s of wall time a candidate, counted inside the timed runs and printed by ``contra-mode optimise``, against 0.05 s allowed.
+   * - 61
+     - Five counts, two directions and 60 designs a polish make 600 evaluations a round, so a 1000-evaluation budget held one round, after which the two families of the review still ended 12.1 % apart.
+     - high
+     - Every neighbour is screened with a polish of 16 designs on a 12-point model, and then one or two screens are polished in full (60 designs), the best move that keeps a finger width and the best of the others, one after another until one gains. The tail and the sink also move together at their ratio. The GA's families are screened the same way and the best two polished and climbed from. ``contra-mode optimise`` prints each phase's budget first and what it spent last.
+     - Runs CS1 to CS3 of ``doc/optimiser.rst``: five rounds of count moves each in 1500 evaluations (a round took 158 to 250 evaluations, and CS2's last had no room left for its polish), and the phases' spending that each run printed. ``tests/test_search.py``: the two kinds of move, in both orders.
+   * - 62
+     - Three seeds alone, today's search beside them, a box seed, ``make size`` rerunning a search with its own budget and seed, the wiring loop and the sign-off came to about 2.2 hours of runs before any code.
+     - medium
+     - The box rows were the previous issue's work, with short runs (Q1 to Q4 of ``doc/optimiser.rst``). The sizing is adopted from its finished run's ``best.toml`` (the README says how), never rerun by ``make size``, and the seeds, today's search and the box seed shared the eight cores.
+     - The runs of this issue in ``doc/optimiser.rst``: CS1 alone in 562 s, CS2, CS3 and CX1 side by side with the wiring runs CW1 and CW2, and today's search CT1 beside the trial runs. The sizing was adopted from CW2's ``best.toml``.
    * - 63
      - ``contra-mode history`` read a file whose header lacks the optimiser's columns (four columns, one row) and reported 15.0 um2.
      - low
@@ -85,5 +105,5 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 64
      - The common-centroid layout of the committed sizing is 68.62 um x 41.72 um = 2862.8 um2 for 505.1 um2 of active area (5.7 times). About a fifth of its height is track channels between the rows, the space right of the pair tier and above the capacitor is empty, the capacitor and resistor stand in a column of their own, and the wiring doubled, which cost 3.7 degrees of phase margin at ss_bcs.
      - medium
-     - Tracks on Metal4 over their own rows, the well between the bias rows and the pair, the resistor in a column right of the pair, the MIM over the rows where its plate covers the least other wiring, and the bias array and each pair unit in as many rows as they need (``doc/layout.rst``). The committed sizing now draws 49.58 um x 31.86 um = 1579.6 um2 (3.1 times its active area) with 33.96 fF on stage1, 22.08 fF on mirror and 34.33 fF on OUT, against L1's 50.96 fF, 36.14 fF and 35.56 fF, and 65.85 degrees of phase margin at ss_bcs.
+     - Tracks on Metal4 over their own rows, the well between the bias rows and the pair, the resistor in a column right of the pair, the MIM over the rows where its plate covers the least other wiring, and the bias array and each pair unit in as many rows as they need (``doc/layout.rst``). Run R7's sizing, the committed one until run CW2 of ``doc/optimiser.rst``, draws 49.58 um x 31.86 um = 1579.6 um2 (3.1 times its active area) with 33.96 fF on stage1, 22.08 fF on mirror and 34.33 fF on OUT, against L1's 50.96 fF, 36.14 fF and 35.56 fF, and 65.85 degrees of phase margin at ss_bcs.
      - Run N1 of ``doc/layout.rst`` (``signoff run signoff/bbamp.toml`` at commit d658019, SIGNOFF PASS with nine faults caught) and the table of tries there. ``tests/test_layout.py`` holds run R7's sizing within 2000 um2, the box that ``contra-mode build`` prints against the GDS read back for the committed and the hand sizing, every plan's lower bound, the pruned search against the whole, and a sizing at the greatest pair and sink counts within 6000 um2. ``make probe-layout`` (run P1) puts twelve draws around the sizing through DRC, LVS and the ring check, none over 6000 um2.

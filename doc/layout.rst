@@ -12,7 +12,7 @@ Each row carries its own Metal4 tracks over its devices, spread evenly from its 
 
 The nulling resistor hangs in a column right of the pair, above the well, from the upper pair row's stage1 track. The MIM capacitor lies over the device rows (MIM is drawn between Metal5 and TopMetal1, above every device layer, and no rule of the kit's deck keeps it off active). Its Metal5 bottom plate is OUT, fed by Via4 in the plate's margin from every OUT track that crosses it. Its top plate is strapped on TopMetal1 to the resistor's comp end, with TM1.b's 1.64 um kept between the comp end's TopMetal1 and the plate. The plate is placed, on a grid of 13 by 13 places inside the box that the rows set, where it covers the least Metal4 and Metal3 of nets other than OUT, weighted 3 to 1 after the kit's plate-to-Metal4 and plate-to-Metal3 capacitance per area (67 and 23 aF/um2).
 
-The table gives the floorplan of the signed-off sizing (``design/bbamp.toml``, run R7's) from the bottom up, as the generator of commit d658019 draws it.
+The table gives the floorplan of run R7's sizing, the signed-off sizing until run CW2 of ``doc/optimiser.rst`` replaced it, from the bottom up, as the generator of commit d658019 draws it.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ The generator tries the second stage in one to eight PCell rows, the bias array 
 Size
 ----
 
-The bounding box is 49.58 um x 31.86 um, 1579.6 um2 (run N1), against the specification's 6000 um2 and the stretch row's 4000 um2. The common-centroid layout before it was 68.62 um x 41.72 um, 2862.8 um2 (run L1), and the first layout, without rings and dummies, 1520.8 um2 (run L0). The box is 3.13 times the sizing's active area of 505.1 um2, against 5.67 times for L1.
+The signed-off sizing is now run CW2's (``doc/optimiser.rst``): 456.7 um2 of active area in plan 1,1,1,flat,over, 79.84 um x 20.98 um = 1675.0 um2 (``make build`` at the commit that adopted it). The figures below are those of run R7's sizing. Its bounding box is 49.58 um x 31.86 um, 1579.6 um2 (run N1), against the specification's 6000 um2 and the stretch row's 4000 um2. The common-centroid layout before it was 68.62 um x 41.72 um, 2862.8 um2 (run L1), and the first layout, without rings and dummies, 1520.8 um2 (run L0). The box is 3.13 times the sizing's active area of 505.1 um2, against 5.67 times for L1.
 
 ``make check-layout`` prints the box of each built layout. The table gives them for the generator of commit d658019 and, beside them, for the generator before it at commit 5771dca (read back from the GDS that a CI run of a fresh clone built, and for the hand sizing from ``python -m contra_mode.layout.bbamp`` in that clone).
 
@@ -74,7 +74,7 @@ The bounding box is 49.58 um x 31.86 um, 1579.6 um2 (run N1), against the specif
    * - sizing
      - box
      - before
-   * - ``design/bbamp.toml`` (run R7)
+   * - run R7's sizing, ``design/bbamp.toml`` until run CW2
      - 49.58 um x 31.86 um = 1579.6 um2
      - 68.62 um x 41.72 um = 2862.8 um2
    * - ``design/bbamp_worstcase.toml`` (the baseline)

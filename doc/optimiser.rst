@@ -143,19 +143,19 @@ The search
 
 The search works in its own coordinates: the log of every width, length and capacitor or resistor side, the trim as it is, and the counts as whole numbers. The sizes span two decades, and on a linear scale pymoo's crossover and mutation had moved the small ones in steps far larger than themselves. A repair snaps every vector to the grid of the table above before it is run, so a count stays whole, and a design that was run once is answered from a cache and does not count against the budget.
 
-pymoo's GA spends the first 20 % of the budget, with a population of 40, its default crossover and mutation and duplicates removed. The first generation is the start design and 39 draws around it, each size and count within a factor of three (log-uniform) and the trim within 10 %. The GA is there to find feasible designs of several families. It is a poor descender, and in run P1 below its best after 300 evaluations lay 2.1 times above the run's end.
+pymoo's GA spends the first 15 % of the budget, with a population of 40, its default crossover and mutation and duplicates removed. The first generation is the start design and 39 draws around it, each size and count within a factor of three (log-uniform) and the trim within 10 %. The GA is there to find feasible designs of several families. It is a poor descender, and in the trial run A1 below its best after 300 evaluations lay 2.1 times above the run's end.
 
 The local phase spends the rest in three steps:
 
 - **Families.** The best feasible design of each of the GA's families within twice the best area, up to eight, is screened with a short polish of 16 designs. A family is the tail's, the sink's and the bias diode's counts, which set both stages' currents from IBIAS. The two best screens are polished in full, up to 60 designs each.
-- **Count moves.** From each of the two polished families in turn, every neighbour of the best design is screened. A neighbour moves one count by one finger up or down, or moves the tail by one finger and the sink with it at their ratio. A move of the pair's or the mirror's count keeps the device's width, so that it changes only the fingers. The best screen of those moves and the best of the others are polished in full (60 designs). Ranked together in run P1 below, a finger move took one of the two full polishes in every round and both in its last two rounds, since such a move starts from a design as good as the one it leaves. The better of the two polished moves is taken if it gains more than 0.5 %. Counts already screened are not screened again. The rounds go on while a move gains and a whole round fits in what is left.
+- **Count moves.** From each of the two polished families in turn, every neighbour of the best design is screened. A neighbour moves one count by one finger up or down, or moves the tail by one finger and the sink with it at their ratio. A move of the pair's or the mirror's count keeps the device's width, so that it changes only the fingers. The better of the best screen of those moves and the best of the others is polished in full (60 designs) and taken if it gains more than 0.5 % on the best, and otherwise the other one is polished and judged the same way. Ranked together in the trial run A1 below, a finger move took one of the two full polishes in every round and both in its last two rounds, since such a move starts from a design as good as the one it leaves. Counts already screened are not screened again. The rounds go on while a move gains and a whole round fits in what is left.
 - **Last polish.** The best design is polished with what is left.
 
 A polish is COBYQA (the ``cobyqa`` package, a derivative-free trust-region solver on quadratic models) on the ten continuous sizes with the counts held. Every row at every corner is one of its constraints, as margin over the row's scale, and the objective is the active area (or the box) over the start's. The trust region begins at 0.1 and ends at 0.002 in the search's coordinates. A polish starts again from its best while a restart gains more than 0.5 % and its budget lasts. A screen builds its model from 12 designs, the least that COBYQA takes for ten variables, so that it steps after 12 designs rather than 21. A candidate that fails to run counts as short by a whole row's scale on every constraint, so the solver steps away from it, and it is never the best, which is always picked from the results and never from the solver's own answer.
 
-COBYQA asks for one design at a time. Several polishes therefore run side by side (eight family screens, twelve neighbour screens or two full polishes), each in a thread of its own. Only one of them computes at any time: a round hands the turn to each live polish in order until it asks for a design or ends, and then runs every design asked for at once, every corner of every design spread over the workers. A seed therefore gives the same designs and the same evaluation numbers whatever the timing of the ngspice runs, which ``tests/test_search.py`` checks with delays put into the runs. A design that was run before is answered at once from the cache.
+COBYQA asks for one design at a time. Several polishes therefore run side by side (eight family screens, twelve neighbour screens or two family polishes), each in a thread of its own. Only one of them computes at any time: a round hands the turn to each live polish in order until it asks for a design or ends, and then runs every design asked for at once, every corner of every design spread over the workers. A seed therefore gives the same designs and the same evaluation numbers whatever the timing of the ngspice runs, which ``tests/test_search.py`` checks with delays put into the runs. A design that was run before is answered at once from the cache.
 
-The budget of 1500 evaluations divides as follows: the GA 300, the families up to 248 (eight screens of 16 and two polishes of 60), each round of count moves up to 312 (12 screens and 2 full polishes, fewer where a count is at its bound or was screened before), so three rounds fit, and the last polish the rest. ``contra-mode optimise`` prints this plan first and what each phase spent last. Designs answered from the cache take a place in a polish's budget but not in the run's, so a run can end below its budget.
+The budget of 1500 evaluations divides as follows: the GA 225, the families up to 248 (eight screens of 16 and two polishes of 60), each round of count moves 252 to 312 (12 screens and one or two full polishes, fewer screens where a count is at its bound or was screened before), and the last polish what is left. ``contra-mode optimise`` prints this plan first and what each phase spent last. Designs answered from the cache take a place in a polish's budget but not in the run's, so a run can end below its budget.
 
 ``tests/test_search.py`` checks the search on a synthetic problem of two devices whose mismatch terms fall as one over the root of their gate areas. The process definition holds 3 sqrt(sum s^2) and the pseudo worst case 3 sum \|s\|, and both least areas are known in closed form, 81.0 and 155.9. With a budget of 1500 and seeds 1 to 3, the GA and the local phase must come within 1 % of each, and the process optimum must not lie above the pseudo worst case's. A second synthetic problem gives each device a whole count of fingers of at most 4 um x 2.5 um, each finger with 2 um2 of its own, so that the least area (99.0 um2, at 6 and 3 fingers) is reached only by moving the counts. The local phase alone, started three moves away (at 9 and 3 fingers, and at 4 and 2 fingers, where no polish can hold the row), must reach those counts and come within 1 % of the least area, which the test finds by a scan over every pair of counts up to 12.
 
@@ -320,10 +320,230 @@ What separates the seeds is mostly the whole counts of the tail, the sink and th
 
 Every one of the 19494 candidates of the nine runs was solved with no operating point by gmin or source stepping (the history's ``fallbacks`` column), and none failed to simulate. Two candidates of R5, and the same two in R8, were refused before simulation, because their second stage came out wider than the sizing file's 1000 um; they count as infeasible.
 
+Runs of the converging search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 4 ran the search of commit 431d0e7 at seeds 1, 2 and 3 from the hand sizing, 1500 evaluations each, with the wiring that the common-centroid layout gave run R7's sizing (33.96 fF, 22.08 fF and 34.33 fF on stage1, mirror and OUT). CS1 ran alone on the eight cores with eight workers. CS2, CS3 and the box run CX1 then shared the eight cores with three, three and two workers, beside the first wiring run CW1 on two. Today's search (commit 66e46f3, GA 40 % and NelderMead) ran at seed 1 with the same budget and wiring as run CT1, on four workers beside the trial runs below. The command of each is ``contra-mode optimise --evals 1500 --seed S --workers W`` (``--objective box`` for CX1). The runs were started with the labels S1 to S3, X1 and T1, which their uncommitted ``best.toml`` files carry. This note calls them CS1 to CS3, CX1 and CT1, since S1, S3, T1 and W1 name other runs in these documents.
+
+Least feasible active area in um2 within the first N evaluations (``contra-mode history FILE --counts 200 400 800``), and at the end of each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 200
+     - 400
+     - 800
+     - end
+     - evaluations, wall time, workers
+     - final counts (pair, mirror, tail, sink, bias)
+     - box of the final design
+   * - CS1
+     - 1187.3
+     - 629.5
+     - 603.7
+     - 449.2
+     - 1499, 562 s, 8 (alone)
+     - 4, 3, 2, 11, 1
+     - 1870.2 um2 (2,2,1,flat,over)
+   * - CS2
+     - 1333.9
+     - 651.2
+     - 571.4
+     - 501.0
+     - 1500, 1228 s, 3 (shared)
+     - 3, 4, 3, 8, 2
+     - 1734.9 um2 (1,1,1,turned,over)
+   * - CS3
+     - 1024.5
+     - 561.9
+     - 515.7
+     - 460.0
+     - 1413, 1158 s, 3 (shared)
+     - 2, 3, 1, 6, 1
+     - 1835.9 um2 (3,2,1,flat,over)
+   * - CT1, today's search
+     - 1187.3
+     - 942.8
+     - 716.4
+     - 621.5
+     - 1500, 1140 s, 4 (shared)
+     - 3, 2, 2, 8, 1
+     - 2151.6 um2 (1,3,2,flat,over)
+
+The goal is missed. CS3 ends 2.4 % above CS1, within 3 %, but CS2 ends 11.5 % above it, and the spread stays open in ``signoff/pending`` (``contra_mode:search_spread``). Against attempt 3 the search has moved far: at the same 1500 evaluations today's search ends at 621.5 um2 on seed 1, and the new one at 449.2 um2, 27.7 % less, below every run of attempts 1 to 3 (the least, R2, ended at 491.4 um2 after 2000). CS1 stays within the 20 minutes alone on eight cores with 562 s. CS2 and CS3, on three workers each beside two other runs, took about twice that, an upper bound on their time alone.
+
+Each run ended on its own family of currents. CS1 polished the family of 2 tail, 9 sink and 1 bias fingers from the GA, the family that the design review's climb from V1 had reached 441.6 um2 in (2 tail, 10 sink), and climbed five rounds to 11 sink fingers. CS2 climbed from the family of 6 tail, 14 sink and 2 bias fingers, and its moves brought the tail to 3 and the sink to 8, with a supply current of 8.43 uA against CS1's 17.79 uA. CS3 ended at a tail of one finger. Of the 15 moves of the bias diode that the three runs screened (each a step of both currents by a third or more), one reached a feasible design, so a run stays near the currents of the family it climbs from. CS1's budget went to the GA (225), the families (180), the count moves (1047) and the last polish (47). In CS2's last round the ten screens used 170 evaluations, one more a screen than planned because COBYQA moves a start that lies on a bound inward, which left 59 for a polish of 60, so no move was polished. The round's check now counts 17 designs a screen.
+
+The design review's 430.6 um2 (count moves from V2's family on 5771dca) stays the least seen. All three were still gaining at the end: CS1 by 1.2 % in its last round, CS2 by 0.7 % and CS3 by 0.3 % in their last polish.
+
+Trial runs
+~~~~~~~~~~
+
+Two settings were tried before commit 431d0e7 from the working tree, not kept, with the same budget, seeds and wiring. They show how much the seeds scatter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs
+     - local phase
+     - seeds 1, 2, 3 at the end
+   * - CA1 to CA3
+     - GA 20 %, three families polished (60 each), both screened moves polished side by side, one climb
+     - 483.2, 476.7, 441.4 um2 (9.5 % apart)
+   * - CB1 to CB3
+     - GA 20 %, eight families screened and two polished, both screened moves polished side by side, a climb from each
+     - 448.2, 487.7, 465.6 um2 (8.8 % apart)
+
+CA1 ran on eight workers (560 s), CA2 and CA3 on four beside CT1, and CB1 to CB3 on three each, three at a time (about 1200 s). Attempt 4 cut the GA to 15 % and polishes the two chosen moves one after another, which left room for a fifth round in CS1.
+
+The box objective
+~~~~~~~~~~~~~~~~~
+
+CX1 ran seed 1 with ``--objective box`` at the same budget and wiring as CS1, and every choice of the run ranked by the box.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run, objective
+     - active area
+     - box (plan)
+     - greatest supply current
+     - counts (pair, mirror, tail, sink, bias)
+     - rows within 1 % of their limit
+     - evaluations, wall time, workers
+   * - CS1, area
+     - 449.2 um2
+     - 1870.2 um2 (2,2,1,flat,over)
+     - 17.79 uA
+     - 4, 3, 2, 11, 1
+     - phase margin at ss_bcs (+0.007 degrees) and fast (+0.065), offset at slow (+0.004 mV against 4.4 mV), process CMRR at slow (+0.35 dB)
+     - 1499, 562 s, 8
+   * - CX1, box
+     - 812.4 um2
+     - 1194.0 um2 (1,3,1,flat,over)
+     - 13.71 uA
+     - 1, 1, 2, 8, 1
+     - phase margin at fast (+0.021 degrees), unity-gain bandwidth at slow (+0.0067 MHz), offset at slow (+0.006 mV), process CMRR at slow (+0.58 dB)
+     - 1494, 1839 s, 2
+
+The box run ends with 36.2 % less box and 80.9 % more active area. It keeps the pair and the mirror to one finger each, so every device row is short, and pays for it in gate area. Its least box in the first 200, 400 and 800 evaluations was 2911.0, 1703.5 and 1280.0 um2 (CS1's designs, ranked by box, gave 2911.0, 1664.7 and 1624.5 um2). The layout's box is a step function of the sizes, since a plan changes at a whole row, so the polish sees flat steps. The box run's own spread over seeds was not measured.
+
+The wiring of the least design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CS1's design, 449.2 um2, is the least of the three seeds. It was built and extracted (``make build``, ``signoff run signoff/bbamp.toml --only pex`` and ``make wiring``), and its wiring was far from the wiring it was chosen with, so it was polished again from where it stands with the new wiring: ``contra-mode optimise --evals 400 --seed 1 --start FILE --population 1 --local 1 --workers 2``, where the start is the previous run's ``best.toml``. With a population of one the GA runs the start alone, and the local phase polishes it, moves its counts and polishes it last. Each run's wiring was committed before it ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - commit, wiring it ran with (stage1, mirror, OUT)
+     - design
+     - wiring of that design's extraction
+   * - CS1
+     - 431d0e7, 33.96, 22.08, 34.33 fF
+     - 449.2 um2, box 1870.2 um2 (2,2,1,flat,over)
+     - 44.53, 25.56, 42.26 fF (+31.1 %, +15.8 %, +23.1 %)
+   * - CW1
+     - acdd23e, 44.53, 25.56, 42.26 fF
+     - 451.5 um2, box 1719.1 um2 (1,1,1,flat,over); 395 evaluations, 477 s, 2 workers
+     - 57.38, 40.11, 39.97 fF (+28.9 %, +56.9 %, -5.4 %)
+   * - CW2
+     - d2d681d, 57.38, 40.11, 39.97 fF
+     - 456.7 um2, box 1675.0 um2 (1,1,1,flat,over); 383 evaluations, 450 s, 2 workers
+     - 60.93, 41.95, 43.50 fF (+6.2 %, +4.6 %, +8.8 %)
+
+With the wiring of its own extraction CS1's design missed the optimiser's 65 degrees of phase margin by 0.74 degrees at fast and 0.69 degrees at ss_bcs, and CW1 made it feasible again for 2.3 um2. CW1's design missed by 1.11 degrees at fast with its own extraction's wiring. CW1's design moved the pair to five fingers, and the generator's least box for it is a single long row of the second stage (plan 1,1,1), whose mirror net is longer. CW2 held that wiring for 5.2 um2 more, and no wired net of its design moved by more than 10 %, so the loop ended there. CW2's ``best.toml`` is ``design/bbamp.toml`` and its extraction's wiring ``design/wiring.toml``. CW1 and CW2 ran beside CS2, CS3 and CX1.
+
+The signed-off sizing
+~~~~~~~~~~~~~~~~~~~~
+
+CW2's design (pair 5 fingers of 4.48 um x 1.71 um, mirror 4 of 3.37 um x 0.47 um, second stage 45, tail 2, sink 11 and bias diode 1 of 0.42 um x 2.25 um, capacitor 24.7 um x 10.5 um, resistor 47.2 um) draws 79.84 um x 20.98 um = 1675.0 um2. ``signoff run signoff/bbamp.toml`` on it (run CN1, on the working tree that became the commit adopting it) gave SIGNOFF PASS with all nine faults caught. The sizing faults were renewed for it: the tail shortened from 2.25 um to 1.65 um was caught at 1.178e-3 (58.6 dB) of process CMRR at slow, and the capacitor cut from 10.5 um to 7.1 um at 46.6 degrees of phase margin at fast. The figures of the extracted layout at its worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - CN1
+   * - supply current
+     - at most 40 uA
+     - 17.55 uA at ff_hot_low
+   * - DC gain
+     - at least 60 dB
+     - 65.66 dB at ff_hot_low
+   * - unity-gain bandwidth
+     - at least 2 MHz
+     - 6.31 MHz at slow
+   * - phase margin
+     - at least 60 degrees
+     - 61.23 degrees at ff_wcs
+   * - process CMRR (40 samples)
+     - at least 60 dB
+     - 64.1 dB (6.223e-4) at slow
+   * - 3-sigma offset (40 samples, stretch)
+     - at most 5 mV
+     - 4.55 mV at tt
+   * - PSRR (stretch)
+     - at least 50 dB
+     - 73.54 dB at slow
+   * - bounding box
+     - at most 6000 um2 (stretch 4000 um2)
+     - 1675.0 um2
+
+The Monte Carlo with 400 samples, seeds 1 to 400, on the schematic at the seven corners (run CM1, ``make mc SAMPLES=400``) and on CN1's extracted netlist at tt, slow and fast (run CM2, ``contra-mode mc --samples 400 --netlist ... --corner tt --corner slow --corner fast``), both on the same working tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CM1 process CMRR
+     - CM1 3-sigma offset
+     - CM2 process CMRR
+     - CM2 3-sigma offset
+   * - tt
+     - 66.38 dB
+     - 4.63 mV
+     - 67.19 dB
+     - 4.51 mV
+   * - slow
+     - 63.41 dB
+     - 4.71 mV
+     - 64.14 dB
+     - 4.54 mV
+   * - fast
+     - 69.84 dB
+     - 4.52 mV
+     - 70.62 dB
+     - 4.44 mV
+   * - ss_bcs
+     - 63.41 dB
+     - 4.71 mV
+     -
+     -
+   * - ff_wcs
+     - 69.84 dB
+     - 4.52 mV
+     -
+     -
+   * - ss_cold
+     - 67.96 dB
+     - 4.75 mV
+     -
+     -
+   * - ff_hot_low
+     - 63.57 dB
+     - 4.62 mV
+     -
+     -
+
+Every corner holds 62.5 dB or more and a 3-sigma offset of 5 mV or less. The least process CMRR is 63.41 dB at slow on the schematic, 0.91 dB above the optimiser's row, where the tool's linear figure was 63.47 dB. The greatest offset is 4.75 mV at ss_cold, where the optimiser does not hold it (it holds 4.4 mV at tt, slow and fast). ss_bcs and ff_wcs differ from slow and fast only in the corner of the resistor and the capacitor, which the low-frequency ``cm`` figures do not see, so they repeat them.
+
 The chosen design
 -----------------
 
-Evaluation 2494 of run R7 has the least active area of attempt 3, 505.1 um2, and is ``design/bbamp.toml``. Its trim is 1.06, so the second stage has round(1.06 x 2 x 2 x 9 / 2) = 19 fingers. Beside it are the hand sizing, the start design, and run O1's design, the cell before this one.
+Evaluation 2494 of run R7 has the least active area of attempt 3, 505.1 um2, and was ``design/bbamp.toml`` until run CW2 above replaced it. Its trim is 1.06, so the second stage has round(1.06 x 2 x 2 x 9 / 2) = 19 fingers. Beside it are the hand sizing, the start design, and run O1's design, the cell before this one.
 
 .. list-table::
    :header-rows: 1
@@ -585,12 +805,14 @@ Runs R1 to R9 used ``design/wiring.toml`` from the extraction of O1's layout (ru
 
 Run R10 is ``contra-mode optimise --evals 2500 --seed 1 --workers 6`` at commit 3c83d1a, R7's command with the new wiring. The result changed. The first generation is the same, but the figures move with the wiring, so the GA took another path from the second generation on. R10 ended at 560.7 um2 (1527 s on 6 workers), in the family of a tail of 3 fingers, 11 % above R7, a spread like that between the seeds. R7's design itself still meets every row of the optimiser with the new wiring (run X3, one evaluation at the seven corners with the wiring of commit 3c83d1a, at a commit that was not recorded): its phase margin at ss_bcs falls from +1.29 to +1.17 degrees over the 65-degree limit and no other margin moves by more than 0.16. R7's design stays the cell.
 
-The common-centroid layout of Release 3 (``doc/layout.rst``, run L1 at commit 4c68f22) gives 50.96 fF on stage1, 36.14 fF on mirror and 35.56 fF on OUT, and ``design/wiring.toml`` holds these since that commit. With them R7's design misses the optimiser's 65-degree internal margin by 1.05 degrees at fast and 0.88 degrees at ss_bcs, and meets every other row (run X4, ``contra-mode optimise --evals 1 --seed 1 --start design/bbamp.toml --population 1 --local 0`` at commit 4c68f22). The specification's 60 degrees holds on the extracted netlist, with 64.42 degrees at ss_bcs, so R7's design stays the cell. The compact floorplan that followed (``doc/layout.rst``, run N1 at commit d658019) gives 33.96 fF on stage1, 22.08 fF on mirror and 34.33 fF on OUT, with 65.85 degrees at ss_bcs, and ``design/wiring.toml`` holds these since. No optimiser run has used either wiring yet.
+The common-centroid layout of Release 3 (``doc/layout.rst``, run L1 at commit 4c68f22) gives 50.96 fF on stage1, 36.14 fF on mirror and 35.56 fF on OUT, and ``design/wiring.toml`` holds these since that commit. Since the compact floorplan it held 33.96 fF, 22.08 fF and 34.33 fF (run N1 of ``doc/layout.rst``), and since run CW2 it holds the extraction of CW2's layout, 60.93 fF, 41.95 fF and 43.50 fF (the wiring runs above). With them R7's design misses the optimiser's 65-degree internal margin by 1.05 degrees at fast and 0.88 degrees at ss_bcs, and meets every other row (run X4, ``contra-mode optimise --evals 1 --seed 1 --start design/bbamp.toml --population 1 --local 0`` at commit 4c68f22). The specification's 60 degrees holds on the extracted netlist, with 64.42 degrees at ss_bcs, so R7's design stays the cell. The compact floorplan that followed (``doc/layout.rst``, run N1 at commit d658019) gives 33.96 fF on stage1, 22.08 fF on mirror and 34.33 fF on OUT, with 65.85 degrees at ss_bcs, and ``design/wiring.toml`` holds these since. No optimiser run has used either wiring yet.
 
 Planted faults
 --------------
 
 Two faults patch ``design/bbamp.toml`` in a copy, where ``make build`` rebuilds the netlist and the layout and ``signoff run`` judges the copy. Each patch says in its first lines that it is a deliberate test bug, and each must be renewed when the sizing changes. Both were renewed for run R7's sizing from short sweeps on the schematic without wiring, one sizing at a point (the batched corner run of ``contra_mode/batch.py``, with steps at slow for the tail, without steps at the seven corners for the capacitor). Those sweeps were run before commit 3c83d1a, which renewed the patches, and were not kept.
+
+For CW2's sizing both were renewed at one point each, on a copy of ``design/bbamp.toml`` built with ``contra-mode build --sizing COPY --netlist FILE --no-layout``. The tail at 1.65 um instead of 2.25 um gives 57.59 dB of tool's process CMRR at slow (``contra-mode cmrr``), and the capacitor at 7.1 um instead of 10.5 um gives 54.20 degrees of phase margin at fast on the schematic without wiring (``contra-mode bench loop``), against 70.71 degrees for the sizing. Run CN1 caught them at 58.6 dB and 46.6 degrees on the extracted layout. The sweeps below are those of run R7's sizing.
 
 We ran both sweeps again at commit fcc29ff on 2 cores with the tool's commands, each point a copy of ``design/bbamp.toml`` with the one length changed and built by ``contra-mode build --sizing COPY --netlist FILE --no-layout``:
 

@@ -12,7 +12,7 @@ from conftest import CASES, ROOT
 from test_optimise import LOCKED, hand_vector, passing
 
 REVIEW = ROOT / "tests/fixtures/sizing_review_450.toml"
-COMMITTED = ROOT / "design/bbamp.toml"
+R7 = CASES / "sizing_r7.toml"  # the sizing of run R7, a fixed input
 WIRES = {"stage1": 20.0, "mirror": 20.0, "OUT": 20.0}
 
 
@@ -75,10 +75,10 @@ def test_a_garbled_or_missing_box_row_fails(old, new, words, tmp_path):
         evaluation.box_rows(tmp_path / "none.toml")
 
 
-def test_the_box_is_the_layouts_least_box_of_the_committed_sizing(tmp_path, monkeypatch):
-    # design/bbamp.toml draws 49.58 um x 31.86 um = 1579.6188 um2 (make build); its box margins follow by hand.
+def test_the_box_is_the_layouts_least_box_of_run_r7s_sizing(tmp_path, monkeypatch):
+    # run R7's sizing draws 49.58 um x 31.86 um = 1579.6188 um2 (make build); its box margins follow by hand.
     monkeypatch.setattr(batch, "run", everywhere)
-    found = evaluator(tmp_path)((0, space.vector_of(sizing.load(COMMITTED))))
+    found = evaluator(tmp_path)((0, space.vector_of(sizing.load(R7))))
     assert found.box == pytest.approx(49.58 * 31.86, abs=1e-6)
     assert found.margins[("area", evaluation.BOX)] == pytest.approx(6000 - 1579.6188, abs=1e-6)
     assert found.margins[("area_stretch", evaluation.BOX)] == pytest.approx(4000 - 1579.6188, abs=1e-6)
@@ -179,8 +179,8 @@ def stub_run(design_path, objective):
 
 
 @pytest.mark.parametrize("kept,found,objective,replaced", [
-    (REVIEW, COMMITTED, "area", False), (REVIEW, COMMITTED, "box", True),
-    (COMMITTED, REVIEW, "area", True), (COMMITTED, REVIEW, "box", False)])
+    (REVIEW, R7, "area", False), (REVIEW, R7, "box", True),
+    (R7, REVIEW, "area", True), (R7, REVIEW, "box", False)])
 def test_the_guard_of_make_size_ranks_by_the_objective(kept, found, objective, replaced, tmp_path, monkeypatch, capsys):
     # The review's design has the less active area (450.8 against 505.1 um2) and the larger box (2803.7 against
     # 1579.6 um2), so each objective keeps the other file.

@@ -180,7 +180,9 @@ def test_pair_units_stacked_in_rows_stay_common_centroid(rows):
 
 
 def test_mirror_interdigitated_and_every_row_ends_in_dummies(amplifier):
-    assert instances(amplifier.pmos)[:6] == [None, "XM3", "XM4", "XM4", "XM3", None]
+    mirror = instances(amplifier.pmos)[:-1]
+    fingers = sizing.load(ROOT / "design/bbamp.toml").transistors["mirror"].ng
+    assert mirror == [None] + ["XM3", "XM4", "XM4", "XM3"] * (fingers // 2) + [None]
     for row in [amplifier.pmos] + amplifier.pair + amplifier.bias:
         names = instances(row)
         if row is amplifier.pmos:

@@ -2,6 +2,7 @@ import importlib.util
 
 import pytest
 
+from contra_mode import sizing
 from contra_mode.layout import bbamp, rules
 from conftest import CASES, ROOT
 
@@ -156,4 +157,5 @@ def test_built_layout_has_both_rings_closed_on_their_nets(built):
     substrate_ring, well_ring = rules.check(built)
     assert substrate_ring.passed and substrate_ring.nets == ["VSS"]
     assert well_ring.name == "well ring" and well_ring.passed and well_ring.nets == ["VDD"]
-    assert well_ring.devices == 7  # four mirror units, two dummies and the second stage
+    mirror = sizing.load(ROOT / "design/bbamp.toml").transistors["mirror"].ng
+    assert well_ring.devices == 2 * mirror + 3  # the mirror's units, two dummies and the second stage

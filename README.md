@@ -2,7 +2,7 @@
 
 contra-mode sizes the baseband amplifier of an always-on wake-up receiver on IHP SG13G2 at 1.2 V for least area. Its common-mode rejection is judged as a process figure, the CMRR that holds for a process rather than for one sample ("Analysis of Random Common-Mode Rejection Ratio in Op-Amps", Sec. IV).
 
-The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `design/bbamp.toml` drives the netlist `cells/bbamp.spice` and the layout. The optimiser made that file (`make size`), starting from the hand sizing in `design/bbamp_hand.toml`. The baseline sizing `design/bbamp_worstcase.toml` (`cells/bbamp_worstcase.spice`) is the same optimiser holding the pseudo worst case CMRR instead of the process CMRR, and `doc/area_study.rst` compares the two.
+The first block is `bbamp`, a two-stage Miller amplifier. Its sizing file `design/bbamp.toml` drives the netlist `cells/bbamp.spice` and the layout. The optimiser made that file, starting from the hand sizing in `design/bbamp_hand.toml`: a run of 1500 evaluations, then two runs that polish its design again with the wiring of its own extraction (runs CS1, CW1 and CW2 of `doc/optimiser.rst`), and the last run's `best.toml` was adopted. The baseline sizing `design/bbamp_worstcase.toml` (`cells/bbamp_worstcase.spice`) is the same optimiser holding the pseudo worst case CMRR instead of the process CMRR, and `doc/area_study.rst` compares the two.
 
 ## Set-up on a fresh machine
 
