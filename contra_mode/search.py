@@ -62,9 +62,9 @@ def budget_line(evaluations, population, local=None, neighbours=12):
     of count moves as fit with neighbours screened each, and the rest on a last polish."""
     ga = global_budget(evaluations, population, local)
     families = min(FAMILY_SCREENS * SCREEN + FAMILY_STARTS * POLISH, evaluations - ga)
-    least, most = neighbours * SCREEN + POLISH, neighbours * SCREEN + TOP * POLISH
+    fewest, most = neighbours * SCREEN + POLISH, neighbours * SCREEN + TOP * POLISH
     return (f"GA {ga}, families up to {families} ({FAMILY_SCREENS} screens of {SCREEN} and {FAMILY_STARTS} polishes of "
-            f"{POLISH}), then rounds of count moves of {least} to {most} ({neighbours} screens and 1 or {TOP} polishes) "
+            f"{POLISH}), then rounds of count moves of {fewest} to {most} ({neighbours} screens and 1 or {TOP} polishes) "
             f"while one gains and a round fits, and the rest, {evaluations - ga - families} less the rounds, "
             "on a last polish")
 
@@ -103,7 +103,7 @@ def pymoo_loop(problem, evaluations, seed, sampling, pareto, history, echo, loca
 # LOCAL SEARCH
 # COBYQA (a trust-region solver on quadratic models, which takes the rows as constraints) moves the continuous sizes
 # with the counts held. A count move is judged by its polish: every neighbour of the best design gets a short polish,
-# the best TOP of those a full one, and the best move is taken while one gains more than GAIN.
+# then up to TOP of those a full one, one after another, and the first that gains more than GAIN is taken.
 
 def refine(problem, evaluations, history, echo, generation=0):
     """The local phase: a short polish from the best design of each of the GA's leading families and a full one of the
@@ -144,7 +144,7 @@ def refine(problem, evaluations, history, echo, generation=0):
     climbed = []
     for start in sorted(polished, key=partial(rank, objective=objective)):
         climbed.append(climb(problem, start, solvers, screen, visited, left, echo, len(climbed)))
-    best = min(climbed or polished, key=partial(rank, objective=objective))
+    best = min([*climbed, best_so_far(problem.results, objective)], key=partial(rank, objective=objective))
 
     state["phase"] = "final"
     if left() > screen_points(space):
@@ -179,8 +179,8 @@ def climb(problem, best, solvers, screen, visited, left, echo, number=0):
 
 def chosen(space, current, screened, objective="area", top=TOP):
     """The screens to polish in full: the best move of the counts that keep a finger width (pair, mirror) and the best
-    of the others, then the next best of either while fewer than top. Ranked alone, the first kind would win every
-    round, since those moves start from a design as good as the one they leave."""
+    of the others, then the next best of either while fewer than top. Ranked together, the first kind tends to win,
+    since those moves start from a design as good as the one they leave."""
     ranked = sorted(screened, key=partial(rank, objective=objective))
     kind = lambda result: space.keeps_width(current.x, result.x)  # noqa: E731
     found = []

@@ -373,7 +373,7 @@ Least feasible active area in um2 within the first N evaluations (``contra-mode 
 
 The goal is missed. CS3 ends 2.4 % above CS1, within 3 %, but CS2 ends 11.5 % above it, and the spread stays open in ``signoff/pending`` (``contra_mode:search_spread``). Against attempt 3 the search has moved far: at the same 1500 evaluations today's search ends at 621.5 um2 on seed 1, and the new one at 449.2 um2, 27.7 % less, below every run of attempts 1 to 3 (the least, R2, ended at 491.4 um2 after 2000). CS1 stays within the 20 minutes alone on eight cores with 562 s. CS2 and CS3, on three workers each beside two other runs, took about twice that, an upper bound on their time alone.
 
-Each run ended on its own family of currents. CS1 polished the family of 2 tail, 9 sink and 1 bias fingers from the GA, the family that the design review's climb from V1 had reached 441.6 um2 in (2 tail, 10 sink), and climbed five rounds to 11 sink fingers. CS2 climbed from the family of 6 tail, 14 sink and 2 bias fingers, and its moves brought the tail to 3 and the sink to 8, with a supply current of 8.43 uA against CS1's 17.79 uA. CS3 ended at a tail of one finger. Of the 15 moves of the bias diode that the three runs screened (each a step of both currents by a third or more), one reached a feasible design, so a run stays near the currents of the family it climbs from. CS1's budget went to the GA (225), the families (180), the count moves (1047) and the last polish (47). In CS2's last round the ten screens used 170 evaluations, one more a screen than planned because COBYQA moves a start that lies on a bound inward, which left 59 for a polish of 60, so no move was polished. The round's check now counts 17 designs a screen.
+Each run ended on its own family of currents. CS1 polished the family of 2 tail, 9 sink and 1 bias fingers from the GA, the family that the design review's climb from V1 had reached 441.6 um2 in (2 tail, 10 sink), and climbed five rounds to 11 sink fingers. CS2 climbed from the family of 6 tail, 14 sink and 2 bias fingers, and its moves brought the tail to 3 and the sink to 8, with a supply current of 8.43 uA against CS1's 17.79 uA. CS3 ended at a tail of one finger. Of the 15 moves of the bias diode that the three runs screened (each a step of both currents by a third or more), one reached a feasible design, so a run stays near the currents of the family it climbs from. CS1's budget went to the GA (225), the families (180), the count moves (1047) and the last polish (47). In CS2's last round the ten screens used 170 evaluations, one more a screen than planned because COBYQA moves a start that lies on a bound inward, which left 59 for a polish of 60, so no move was polished. The round's check now counts 17 designs a screen. Also after the runs, the last polish starts from the best design of the whole run rather than from the climb's, since in CW1 below the least design came from a polished move that gained less than 0.5 % and was not taken.
 
 The design review's 430.6 um2 (count moves from V2's family on 5771dca) stays the least seen. All three were still gaining at the end: CS1 by 1.2 % in its last round, CS2 by 0.7 % and CS3 by 0.3 % in their last polish.
 
