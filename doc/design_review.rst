@@ -95,7 +95,7 @@ This table follows the findings of the plan's design review, one row each. A row
    * - 62
      - Three seeds alone, today's search beside them, a box seed, ``make size`` rerunning a search with its own budget and seed, the wiring loop and the sign-off came to about 2.2 hours of runs before any code.
      - medium
-     - The box rows were the previous issue's work, with short runs (Q1 to Q4 of ``doc/optimiser.rst``). The sizing is adopted from its finished run's ``best.toml`` (the README says how), never rerun by ``make size``, and the seeds, today's search and the box seed shared the eight cores.
+     - The box rows were the previous issue's work, with short runs (Q1 to Q4 of ``doc/optimiser.rst``). The sizing is adopted from its finished run's ``best.toml`` (the README says how), never rerun by ``make size``. CS1 ran alone, and CS2, CS3, today's search, the box seed and the wiring runs shared the eight cores.
      - The runs of this issue in ``doc/optimiser.rst``: CS1 alone in 562 s, CS2, CS3 and CX1 side by side with the wiring runs CW1 and CW2, and today's search CT1 beside the trial runs. The sizing was adopted from CW2's ``best.toml``.
    * - 63
      - ``contra-mode history`` read a file whose header lacks the optimiser's columns (four columns, one row) and reported 15.0 um2.

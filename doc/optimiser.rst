@@ -323,7 +323,7 @@ Every one of the 19494 candidates of the nine runs was solved with no operating 
 Runs of the converging search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Attempt 4 ran the search of commit 431d0e7 at seeds 1, 2 and 3 from the hand sizing, 1500 evaluations each, with the wiring that the common-centroid layout gave run R7's sizing (33.96 fF, 22.08 fF and 34.33 fF on stage1, mirror and OUT). CS1 ran alone on the eight cores with eight workers. CS2, CS3 and the box run CX1 then shared the eight cores with three, three and two workers, beside the first wiring run CW1 on two. Today's search (commit 66e46f3, GA 40 % and NelderMead) ran at seed 1 with the same budget and wiring as run CT1, on four workers beside the trial runs below. The command of each is ``contra-mode optimise --evals 1500 --seed S --workers W`` (``--objective box`` for CX1). The runs were started with the labels S1 to S3, X1 and T1, which their uncommitted ``best.toml`` files carry. This note calls them CS1 to CS3, CX1 and CT1, since S1, S3, T1 and W1 name other runs in these documents.
+Attempt 4 ran the search of commit 431d0e7 at seeds 1, 2 and 3 from the hand sizing, 1500 evaluations each, with the wiring that the compact floorplan gave run R7's sizing (33.96 fF, 22.08 fF and 34.33 fF on stage1, mirror and OUT, run N1 of ``doc/layout.rst``). CS1 ran alone on the eight cores with eight workers. CS2, CS3 and the box run CX1 then shared the eight cores with three, three and two workers, beside the wiring runs CW1 and CW2 on two. Today's search (commit 66e46f3, GA 40 % and NelderMead) ran at seed 1 with the same budget and wiring as run CT1, on four workers beside the trial runs below. The command of each is ``contra-mode optimise --evals 1500 --seed S --workers W`` (``--objective box`` for CX1). The runs were started with the labels S1 to S3, X1 and T1, which their uncommitted ``best.toml`` files carry. This note calls them CS1 to CS3, CX1 and CT1, since S1, S3, T1 and W1 name other runs in these documents.
 
 Least feasible active area in um2 within the first N evaluations (``contra-mode history FILE --counts 200 400 800``), and at the end of each run:
 
@@ -371,7 +371,7 @@ Least feasible active area in um2 within the first N evaluations (``contra-mode 
      - 3, 2, 2, 8, 1
      - 2151.6 um2 (1,3,2,flat,over)
 
-The goal is missed. CS3 ends 2.4 % above CS1, within 3 %, but CS2 ends 11.5 % above it, and the spread stays open in ``signoff/pending`` (``contra_mode:search_spread``). Against attempt 3 the search has moved far: at the same 1500 evaluations today's search ends at 621.5 um2 on seed 1, and the new one at 449.2 um2, 27.7 % less, below every run of attempts 1 to 3 (the least, R2, ended at 491.4 um2 after 2000). CS1 stays within the 20 minutes alone on eight cores with 562 s. CS2 and CS3, on three workers each beside two other runs, took about twice that, an upper bound on their time alone.
+The goal is missed. CS3 ends 2.4 % above CS1, within 3 %, but CS2 ends 11.5 % above it, and the spread stays open in ``signoff/pending`` (``contra_mode:search_spread``). Against attempt 3 the search has moved far: at the same 1500 evaluations today's search ends at 621.5 um2 on seed 1, and the new one at 449.2 um2, 27.7 % less, below every run of attempts 1 to 3 (the least, R2, ended at 491.4 um2 after 2000). CS1 stays within the 20 minutes alone on eight cores with 562 s. CS2 and CS3, on three workers each beside CX1 and the wiring runs, took about twice that, an upper bound on their time alone.
 
 Each run ended on its own family of currents. CS1 polished the family of 2 tail, 9 sink and 1 bias fingers from the GA, the family that the design review's climb from V1 had reached 441.6 um2 in (2 tail, 10 sink), and climbed five rounds to 11 sink fingers. CS2 climbed from the family of 6 tail, 14 sink and 2 bias fingers, and its moves brought the tail to 3 and the sink to 8, with a supply current of 8.43 uA against CS1's 17.79 uA. CS3 ended at a tail of one finger. Of the 15 moves of the bias diode that the three runs screened (each a step of both currents by a third or more), one reached a feasible design, so a run stays near the currents of the family it climbs from. CS1's budget went to the GA (225), the families (180), the count moves (1047) and the last polish (47). In CS2's last round the ten screens used 170 evaluations, one more a screen than planned because COBYQA moves a start that lies on a bound inward, which left 59 for a polish of 60, so no move was polished. The round's check now counts 17 designs a screen. Also after the runs, the last polish starts from the best design of the whole run rather than from the climb's, since in CW1 below the least design came from a polished move that gained less than 0.5 % and was not taken.
 
@@ -395,7 +395,7 @@ Two settings were tried before commit 431d0e7 from the working tree, not kept, w
      - GA 20 %, eight families screened and two polished, both screened moves polished side by side, a climb from each
      - 448.2, 487.7, 465.6 um2 (8.8 % apart)
 
-CA1 ran on eight workers (560 s), CA2 and CA3 on four beside CT1, and CB1 to CB3 on three each, three at a time (about 1200 s). Attempt 4 cut the GA to 15 % and polishes the two chosen moves one after another, which left room for a fifth round in CS1.
+CA1 ran on eight workers (560 s, beside CT1 for its last minutes), CA2 and CA3 on four beside CT1, and CB1 to CB3 on three each, three at a time (about 1200 s). Attempt 4 cut the GA to 15 % and polishes the two chosen moves one after another, which left room for a fifth round in CS1.
 
 The box objective
 ~~~~~~~~~~~~~~~~~
@@ -454,7 +454,7 @@ CS1's design, 449.2 um2, is the least of the three seeds. It was built and extra
      - 456.7 um2, box 1675.0 um2 (1,1,1,flat,over); 383 evaluations, 450 s, 2 workers
      - 60.93, 41.95, 43.50 fF (+6.2 %, +4.6 %, +8.8 %)
 
-With the wiring of its own extraction CS1's design missed the optimiser's 65 degrees of phase margin by 0.74 degrees at fast and 0.69 degrees at ss_bcs, and CW1 made it feasible again for 2.3 um2. CW1's design missed by 1.11 degrees at fast with its own extraction's wiring. CW1's design moved the pair to five fingers, and the generator's least box for it is a single long row of the second stage (plan 1,1,1), whose mirror net is longer. CW2 held that wiring for 5.2 um2 more, and no wired net of its design moved by more than 10 %, so the loop ended there. CW2's ``best.toml`` is ``design/bbamp.toml`` and its extraction's wiring ``design/wiring.toml``. CW1 and CW2 ran beside CS2, CS3 and CX1.
+With the wiring of its own extraction CS1's design missed the optimiser's 65 degrees of phase margin by 0.74 degrees at fast and 0.69 degrees at ss_bcs, and CW1 made it feasible again for 2.3 um2. CW1's design missed by 1.11 degrees at fast with its own extraction's wiring. CW1's design moved the pair to five fingers, the generator's least box for it put the second stage in a single long row (plan 1,1,1), and the mirror net's wiring rose by 57 %. CW2 held that wiring for 5.2 um2 more, and no wired net of its design moved by more than 10 %, so the loop ended there. CW2's ``best.toml`` is ``design/bbamp.toml`` and its extraction's wiring ``design/wiring.toml``. CW1 and CW2 ran beside CS2, CS3 and CX1.
 
 The signed-off sizing
 ~~~~~~~~~~~~~~~~~~~~
