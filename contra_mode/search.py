@@ -141,10 +141,9 @@ def refine(problem, evaluations, history, echo, generation=0):
     visited = {space.counts(result.x) for result in polished}
 
     state["phase"] = "move"
-    climbed = []
-    for start in sorted(polished, key=partial(rank, objective=objective)):
-        climbed.append(climb(problem, start, solvers, screen, visited, left, echo, len(climbed)))
-    best = min([*climbed, best_so_far(problem.results, objective)], key=partial(rank, objective=objective))
+    for number, start in enumerate(sorted(polished, key=partial(rank, objective=objective))):
+        climb(problem, start, solvers, screen, visited, left, echo, number)
+    best = min(problem.results, key=partial(rank, objective=objective))
 
     state["phase"] = "final"
     if left() > screen_points(space):
@@ -154,8 +153,8 @@ def refine(problem, evaluations, history, echo, generation=0):
 
 
 def climb(problem, best, solvers, screen, visited, left, echo, number=0):
-    """Count moves from best while one gains more than GAIN and a round fits in what is left; returns the best. The
-    chosen screens are polished in full one after another, and the first that gains is taken."""
+    """Count moves from best while one gains more than GAIN and a round fits in what is left; returns the climb's best.
+    The chosen screens are polished in full one after another, and the first that gains is taken."""
     space, objective = problem.space, problem.objectives[0]
     round_count = 0
     while True:
