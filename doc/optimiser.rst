@@ -478,7 +478,7 @@ CW2's design (pair 5 fingers of 4.48 um x 1.71 um, mirror 4 of 3.37 um x 0.47 um
      - 6.31 MHz at slow
    * - phase margin
      - at least 60 degrees
-     - 61.23 degrees at ff_wcs
+     - 61.23 degrees at ff_wcs, INP from an ideal source
    * - process CMRR (40 samples)
      - at least 60 dB
      - 64.1 dB (6.223e-4) at slow

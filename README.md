@@ -21,7 +21,7 @@ The sign-off also plants each fault listed in `signoff/bbamp.toml` in a copy of 
 
 `make check-layout` builds the layouts of the committed, the baseline's and the hand sizing and runs the project's own layout check on them. The kit's DRC deck does not ask for guard rings, so this check does: the substrate ring of p+ taps must be closed, on VSS and around every device, and the n-well ring of n+ taps closed, on VDD and around every PMOS device. It prints each layout's bounding box, every gap, the ring's net and the least distance from a device to its ring. `doc/layout.rst` describes the floorplan and the plans that the generator chooses among.
 
-The layout is extracted with wire resistance and capacitance. Every binding row without corners of its own is held at seven corners: the three of the specification table and four crossings defined in `signoff/bbamp.toml` (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V). The Monte Carlo rows run at the corners that the specification names.
+The layout is extracted with wire resistance and capacitance. Every binding row without corners of its own is held at seven corners: the three of the specification table and four crossings defined in `signoff/bbamp.toml` (ss with bcs passives, ff with wcs passives, ss at -40 C and 1.08 V, ff at 85 C and 1.08 V). The loop rows are measured in the unity-gain follower with INP driven from an ideal voltage source. A resistive source at INP lowers the phase margin, and some tens of kilohms fail the 60 degrees at ff_wcs and fast. The Monte Carlo rows run at the corners that the specification names.
 
 ## Commands
 
